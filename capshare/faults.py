@@ -1,0 +1,158 @@
+"""Planted faults: each a patch in tests/faults/<id>.patch that is applied to a copy of the
+project, never a switch in the product. A fault counts as caught only where a gate that
+the unpatched copy passes fails on the patched copy; both are run here, on copies, with
+the copies' own code.
+
+`python -m capshare faults --all` runs every built fault of the specification's table;
+`--fault ID` runs one. Results go to build/faults/<id>.json and the run's summary to
+build/faults/summary.json. Exit non-zero when a fault is not caught or a gate can't run.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import paths, spec as specmod
+
+FAULT_DIR = paths.ROOT / "tests" / "faults"
+
+
+class FaultError(RuntimeError):
+    pass
+
+
+def tracked_files(root: Path = paths.ROOT) -> list[str]:
+    """The project's files as git sees them (tracked, and untracked but not ignored)."""
+    out = subprocess.run(["git", "ls-files", "-co", "--exclude-standard", "-z"], cwd=root,
+                         capture_output=True, text=True)
+    if out.returncode != 0:
+        raise FaultError(f"git ls-files failed: {out.stderr}")
+    return [f for f in out.stdout.split("\0") if f and (root / f).is_file()]
+
+
+def make_copy(dest: Path, root: Path = paths.ROOT) -> Path:
+    dest = Path(dest)
+    if dest.exists():
+        shutil.rmtree(dest)
+    for f in tracked_files(root):
+        d = dest / f
+        d.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(root / f, d)
+    return dest
+
+
+def apply_patch(copy_dir: Path, patch: Path) -> None:
+    if not patch.is_file():
+        raise FaultError(f"patch missing: {patch}")
+    head = "\n".join(patch.read_text().splitlines()[:5]).lower()
+    if "deliberate test bug" not in head:
+        raise FaultError(f"{patch.name} does not say in its first lines that it is a deliberate test bug")
+    r = subprocess.run(["patch", "-p1", "--forward", "--batch", "--no-backup-if-mismatch", "-r", "-",
+                        "-i", str(patch)], cwd=copy_dir, capture_output=True, text=True)
+    if r.returncode != 0:
+        raise FaultError(f"{patch.name} does not apply cleanly:\n{r.stdout}\n{r.stderr}")
+
+
+def _run(copy_dir: Path, args: list[str], timeout: float = 1200) -> subprocess.CompletedProcess:
+    env = dict(os.environ)
+    env["PYTHONPATH"] = str(copy_dir)
+    env["CAPSHARE_BUILD"] = str(copy_dir / "build")
+    env["CAPSHARE_SPEC_MD"] = str(paths.SPEC_MD)
+    try:
+        return subprocess.run(args, cwd=copy_dir, env=env, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise FaultError(f"gate timed out after {timeout} s: {' '.join(args)}") from exc
+
+
+PY = sys.executable
+CELL = "ota_cmfb_gatepair"
+
+
+def _gate_cmds(gate: str) -> list[list[str]]:
+    """Commands of one gate, run in a copy. The gate passes when every command exits 0."""
+    m = [PY, "-m", "capshare"]
+    if gate in ("gain", "output_cm"):
+        return [m + ["schematic", "--cell", CELL],
+                m + ["bench", "--cell", CELL, "--view", "sch", "--set", "ci", "--only", "tt_27C_1.80V",
+                     "--netlist", f"build/{CELL}/{CELL}.spice", "--jobs", "1"],
+                m + ["judge", "--cell", CELL, "--set", "ci", "--views", "sch", "--rows", gate, "--no-ledger"]]
+    if gate == "lvs":
+        return [m + ["schematic", "--cell", CELL], m + ["layout", "--cell", CELL],
+                m + ["signoff", "--cell", CELL, "--steps", "lvs"]]
+    if gate in ("drc_magic", "drc_klayout"):
+        return [m + ["layout", "--cell", CELL], m + ["signoff", "--cell", CELL, "--steps", gate]]
+    if gate == "layout_check":
+        return [m + ["layout", "--cell", CELL], m + ["signoff", "--cell", CELL, "--steps", "layout_check"]]
+    if gate == "judge_tests":
+        return [[PY, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", "tests/test_judge.py"]]
+    raise FaultError(f"no gate named {gate}")
+
+
+def run_gate(copy_dir: Path, gate: str) -> dict:
+    t0 = time.time()
+    for cmd in _gate_cmds(gate):
+        r = _run(copy_dir, cmd)
+        if r.returncode != 0:
+            return {"gate": gate, "pass": False, "failed_command": " ".join(cmd[1:]),
+                    "tail": (r.stdout + r.stderr)[-1500:], "seconds": round(time.time() - t0, 1)}
+    return {"gate": gate, "pass": True, "seconds": round(time.time() - t0, 1)}
+
+
+def patch_for(fid: str, gate: str) -> Path:
+    """A fault's patch for one gate: tests/faults/<id>.<gate>.patch where the fault must be
+    planted differently per gate (a short drawn in the layout for LVS, in the schematic for
+    the benches), else tests/faults/<id>.patch."""
+    per_gate = FAULT_DIR / f"{fid}.{gate}.patch"
+    return per_gate if per_gate.is_file() else FAULT_DIR / f"{fid}.patch"
+
+
+def run_fault(fid: str, work: Path, baseline: dict[str, dict]) -> dict:
+    spec = specmod.load()
+    f = spec["faults"][fid]
+    result = {"fault": fid, "what": f["what"], "gates": {}}
+    for gate in f["gate"]:
+        base = baseline.get(gate)
+        if base is None:
+            base = baseline[gate] = run_gate(make_copy(work / "_baseline"), gate)
+        if not base["pass"]:
+            raise FaultError(f"gate {gate} fails on the unpatched copy, so fault {fid} cannot be judged:\n{base}")
+        patch = patch_for(fid, gate)
+        copy_dir = make_copy(work / f"{fid}.{gate}")
+        apply_patch(copy_dir, patch)
+        result["gates"][gate] = dict(run_gate(copy_dir, gate), patch=patch.name)
+    result["caught"] = all(not g["pass"] for g in result["gates"].values())
+    return result
+
+
+def cli(argv) -> int:
+    ap = argparse.ArgumentParser(prog="capshare faults")
+    ap.add_argument("--all", action="store_true")
+    ap.add_argument("--fault", action="append", default=[])
+    a = ap.parse_args(argv)
+    spec = specmod.load()
+    ids = [k for k, v in spec["faults"].items() if v.get("built")] if a.all else a.fault
+    if not ids:
+        print("faults: nothing to run", file=sys.stderr)
+        return 2
+    work = paths.BUILD / "faults"
+    work.mkdir(parents=True, exist_ok=True)
+    baseline: dict[str, dict] = {}
+    summary, rc = {}, 0
+    for fid in ids:
+        try:
+            res = run_fault(fid, work, baseline)
+        except FaultError as exc:
+            res = {"fault": fid, "caught": False, "error": str(exc)}
+        (work / f"{fid}.json").write_text(json.dumps(res, indent=1))
+        summary[fid] = res.get("caught")
+        print(f"fault {fid}: {'caught' if res.get('caught') else 'NOT CAUGHT'}"
+              + (f" ({res['error'][:300]})" if "error" in res else ""))
+        rc |= 0 if res.get("caught") else 1
+    (work / "summary.json").write_text(json.dumps({"faults": summary, "baseline": baseline}, indent=1))
+    return rc

@@ -1,0 +1,107 @@
+"""Run ngspice in batch in a run folder of its own, and read what it printed.
+
+One process per call; the run folder gets a .spiceinit that sets hsa compatibility and
+one thread (set before the first analysis). A run that cannot be read is an error,
+never a pass: a missing binary, a time-out, a non-zero exit, an ngspice error line or a
+missing measurement all raise NgspiceError.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import paths
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+# Lines that mean ngspice did not do what the deck asked.
+_ERROR_PATTERNS = [
+    re.compile(r"^\s*Error", re.I),
+    re.compile(r"could not find a valid modelname", re.I),
+    re.compile(r"unknown subckt", re.I),
+    re.compile(r"no such vector", re.I),
+    re.compile(r"simulation\(s\) aborted", re.I),
+    re.compile(r"doAnalyses: TRAN: Timestep too small", re.I),
+    re.compile(r"singular matrix", re.I),
+    re.compile(r"measure .* failed", re.I),
+]
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+def ngspice_bin() -> str:
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise NgspiceError("ngspice not found on PATH")
+    return exe
+
+
+def lib_line(section: str) -> str:
+    """The .lib line that loads one corner section of the combined sky130 library."""
+    return f".lib {paths.model_lib()} {section}"
+
+
+def run(deck: str, run_dir: Path, name: str = "deck", timeout: float = 600.0,
+        allow: tuple[str, ...] = ()) -> str:
+    """Write `deck` to run_dir/name.spice, run `ngspice -b`, return stdout+stderr.
+
+    `allow` lists regexes of error-looking lines the caller expects and handles itself.
+    """
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    deck_path = run_dir / f"{name}.spice"
+    deck_path.write_text(deck)
+    env = dict(os.environ)
+    env["OMP_NUM_THREADS"] = "1"
+    try:
+        proc = subprocess.run([ngspice_bin(), "-b", deck_path.name], cwd=run_dir,
+                              capture_output=True, text=True, timeout=timeout, env=env)
+    except subprocess.TimeoutExpired as exc:
+        raise NgspiceError(f"ngspice timed out after {timeout} s on {deck_path}") from exc
+    out = proc.stdout + "\n" + proc.stderr
+    (run_dir / f"{name}.out").write_text(out)
+    if proc.returncode != 0:
+        raise NgspiceError(f"ngspice exit {proc.returncode} on {deck_path}:\n{out[-3000:]}")
+    allow_re = [re.compile(a, re.I) for a in allow]
+    for line in out.splitlines():
+        if any(p.search(line) for p in _ERROR_PATTERNS) and not any(a.search(line) for a in allow_re):
+            raise NgspiceError(f"ngspice reported '{line.strip()}' on {deck_path}")
+    return out
+
+
+_KV = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+
+
+def read_values(out: str, prefix: str = "CAPSHARE ") -> dict[str, float]:
+    """Read lines `CAPSHARE name = value` that a control script prints with echo/print.
+
+    Decks print their results as `echo "CAPSHARE name = $&vec"`; anything else is ignored.
+    A name printed twice with different values is an error.
+    """
+    vals: dict[str, float] = {}
+    for line in out.splitlines():
+        if not line.startswith(prefix):
+            continue
+        m = _KV.match(line[len(prefix):])
+        if not m:
+            raise NgspiceError(f"unparsed result line: {line!r}")
+        k, v = m.group(1), float(m.group(2))
+        if k in vals and vals[k] != v:
+            raise NgspiceError(f"result {k} printed twice with different values")
+        vals[k] = v
+    return vals
+
+
+def require(vals: dict[str, float], names) -> None:
+    missing = [n for n in names if n not in vals]
+    if missing:
+        raise NgspiceError(f"missing results: {', '.join(missing)}")

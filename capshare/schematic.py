@@ -1,0 +1,920 @@
+"""The xschem schematic and symbol of a cell, written from the sizing table, and its netlists.
+
+`python -m capshare schematic --cell CELL [--write] [--sizing PATH] [--no-svg]`
+
+  --write   regenerate xschem/CELL.sch and xschem/CELL.sym from the sizing table first.
+
+Then, with or without --write, the command
+  1. reads xschem/CELL.sch and xschem/CELL.sym back and compares every device (symbol,
+     model, W, L, nf, mult, the net of each terminal) and the port list with the table;
+  2. netlists the schematic headless with xschem twice:
+       build/CELL/CELL.spice      simulation netlist (`top_is_subckt 1`): a .subckt with the
+                                  kit's full device lines (ad/as/pd/ps, nrd/nrs, mult= and m=)
+       build/CELL/CELL.sch.spice  LVS netlist (`lvs_netlist 1`)
+     and compares each netlist's devices and .subckt port line with the table;
+  3. exports build/CELL/CELL.svg (xschem's headless SVG plot), unless --no-svg.
+
+Any step that cannot run or whose result cannot be read fails the command (non-zero exit,
+message on stderr): xschem not found, a missing .sch/.sym or output, xschem exit 10 (ERC
+errors) or any other non-zero exit, a symbol that 'IS MISSING', a record xschem skipped, a
+line of the netlist this module does not parse, a port line that differs from the table.
+
+Devices are the kit symbols sky130_fd_pr/nfet_01v8.sym and pfet_01v8.sym. The table's `w` is
+the total width of one unit over its `nf` fingers, which is the kit symbol's `W`; the table's
+`m` (parallel units) is the symbol's `mult`, which the kit symbol writes as `mult=m m=m`.
+The kit symbol's own template gives ad/as/pd/ps/nrd/nrs; the schematic does not override them.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import yaml
+
+from . import paths
+
+XSCHEM_DIR = paths.ROOT / "xschem"
+PROJECT_RC = XSCHEM_DIR / "xschemrc"
+XSCHEM_VERSION_LINE = "xschem version=3.4.7 file_version=1.2"
+
+# Kit models that may appear in a cell, and their kit symbols.
+KIT_MODELS = {
+    "sky130_fd_pr__nfet_01v8": "sky130_fd_pr/nfet_01v8.sym",
+    "sky130_fd_pr__pfet_01v8": "sky130_fd_pr/pfet_01v8.sym",
+}
+PORT_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
+LABEL_SYMBOL = "lab_pin.sym"
+TERMINALS = ("d", "g", "s", "b")
+# Attributes the schematic sets on a device instance; anything else is reported.
+DEVICE_ATTRS = ("name", "W", "L", "nf", "mult", "model", "spiceprefix")
+# Parameters of each netlist kind, as the kit symbol's format / lvs_format write them.
+SIM_PARAMS = ("L", "W", "nf", "ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd", "mult", "m")
+LVS_PARAMS = ("L", "W", "nf", "m")
+
+# Placement grid of the generated schematic (xschem units).
+COL_PITCH = 320
+ROW_PITCH = 170
+WIRE = 20
+REL_TOL = 1e-9
+
+
+class SchematicError(RuntimeError):
+    """The schematic, symbol or a netlist could not be made, read, or does not match the table."""
+
+
+# --------------------------------------------------------------------------- the table
+
+def load_cell(cell: str, sizing_path: Path | None = None) -> dict:
+    """The table's entry of one cell: {'ports': [...], 'devices': {NAME: {...}}, ...}."""
+    sizing_path = Path(sizing_path or paths.SIZING)
+    if not sizing_path.is_file():
+        raise SchematicError(f"sizing table not found: {sizing_path}")
+    try:
+        data = yaml.safe_load(sizing_path.read_text())
+    except yaml.YAMLError as exc:
+        raise SchematicError(f"sizing table {sizing_path} does not parse: {exc}") from exc
+    try:
+        entry = data["cells"][cell]
+    except (TypeError, KeyError) as exc:
+        raise SchematicError(f"cell {cell!r} not in sizing table {sizing_path}") from exc
+    ports = entry.get("ports")
+    devices = entry.get("devices")
+    if not isinstance(ports, list) or not ports or not isinstance(devices, dict) or not devices:
+        raise SchematicError(f"cell {cell!r} in {sizing_path} lacks ports or devices")
+    if len(set(ports)) != len(ports):
+        raise SchematicError(f"cell {cell!r}: repeated port in {ports}")
+    for name, dev in devices.items():
+        for key in ("model", "l", "w", "nf", "m", "group") + TERMINALS:
+            if key not in dev or dev[key] is None:
+                raise SchematicError(f"{cell}.{name}: field {key!r} missing in {sizing_path}")
+        if dev["model"] not in KIT_MODELS:
+            raise SchematicError(f"{cell}.{name}: model {dev['model']!r} is not one of {sorted(KIT_MODELS)}")
+        for key in ("l", "w"):
+            if not isinstance(dev[key], (int, float)) or not dev[key] > 0:
+                raise SchematicError(f"{cell}.{name}: {key}={dev[key]!r} is not a positive number")
+        for key in ("nf", "m"):
+            if not isinstance(dev[key], int) or dev[key] < 1:
+                raise SchematicError(f"{cell}.{name}: {key}={dev[key]!r} is not a positive integer")
+    return entry
+
+
+def port_dirs(entry: dict) -> dict[str, str]:
+    """Direction of each port: 'inout' for a port that is some device's body (a supply rail),
+    'out' for a port whose name starts with OUT, else 'in'. The table may override this with
+    a `port_dirs` mapping."""
+    given = entry.get("port_dirs") or {}
+    bodies = {d["b"] for d in entry["devices"].values()}
+    out = {}
+    for p in entry["ports"]:
+        if p in given:
+            out[p] = given[p]
+        elif p in bodies:
+            out[p] = "inout"
+        elif p.upper().startswith("OUT"):
+            out[p] = "out"
+        else:
+            out[p] = "in"
+        if out[p] not in PORT_SYMBOLS:
+            raise SchematicError(f"port {p}: direction {out[p]!r} not in {sorted(PORT_SYMBOLS)}")
+    return out
+
+
+def fmt_num(x) -> str:
+    """A number as the table holds it, shortest exact form (13.33, 1, 0.5)."""
+    if isinstance(x, int):
+        return str(x)
+    x = float(x)
+    if x.is_integer():
+        return str(int(x))
+    return repr(x)
+
+
+def same_num(a, b) -> bool:
+    try:
+        fa, fb = float(a), float(b)
+    except (TypeError, ValueError):
+        return False
+    return math.isclose(fa, fb, rel_tol=REL_TOL, abs_tol=0.0)
+
+
+# --------------------------------------------------------------------------- xschem files
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_RECORD_FIELDS = {  # record letter -> field kinds after the letter ('b' brace string, 'n' number)
+    "v": "b", "G": "b", "K": "b", "V": "b", "S": "b", "E": "b", "F": "b",
+    "L": "nnnnnb", "B": "nnnnnb", "N": "nnnnb", "C": "bnnnnb", "T": "bnnnnnnb",
+    "A": "nnnnnnb",
+}
+
+
+def _read_records(text: str, where: str) -> list[tuple[str, list[str]]]:
+    """Split an xschem .sch/.sym file into records; brace strings keep their inner text."""
+    recs = []
+    i, n = 0, len(text)
+    while i < n:
+        c = text[i]
+        if c.isspace():
+            i += 1
+            continue
+        if c not in _RECORD_FIELDS and c != "P":
+            line = text[i:text.find("\n", i) if "\n" in text[i:] else n]
+            raise SchematicError(f"{where}: unparsed record starting {line[:60]!r}")
+        i += 1
+        fields: list[str] = []
+        kinds = _RECORD_FIELDS.get(c)
+        k = 0
+        while True:
+            while i < n and text[i] in " \t":
+                i += 1
+            if kinds is not None and k == len(kinds):
+                break
+            if i >= n or text[i] == "\n":
+                if kinds is None:  # P record: variable length, ends with its brace string
+                    raise SchematicError(f"{where}: polygon record without properties")
+                raise SchematicError(f"{where}: record {c} has {k} fields, expects {len(kinds)}")
+            if text[i] == "{":
+                depth, j = 0, i
+                while j < n:
+                    if text[j] == "\\":
+                        j += 2
+                        continue
+                    if text[j] == "{":
+                        depth += 1
+                    elif text[j] == "}":
+                        depth -= 1
+                        if depth == 0:
+                            break
+                    j += 1
+                if j >= n:
+                    raise SchematicError(f"{where}: unclosed brace in record {c}")
+                fields.append(text[i + 1:j])
+                i = j + 1
+                kind = "b"
+            else:
+                j = i
+                while j < n and not text[j].isspace() and text[j] != "{":
+                    j += 1
+                tok = text[i:j]
+                if not re.fullmatch(_NUM, tok):
+                    raise SchematicError(f"{where}: record {c}: {tok!r} is not a number")
+                fields.append(tok)
+                i = j
+                kind = "n"
+            if kinds is not None and kinds[k] != kind:
+                raise SchematicError(f"{where}: record {c}: field {k + 1} has the wrong kind")
+            k += 1
+            if kinds is None and kind == "b":
+                break
+        # the rest of the line must be empty
+        while i < n and text[i] in " \t":
+            i += 1
+        if i < n and text[i] != "\n":
+            raise SchematicError(f"{where}: trailing text after record {c}: {text[i:i + 40]!r}")
+        recs.append((c, fields))
+    return recs
+
+
+def parse_props(s: str) -> dict[str, str]:
+    """xschem attribute string `k=v k2="quoted \\" value"` -> dict."""
+    props: dict[str, str] = {}
+    i, n = 0, len(s)
+    while i < n:
+        if s[i].isspace():
+            i += 1
+            continue
+        j = s.find("=", i)
+        if j < 0:
+            raise SchematicError(f"attribute without '=' in {s!r}")
+        key = s[i:j].strip()
+        if not key or any(ch.isspace() for ch in key):
+            raise SchematicError(f"bad attribute name {key!r} in {s!r}")
+        i = j + 1
+        if i < n and s[i] == '"':
+            j = i + 1
+            buf = []
+            while j < n and s[j] != '"':
+                if s[j] == "\\" and j + 1 < n:
+                    buf.append(s[j + 1])
+                    j += 2
+                    continue
+                buf.append(s[j])
+                j += 1
+            if j >= n:
+                raise SchematicError(f"unclosed quote in {s!r}")
+            val = "".join(buf)
+            i = j + 1
+        else:
+            j = i
+            while j < n and not s[j].isspace():
+                j += 1
+            val = s[i:j]
+            i = j
+        props[key] = val
+    return props
+
+
+def _transform(x0: float, y0: float, rot: int, flip: int, px: float, py: float) -> tuple[float, float]:
+    """Position of symbol point (px, py) for an instance at (x0, y0), as xschem's ROTATION."""
+    x = -px if flip else px
+    y = py
+    if rot == 0:
+        rx, ry = x, y
+    elif rot == 1:
+        rx, ry = -y, x
+    elif rot == 2:
+        rx, ry = -x, -y
+    else:
+        rx, ry = y, -x
+    return (round(x0 + rx, 6), round(y0 + ry, 6))
+
+
+def symbol_pins(sym_path: Path) -> list[dict]:
+    """Pins of a .sym in file order: [{'name', 'dir', 'x', 'y'}] (centre of each pin box)."""
+    sym_path = Path(sym_path)
+    if not sym_path.is_file():
+        raise SchematicError(f"symbol not found: {sym_path}")
+    pins = []
+    for rec, f in _read_records(sym_path.read_text(), str(sym_path)):
+        if rec == "B" and f[0] == "5":
+            p = parse_props(f[5])
+            if "name" not in p:
+                raise SchematicError(f"{sym_path}: pin box without a name")
+            pins.append({"name": p["name"], "dir": p.get("dir", ""),
+                         "x": (float(f[1]) + float(f[3])) / 2, "y": (float(f[2]) + float(f[4])) / 2})
+    if not pins:
+        raise SchematicError(f"{sym_path}: no pins")
+    return pins
+
+
+def kit_symbol_path(sym: str) -> Path:
+    return paths.pdk_dir() / "libs.tech" / "xschem" / sym
+
+
+def parse_sym(path) -> dict:
+    """A cell symbol: {'pins': [(name, dir), ...] in file order, 'type': K type}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SchematicError(f"symbol not found: {path}")
+    recs = _read_records(path.read_text(), str(path))
+    k = [f[0] for r, f in recs if r == "K"]
+    ktype = parse_props(k[0]).get("type", "") if k else ""
+    return {"type": ktype, "pins": [(p["name"], p["dir"]) for p in symbol_pins(path)]}
+
+
+def parse_sch(path) -> dict:
+    """Read a .sch: devices with their attributes and the net of each terminal, and the ports.
+
+    Returns {'devices': {NAME: {'symbol', 'model', 'W', 'L', 'nf', 'mult', 'attrs', 'd', 'g',
+    's', 'b'}}, 'ports': [(lab, 'in'|'out'|'inout'), ...] in file order, 'others': [symbol, ...]
+    (instances that are neither kit devices, labels nor ports), 'texts': [str, ...]}.
+    Nets are found the way xschem connects them: a device pin, wire end or label at the same
+    point, or a point on a wire segment, joins that wire; labels name the joined set.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SchematicError(f"schematic not found: {path}")
+    recs = _read_records(path.read_text(), str(path))
+    if not recs or recs[0][0] != "v":
+        raise SchematicError(f"{path}: not an xschem schematic (no version record first)")
+
+    wires: list[tuple[tuple[float, float], tuple[float, float], str]] = []
+    labels: list[tuple[tuple[float, float], str]] = []
+    ports: list[tuple[str, str]] = []
+    devices: dict[str, dict] = {}
+    pinpoints: list[tuple[str, str, tuple[float, float]]] = []
+    others: list[str] = []
+    texts: list[str] = []
+    pin_cache: dict[str, list[dict]] = {}
+    port_kind = {v: k for k, v in PORT_SYMBOLS.items()}
+
+    for rec, f in recs:
+        if rec == "N":
+            a = (round(float(f[0]), 6), round(float(f[1]), 6))
+            b = (round(float(f[2]), 6), round(float(f[3]), 6))
+            wires.append((a, b, parse_props(f[4]).get("lab", "")))
+        elif rec == "T":
+            texts.append(f[0])
+        elif rec == "C":
+            sym = f[0]
+            x0, y0, rot, flip = float(f[1]), float(f[2]), int(float(f[3])), int(float(f[4]))
+            if rot not in (0, 1, 2, 3) or flip not in (0, 1):
+                raise SchematicError(f"{path}: instance of {sym}: rotation {rot} / flip {flip}")
+            props = parse_props(f[5])
+            base = sym.split("/")[-1]
+            if base == LABEL_SYMBOL or base in port_kind:
+                lab = props.get("lab")
+                if not lab:
+                    raise SchematicError(f"{path}: {sym} at ({x0}, {y0}) without lab=")
+                labels.append(((round(x0, 6), round(y0, 6)), lab))
+                if base in port_kind:
+                    ports.append((lab, port_kind[base]))
+            elif sym in KIT_MODELS.values():
+                name = props.get("name")
+                if not name:
+                    raise SchematicError(f"{path}: {sym} at ({x0}, {y0}) without name=")
+                if name in devices:
+                    raise SchematicError(f"{path}: device name {name} used twice")
+                if sym not in pin_cache:
+                    pin_cache[sym] = symbol_pins(kit_symbol_path(sym))
+                devices[name] = {
+                    "symbol": sym, "model": props.get("model"), "W": props.get("W"),
+                    "L": props.get("L"), "nf": props.get("nf"), "mult": props.get("mult"),
+                    "attrs": props,
+                }
+                for pin in pin_cache[sym]:
+                    term = pin["name"].lower()
+                    pinpoints.append((name, term, _transform(x0, y0, rot, flip, pin["x"], pin["y"])))
+            else:
+                others.append(sym)
+
+    # union-find over wires and points
+    parent: dict = {}
+
+    def find(a):
+        parent.setdefault(a, a)
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+
+    def union(a, b):
+        ra, rb = find(a), find(b)
+        if ra != rb:
+            parent[ra] = rb
+
+    def on_segment(p, a, b):
+        (x, y), (x1, y1), (x2, y2) = p, a, b
+        if (x2 - x1) * (y - y1) - (y2 - y1) * (x - x1) != 0:
+            return False
+        return min(x1, x2) <= x <= max(x1, x2) and min(y1, y2) <= y <= max(y1, y2)
+
+    points = {p for p, _ in labels} | {p for _, _, p in pinpoints}
+    for k, (a, b, _) in enumerate(wires):
+        union(("w", k), a)
+        union(("w", k), b)
+    for k, (a, b, _) in enumerate(wires):
+        for p in points | {q for w in wires for q in w[:2]}:
+            if on_segment(p, a, b):
+                union(("w", k), p)
+    names: dict = {}
+    for p, lab in labels:
+        names.setdefault(find(p), set()).add(lab)
+    for k, (_, _, lab) in enumerate(wires):
+        if lab:
+            names.setdefault(find(("w", k)), set()).add(lab)
+    for name, term, p in pinpoints:
+        labs = names.get(find(p), set())
+        if len(labs) > 1:
+            raise SchematicError(f"{path}: {name}.{term} joins differently named nets {sorted(labs)}")
+        devices[name][term] = next(iter(labs)) if labs else None
+    return {"devices": devices, "ports": ports, "others": others, "texts": texts}
+
+
+# --------------------------------------------------------------------------- writers
+
+def _sym_text(cell: str, entry: dict) -> str:
+    dirs = port_dirs(entry)
+    pbodies = {d["b"] for d in entry["devices"].values() if "pfet" in d["model"]}
+    ports = entry["ports"]
+    left = [p for p in ports if dirs[p] == "in" or (dirs[p] == "inout" and p not in pbodies
+                                                     and not _is_nbody(entry, p))]
+    right = [p for p in ports if dirs[p] == "out"]
+    top = [p for p in ports if dirs[p] == "inout" and p in pbodies]
+    bottom = [p for p in ports if dirs[p] == "inout" and p not in pbodies and _is_nbody(entry, p)]
+    h = 20 * max(len(left), len(right), 2) + 20
+    hh = (h // 2 + 9) // 10 * 10
+    ww = max(80, 20 * max(len(top), len(bottom)) + 40)
+    pos: dict[str, tuple[int, int, int, int]] = {}  # pin centre and stub end
+
+    def spread(n, half):
+        return [-(n - 1) * 10 + 20 * k for k in range(n)]
+    for p, y in zip(left, spread(len(left), hh)):
+        pos[p] = (-ww - 20, y, -ww, y)
+    for p, y in zip(right, spread(len(right), hh)):
+        pos[p] = (ww + 20, y, ww, y)
+    for p, x in zip(top, spread(len(top), ww)):
+        pos[p] = (x, -hh - 20, x, -hh)
+    for p, x in zip(bottom, spread(len(bottom), ww)):
+        pos[p] = (x, hh + 20, x, hh)
+    lines = [
+        f"v {{{XSCHEM_VERSION_LINE}}}",
+        "G {}",
+        "K {type=subcircuit",
+        'format="@name @pinlist @symname"',
+        f'template="name=x1"',
+        "}",
+        "V {}", "S {}", "E {}",
+        f"L 4 {-ww} {-hh} {ww} {-hh} {{}}",
+        f"L 4 {-ww} {hh} {ww} {hh} {{}}",
+        f"L 4 {-ww} {-hh} {-ww} {hh} {{}}",
+        f"L 4 {ww} {-hh} {ww} {hh} {{}}",
+    ]
+    for p in ports:  # file order of the pins = the table's port order = the .subckt order
+        x, y, sx, sy = pos[p]
+        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={p} dir={dirs[p]}}}")
+        lines.append(f"L 7 {x} {y} {sx} {sy} {{}}")
+    for p in ports:
+        x, y, sx, sy = pos[p]
+        if p in left:
+            lines.append(f"T {{{p}}} {sx + 5} {sy - 5} 0 0 0.2 0.2 {{}}")
+        elif p in right:
+            lines.append(f"T {{{p}}} {sx - 5} {sy - 5} 0 1 0.2 0.2 {{}}")
+        elif p in top:
+            lines.append(f"T {{{p}}} {sx - 5} {sy + 5} 1 0 0.2 0.2 {{}}")
+        else:
+            lines.append(f"T {{{p}}} {sx + 5} {sy - 5} 3 0 0.2 0.2 {{}}")
+    lines.append(f"T {{@symname}} 0 -10 0 0 0.25 0.25 {{hcenter=true}}")
+    lines.append(f"T {{@name}} {-ww} {-hh - 35} 0 0 0.2 0.2 {{}}")
+    return "\n".join(lines) + "\n"
+
+
+def _is_nbody(entry: dict, net: str) -> bool:
+    return any(d["b"] == net and "nfet" in d["model"] for d in entry["devices"].values())
+
+
+def _sch_text(cell: str, entry: dict, sizing_path: Path) -> str:
+    dirs = port_dirs(entry)
+    try:
+        table_name = str(Path(sizing_path).resolve().relative_to(paths.ROOT))
+    except ValueError:
+        table_name = str(sizing_path)
+    out = [f"v {{{XSCHEM_VERSION_LINE}}}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    title = entry.get("title", cell)
+    note = (f"{cell}: {title}\n"
+            f"Written by capshare.schematic from the sizing table {table_name}.\n"
+            f"Regenerate with: python -m capshare schematic --cell {cell} --write\n"
+            f"Sizes and nets come from the table; edits made here are overwritten.\n"
+            f"W = total width of one unit over its nf fingers (um), L (um), mult = parallel units.")
+    out.append(f"T {{{_esc(note)}}} -400 -330 0 0 0.3 0.3 {{}}")
+    # ports: one column at the left, in the table's order
+    out.append("T {ports} -400 -120 0 0 0.3 0.3 {}")
+    for k, p in enumerate(entry["ports"]):
+        sym = PORT_SYMBOLS[dirs[p]]
+        out.append(f"C {{{sym}}} -300 {-60 + 40 * k} 0 0 {{name=p{k + 1} lab={p}}}")
+    # devices: one column per group, groups in the table's order of first appearance
+    groups: dict[str, list[str]] = {}
+    for name, dev in entry["devices"].items():
+        groups.setdefault(str(dev["group"]), []).append(name)
+    nlab = 0
+    pins_by_sym = {sym: {p["name"].lower(): (p["x"], p["y"]) for p in symbol_pins(kit_symbol_path(sym))}
+                   for sym in KIT_MODELS.values()}
+    for col, (group, names) in enumerate(groups.items()):
+        x0 = col * COL_PITCH
+        out.append(f"T {{group {_esc(group)}}} {x0 - 100} -120 0 0 0.3 0.3 {{}}")
+        for row, name in enumerate(names):
+            dev = entry["devices"][name]
+            sym = KIT_MODELS[dev["model"]]
+            y0 = row * ROW_PITCH
+            model = dev["model"].split("__", 1)[1]
+            attrs = (f"name={name}\nW={fmt_num(dev['w'])}\nL={fmt_num(dev['l'])}\n"
+                     f"nf={fmt_num(dev['nf'])}\nmult={fmt_num(dev['m'])}\n"
+                     f"model={model}\nspiceprefix=X\n")
+            out.append(f"C {{{sym}}} {x0} {y0} 0 0 {{{attrs}}}")
+            for term in TERMINALS:
+                px, py = pins_by_sym[sym][term]
+                ax, ay = x0 + px, y0 + py
+                net = dev[term]
+                nlab += 1
+                if term == "g":      # gate: wire to the left, label text to the left
+                    bx, by, rot, flip = ax - WIRE, ay, 0, 0
+                elif term == "b":    # body: wire to the right, label text to the right
+                    bx, by, rot, flip = ax + WIRE, ay, 0, 1
+                elif py < 0:         # upper channel terminal: wire up, label text to the right
+                    bx, by, rot, flip = ax, ay - WIRE, 0, 1
+                else:                # lower channel terminal: wire down, label text to the right
+                    bx, by, rot, flip = ax, ay + WIRE, 0, 1
+                out.append(f"N {_n(ax)} {_n(ay)} {_n(bx)} {_n(by)} {{lab={net}}}")
+                out.append(f"C {{{LABEL_SYMBOL}}} {_n(bx)} {_n(by)} {rot} {flip} "
+                           f"{{name=l{nlab} sig_type=std_logic lab={net}}}")
+            out.append(f"T {{{_esc(str(dev.get('role', '')))}}} {x0 - 100} {y0 + 62} 0 0 0.15 0.15 "
+                       f"{{layer=8}}")
+    return "\n".join(out) + "\n"
+
+
+def _n(x: float) -> str:
+    return fmt_num(round(float(x), 6))
+
+
+def _esc(s: str) -> str:
+    return s.replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}")
+
+
+def write_schematic(cell: str, sizing_path=None, out_dir=None) -> tuple[Path, Path]:
+    """Write xschem/CELL.sch and xschem/CELL.sym (or into out_dir) from the sizing table."""
+    sizing_path = Path(sizing_path or paths.SIZING)
+    entry = load_cell(cell, sizing_path)
+    out_dir = Path(out_dir or XSCHEM_DIR)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    sym = out_dir / f"{cell}.sym"
+    sch = out_dir / f"{cell}.sch"
+    sym.write_text(_sym_text(cell, entry))
+    sch.write_text(_sch_text(cell, entry, sizing_path))
+    return sch, sym
+
+
+# --------------------------------------------------------------------------- checks against the table
+
+def compare_sch(parsed: dict, entry: dict) -> list[str]:
+    """Differences between a parsed schematic and the table's entry (empty: they agree)."""
+    bad = []
+    tdev, sdev = entry["devices"], parsed["devices"]
+    for name in sorted(set(tdev) - set(sdev)):
+        bad.append(f"{name}: in the table, not in the schematic")
+    for name in sorted(set(sdev) - set(tdev)):
+        bad.append(f"{name}: in the schematic, not in the table")
+    for name in sorted(set(tdev) & set(sdev)):
+        t, s = tdev[name], sdev[name]
+        if s["symbol"] != KIT_MODELS[t["model"]]:
+            bad.append(f"{name}: symbol {s['symbol']} for model {t['model']}")
+        if "sky130_fd_pr__" + str(s["model"]) != t["model"]:
+            bad.append(f"{name}: model={s['model']}, table {t['model']}")
+        for sk, tk in (("W", "w"), ("L", "l"), ("nf", "nf"), ("mult", "m")):
+            if not same_num(s[sk], t[tk]):
+                bad.append(f"{name}: {sk}={s[sk]}, table {tk}={t[tk]}")
+        if s["attrs"].get("spiceprefix") != "X":
+            bad.append(f"{name}: spiceprefix={s['attrs'].get('spiceprefix')}, expected X")
+        extra = sorted(set(s["attrs"]) - set(DEVICE_ATTRS))
+        if extra:
+            bad.append(f"{name}: attributes not written from the table: {extra}")
+        for term in TERMINALS:
+            if s.get(term) != t[term]:
+                bad.append(f"{name}.{term}: net {s.get(term)}, table {t[term]}")
+    if parsed["others"]:
+        bad.append(f"instances that are neither kit devices, labels nor ports: {parsed['others']}")
+    dirs = port_dirs(entry)
+    sports = [p for p, _ in parsed["ports"]]
+    if sorted(sports) != sorted(entry["ports"]) or len(sports) != len(set(sports)):
+        bad.append(f"ports {sports}, table {entry['ports']}")
+    for p, kind in parsed["ports"]:
+        if p in dirs and kind != dirs[p]:
+            bad.append(f"port {p}: {kind} pin, expected {dirs[p]}")
+    return bad
+
+
+def compare_sym(sym: dict, entry: dict) -> list[str]:
+    bad = []
+    names = [n for n, _ in sym["pins"]]
+    if names != list(entry["ports"]):
+        bad.append(f"symbol pins {names}, table port order {entry['ports']}")
+    dirs = port_dirs(entry)
+    for n, d in sym["pins"]:
+        if n in dirs and d != dirs[n]:
+            bad.append(f"symbol pin {n}: dir={d}, expected {dirs[n]}")
+    if sym["type"] != "subcircuit":
+        bad.append(f"symbol type {sym['type']!r}, expected 'subcircuit'")
+    return bad
+
+
+def check_schematic(cell: str, sizing_path=None, sch_dir=None) -> list[str]:
+    """Compare xschem/CELL.sch and .sym with the table; raises if a file can't be read."""
+    entry = load_cell(cell, sizing_path)
+    sch_dir = Path(sch_dir or XSCHEM_DIR)
+    bad = compare_sch(parse_sch(sch_dir / f"{cell}.sch"), entry)
+    bad += compare_sym(parse_sym(sch_dir / f"{cell}.sym"), entry)
+    return bad
+
+
+# --------------------------------------------------------------------------- netlists
+
+def read_spice(spice_path, cell: str) -> dict:
+    """Parse a netlist xschem wrote: {'ports': [...], 'devices': {INST: {'nodes', 'model',
+    'params'}}}. Any line that is not a comment, the .subckt/.ends of `cell`, or an X device
+    line of 4 nodes, a model and key=value parameters raises SchematicError."""
+    spice_path = Path(spice_path)
+    if not spice_path.is_file():
+        raise SchematicError(f"netlist not found: {spice_path}")
+    text = spice_path.read_text()
+    if "IS MISSING" in text:
+        miss = [ln.strip() for ln in text.splitlines() if "IS MISSING" in ln]
+        raise SchematicError(f"{spice_path}: symbol missing: {miss}")
+    lines: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            if not lines:
+                raise SchematicError(f"{spice_path}: continuation line first")
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    ports = None
+    devices: dict[str, dict] = {}
+    inside = ended = False
+    for ln in lines:
+        s = ln.strip()
+        if not s or s.startswith("*"):
+            continue
+        tok = _spice_tokens(s)
+        head = tok[0].lower()
+        if head == ".subckt":
+            if inside or ports is not None or len(tok) < 2 or tok[1] != cell:
+                raise SchematicError(f"{spice_path}: unexpected line {s!r}")
+            if any("=" in t for t in tok[2:]):
+                raise SchematicError(f"{spice_path}: parameters on the .subckt line: {s!r}")
+            ports = tok[2:]
+            inside = True
+        elif head == ".ends":
+            if not inside:
+                raise SchematicError(f"{spice_path}: .ends without .subckt")
+            inside, ended = False, True
+        elif head == ".end" and ended:
+            continue
+        elif inside and head.startswith("x"):
+            nodes, params, model = [], {}, None
+            for t in tok[1:]:
+                if "=" in t:
+                    k, v = t.split("=", 1)
+                    if k in params:
+                        raise SchematicError(f"{spice_path}: {tok[0]}: {k} given twice")
+                    params[k] = v
+                elif params:
+                    raise SchematicError(f"{spice_path}: {tok[0]}: positional {t!r} after parameters")
+                else:
+                    nodes.append(t)
+            if len(nodes) != 5:
+                raise SchematicError(f"{spice_path}: {tok[0]}: expects 4 nodes and a model: {s!r}")
+            model = nodes.pop()
+            if tok[0] in devices:
+                raise SchematicError(f"{spice_path}: {tok[0]} twice")
+            devices[tok[0]] = {"nodes": nodes, "model": model, "params": params}
+        else:
+            raise SchematicError(f"{spice_path}: unparsed line {s!r}")
+    if ports is None or not ended:
+        raise SchematicError(f"{spice_path}: no complete .subckt {cell}")
+    return {"ports": ports, "devices": devices}
+
+
+def _spice_tokens(s: str) -> list[str]:
+    """Split a SPICE line on blanks, keeping quoted 'expr' values (with spaces) whole."""
+    out, cur, q = [], "", False
+    for ch in s:
+        if ch == "'":
+            q = not q
+            cur += ch
+        elif ch.isspace() and not q:
+            if cur:
+                out.append(cur)
+            cur = ""
+        else:
+            cur += ch
+    if q:
+        raise SchematicError(f"unclosed quote in {s!r}")
+    if cur:
+        out.append(cur)
+    return out
+
+
+def subckt_ports(spice_path, cell: str) -> list[str]:
+    """The ports of `.subckt cell ...` in a netlist, in order."""
+    return read_spice(spice_path, cell)["ports"]
+
+
+def eval_param(expr: str, params: dict) -> float:
+    """Value of a netlist parameter: a number, or a kit expression such as
+    'int((nf+1)/2) * W/nf * 0.29' in the line's own W and nf."""
+    e = expr.strip()
+    if e.startswith("'") and e.endswith("'"):
+        e = e[1:-1]
+    try:
+        return float(e)
+    except ValueError:
+        pass
+    if not re.fullmatch(r"[\w\s\.\+\-\*/\(\)]+", e):
+        raise SchematicError(f"expression {expr!r} not understood")
+    env = {"int": int, "W": float(params["W"]), "nf": float(params["nf"]), "L": float(params["L"])}
+    names = set(re.findall(r"[A-Za-z_]\w*", e))
+    if not names <= set(env):
+        raise SchematicError(f"expression {expr!r} uses {sorted(names - set(env))}")
+    return float(eval(e, {"__builtins__": {}}, env))  # noqa: S307 - checked charset and names
+
+
+def compare_netlist(parsed: dict, entry: dict, lvs: bool) -> list[str]:
+    """Differences between a netlist's devices and ports and the table (empty: they agree)."""
+    bad = []
+    if parsed["ports"] != list(entry["ports"]):
+        bad.append(f".subckt ports {parsed['ports']}, table {entry['ports']}")
+    want = {"X" + n: d for n, d in entry["devices"].items()}
+    for inst in sorted(set(want) - set(parsed["devices"])):
+        bad.append(f"{inst}: in the table, not in the netlist")
+    for inst in sorted(set(parsed["devices"]) - set(want)):
+        bad.append(f"{inst}: in the netlist, not in the table")
+    expect_params = LVS_PARAMS if lvs else SIM_PARAMS
+    for inst in sorted(set(want) & set(parsed["devices"])):
+        t, d = want[inst], parsed["devices"][inst]
+        p = d["params"]
+        if d["nodes"] != [t[k] for k in TERMINALS]:
+            bad.append(f"{inst}: nodes {d['nodes']}, table {[t[k] for k in TERMINALS]}")
+        if d["model"] != t["model"]:
+            bad.append(f"{inst}: model {d['model']}, table {t['model']}")
+        if sorted(p) != sorted(expect_params):
+            bad.append(f"{inst}: parameters {sorted(p)}, expected {sorted(expect_params)}")
+            continue
+        for k, tk in (("W", "w"), ("L", "l"), ("nf", "nf"), ("m", "m")) + ((() if lvs else (("mult", "m"),))):
+            if not same_num(p[k], t[tk]):
+                bad.append(f"{inst}: {k}={p[k]}, table {tk}={t[tk]}")
+        if not lvs:
+            for k in ("ad", "as", "pd", "ps"):
+                try:
+                    v = eval_param(p[k], p)
+                except SchematicError as exc:
+                    bad.append(f"{inst}: {k}: {exc}")
+                    continue
+                if not (v > 0 and math.isfinite(v)):
+                    bad.append(f"{inst}: {k}={p[k]} evaluates to {v}")
+    return bad
+
+
+def xschem_bin() -> str:
+    exe = shutil.which("xschem")
+    if exe is None:
+        raise SchematicError("xschem not found on PATH")
+    return exe
+
+
+def _xschem_env(run_dir: Path) -> dict:
+    home = run_dir / "home"
+    home.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ)
+    env["HOME"] = str(home)
+    env["PDK_ROOT"] = str(paths.PDK_ROOT)
+    env["PDK"] = paths.PDK
+    env.pop("DISPLAY", None)
+    return env
+
+
+_BAD_OUTPUT = [
+    re.compile(r"IS MISSING"),
+    re.compile(r"SKIP RECORD"),
+    re.compile(r"malformed", re.I),
+    re.compile(r"unable to open", re.I),
+    re.compile(r"^\s*Error", re.I | re.M),
+    re.compile(r"couldn't read file", re.I),
+    re.compile(r"not found", re.I),
+]
+
+
+def judge_run(rc: int, output: str, produced: Path, what: str) -> None:
+    """Raise SchematicError unless an xschem run wrote `produced` cleanly."""
+    if rc == 10:
+        raise SchematicError(f"{what}: xschem exit 10 (ERC errors):\n{_tail(output)}")
+    if rc != 0:
+        raise SchematicError(f"{what}: xschem exit {rc}:\n{_tail(output)}")
+    for pat in _BAD_OUTPUT:
+        m = pat.search(output)
+        if m:
+            line = output[output.rfind("\n", 0, m.start()) + 1:].split("\n", 1)[0]
+            raise SchematicError(f"{what}: xschem said {line.strip()!r}")
+    if not Path(produced).is_file() or Path(produced).stat().st_size == 0:
+        raise SchematicError(f"{what}: xschem wrote no {produced}")
+
+
+def _tail(s: str, n: int = 2000) -> str:
+    return s[-n:]
+
+
+def _run_xschem(args: list[str], run_dir: Path, timeout: float = 60.0) -> tuple[int, str]:
+    rc_file = PROJECT_RC
+    if not rc_file.is_file():
+        raise SchematicError(f"project xschemrc not found: {rc_file}")
+    cmd = [xschem_bin(), "--rcfile", str(rc_file), "-x", "-q", "-r"] + args
+    try:
+        proc = subprocess.run(cmd, cwd=run_dir, env=_xschem_env(run_dir), capture_output=True,
+                              text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired as exc:
+        raise SchematicError(f"xschem timed out after {timeout} s: {' '.join(cmd)}") from exc
+    out = proc.stdout + "\n" + proc.stderr
+    (run_dir / "xschem.log").write_text(" ".join(cmd) + "\n" + out)
+    return proc.returncode, out
+
+
+def netlist(cell: str, lvs: bool = False, sch_dir=None, out_dir=None, sizing_path=None) -> Path:
+    """Netlist sch_dir/CELL.sch (default xschem/) headless into out_dir (default build/CELL/):
+    CELL.spice (simulation, top_is_subckt) or CELL.sch.spice (lvs_netlist). Returns the path.
+
+    Raises SchematicError on a missing tool or file, xschem exit 10 or other failure, a
+    missing symbol, a missing output, or a .subckt port line other than the table's order."""
+    sch_dir = Path(sch_dir or XSCHEM_DIR)
+    out_dir = Path(out_dir or paths.cell_build(cell))
+    sch = sch_dir / f"{cell}.sch"
+    sym = sch_dir / f"{cell}.sym"
+    for f in (sch, sym):
+        if not f.is_file():
+            raise SchematicError(f"not found: {f}")
+    entry = load_cell(cell, sizing_path)
+    name = f"{cell}.sch.spice" if lvs else f"{cell}.spice"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    run_dir = out_dir / ("xschem_lvs" if lvs else "xschem_sim")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    target = out_dir / name
+    if target.exists():
+        target.unlink()
+    mode = "set lvs_netlist 1" if lvs else "set lvs_netlist 0; set top_is_subckt 1"
+    rc, out = _run_xschem(["-n", "-s", "-o", str(out_dir.resolve()), "-N", name,
+                           "--tcl", f"set undo_type memory; {mode}", str(sch.resolve())], run_dir)
+    what = f"{'LVS' if lvs else 'simulation'} netlist of {sch}"
+    judge_run(rc, out, target, what)
+    ports = subckt_ports(target, cell)
+    if ports != list(entry["ports"]):
+        raise SchematicError(f"{what}: .subckt ports {ports} differ from the table's order {entry['ports']}")
+    return target
+
+
+def export_svg(cell: str, sch_dir=None, out_dir=None) -> Path:
+    sch_dir = Path(sch_dir or XSCHEM_DIR)
+    out_dir = Path(out_dir or paths.cell_build(cell))
+    sch = sch_dir / f"{cell}.sch"
+    if not sch.is_file():
+        raise SchematicError(f"not found: {sch}")
+    run_dir = out_dir / "xschem_svg"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    target = (out_dir / f"{cell}.svg").resolve()
+    if target.exists():
+        target.unlink()
+    rc, out = _run_xschem(["--svg", "--plotfile", str(target), "--tcl", "set undo_type memory",
+                           str(sch.resolve())], run_dir)
+    judge_run(rc, out, target, f"SVG of {sch}")
+    return target
+
+
+# --------------------------------------------------------------------------- command line
+
+def cli(argv) -> int:
+    ap = argparse.ArgumentParser(prog="python -m capshare schematic",
+                                 description="xschem schematic/symbol from the sizing table, and netlists")
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--write", action="store_true", help="regenerate the .sch and .sym from the table")
+    ap.add_argument("--sizing", default=None, help="sizing table (default design/sizing.yaml)")
+    ap.add_argument("--no-svg", action="store_true", help="skip the SVG export")
+    args = ap.parse_args(argv)
+    try:
+        if args.write:
+            sch, sym = write_schematic(args.cell, args.sizing)
+            print(f"wrote {sch} and {sym}")
+        bad = check_schematic(args.cell, args.sizing)
+        if bad:
+            print(f"FAIL: xschem/{args.cell}.sch/.sym disagree with the sizing table:", file=sys.stderr)
+            for b in bad:
+                print("  " + b, file=sys.stderr)
+            return 1
+        entry = load_cell(args.cell, args.sizing)
+        print(f"schematic and symbol agree with the table: {len(entry['devices'])} devices, "
+              f"ports {' '.join(entry['ports'])}")
+        for lvs in (False, True):
+            path = netlist(args.cell, lvs=lvs, sizing_path=args.sizing)
+            bad = compare_netlist(read_spice(path, args.cell), entry, lvs)
+            if bad:
+                print(f"FAIL: {path} disagrees with the sizing table:", file=sys.stderr)
+                for b in bad:
+                    print("  " + b, file=sys.stderr)
+                return 1
+            print(f"{'LVS' if lvs else 'simulation'} netlist {path}: matches the table")
+        if not args.no_svg:
+            print(f"SVG {export_svg(args.cell)}")
+    except SchematicError as exc:
+        print(f"FAIL: {exc}", file=sys.stderr)
+        return 1
+    return 0

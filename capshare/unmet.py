@@ -1,0 +1,148 @@
+"""The list of unmet figures: `python -m capshare unmet`.
+
+One list, printed at the end of every CI run. It holds
+  - every binding row of a built cell that is not met, with the best figure reached, the
+    condition and the run that made it (from the study's datasheet, reports/<cell>.json,
+    and this run's CI-set judgement, build/<cell>/judge-ci.json, when there is one);
+  - every row, cell, bench and planted fault of the specification not built yet;
+  - open findings recorded in reports/findings.yaml (things seen that could not be mended).
+Stretch rows are printed below the list, measured or not, and gate nothing.
+The list is empty only when all is built and met. It never fails CI by itself; it exits
+non-zero only when it cannot be made (a missing or garbled table or report).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import yaml
+
+from . import paths, spec as specmod
+
+
+class UnmetError(RuntimeError):
+    pass
+
+
+def _load_json(path: Path) -> dict | None:
+    if not path.is_file():
+        return None
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as exc:
+        raise UnmetError(f"garbled report {path}: {exc}") from exc
+
+
+def _fmt(v) -> str:
+    if isinstance(v, (int, float)):
+        return f"{v:.4g}"
+    return str(v)
+
+
+def row_status(report: dict | None, row_id: str) -> dict | None:
+    """A row's judgement from a judge report: {'met': bool, 'views': {view: {...}}} or None."""
+    if report is None:
+        return None
+    rows = report.get("rows")
+    if not isinstance(rows, dict):
+        raise UnmetError("judge report has no 'rows' section")
+    return rows.get(row_id)
+
+
+def describe_miss(row: dict, status: dict | None, where: str) -> str | None:
+    """One line for a binding row that is not met in a report, or None when it is met."""
+    if status is None:
+        return f"{row['id']} ({row['title']}): not run in {where}"
+    if status.get("met") is True:
+        return None
+    parts = []
+    for view, v in sorted((status.get("views") or {}).items()):
+        if v.get("verdict") == "pass":
+            continue
+        if v.get("worst_value") is None:
+            parts.append(f"{view}: {v.get('verdict', 'not run')}")
+        else:
+            parts.append(f"{view}: best reached {_fmt(v['worst_value'])} {row['unit']} at worst condition "
+                         f"{v.get('worst_condition')} (margin {_fmt(v.get('margin'))}, run {v.get('run')})")
+    lim = row["limit"]
+    lim_txt = ", ".join(f"{k} {v}" for k, v in lim.items()) if lim else "no limit given"
+    return f"{row['id']} ({row['title']}; the specification's limit {lim_txt} {row['unit']}): " + "; ".join(parts or ["not met"])
+
+
+def build_list(spec: dict | None = None, reports_dir: Path | None = None,
+               build_dir: Path | None = None, faults_dir: Path | None = None) -> tuple[list[str], list[str]]:
+    """Return (unmet lines, stretch lines)."""
+    spec = spec or specmod.load()
+    reports_dir = Path(reports_dir or paths.REPORTS)
+    build_dir = Path(build_dir or paths.BUILD)
+    faults_dir = Path(faults_dir or paths.ROOT / "tests" / "faults")
+    unmet: list[str] = []
+    stretch: list[str] = []
+
+    for cell, c in spec["cells"].items():
+        rows = [r for r in spec["rows"] if cell in r["applies_to"]]
+        if not c.get("built"):
+            unmet.append(f"NOT BUILT cell {cell}: {c['title']} (rows: {', '.join(r['id'] for r in rows) or 'none'})")
+            continue
+        study = _load_json(reports_dir / f"{cell}.json")
+        ci = _load_json(build_dir / cell / "judge-ci.json")
+        for r in rows:
+            if r["kind"] == "stretch":
+                st = row_status(study, r["id"])
+                if st is None or not st.get("views"):
+                    unmet.append(f"NOT BUILT row {r['id']} ({r['title']}, stretch) of {cell}: no bench measures it yet")
+                else:
+                    stretch.append(f"{cell} {r['id']}: " + (describe_miss(r, st, 'the study') or "met"))
+                continue
+            for label, rep in (("the study (reports)", study), ("this CI run", ci)):
+                if label == "this CI run" and rep is None:
+                    continue
+                line = describe_miss(r, row_status(rep, r["id"]), label)
+                if line:
+                    unmet.append(f"UNMET {cell} [{label}] {line}")
+
+    for b, d in spec["benches"].items():
+        if not d.get("built"):
+            unmet.append(f"NOT BUILT bench {b}: {d['what']}")
+
+    for f, d in spec["faults"].items():
+        if not d.get("built"):
+            unmet.append(f"NOT BUILT planted fault {f}: {d['what']} (caught by {', '.join(d['gate'])})")
+            continue
+        for gate in d["gate"]:
+            if not ((faults_dir / f"{f}.{gate}.patch").is_file() or (faults_dir / f"{f}.patch").is_file()):
+                unmet.append(f"MISSING planted fault {f} for gate {gate}: the table says built but "
+                             f"tests/faults has no {f}.{gate}.patch or {f}.patch")
+
+    findings = reports_dir / "findings.yaml"
+    if findings.is_file():
+        items = yaml.safe_load(findings.read_text()) or []
+        if not isinstance(items, list):
+            raise UnmetError(f"garbled {findings}")
+        for it in items:
+            unmet.append(f"FINDING {it.get('id', '?')}: {it.get('text', it)}")
+    return unmet, stretch
+
+
+def cli(argv) -> int:
+    ap = argparse.ArgumentParser(prog="capshare unmet")
+    ap.add_argument("--json", help="also write the list to this file")
+    a = ap.parse_args(argv)
+    try:
+        unmet, stretch = build_list()
+    except (UnmetError, specmod.SpecError, OSError, yaml.YAMLError) as exc:
+        print(f"unmet: cannot make the list: {exc}", file=sys.stderr)
+        return 1
+    print(f"==== The list of unmet figures: {len(unmet)} item(s) ====")
+    for line in unmet:
+        print(f"- {line}")
+    if not unmet:
+        print("(empty: every row, cell, bench and fault of the specification is built and met)")
+    print(f"==== Stretch rows (measured and printed; they gate nothing): {len(stretch)} ====")
+    for line in stretch:
+        print(f"- {line}")
+    if a.json:
+        Path(a.json).write_text(json.dumps({"unmet": unmet, "stretch": stretch}, indent=1))
+    return 0

@@ -1,0 +1,123 @@
+"""The specification's table (spec/specification.yaml) against the specification's text.
+
+The text is read from the shared specification; every limit, side, unit, condition and
+the Monte Carlo count must agree. Mutated copies of the table must be caught.
+"""
+import copy
+import itertools
+
+import pytest
+
+from capshare import paths, spec
+
+
+@pytest.fixture(scope="module")
+def text():
+    assert paths.SPEC_MD.is_file(), f"the specification's text is missing: {paths.SPEC_MD}"
+    return paths.SPEC_MD.read_text()
+
+
+@pytest.fixture(scope="module")
+def table():
+    return spec.load()
+
+
+def test_table_matches_text(text, table):
+    assert spec.compare(text, table) == []
+
+
+def _row(t, rid):
+    return next(r for r in t["rows"] if r["id"] == rid)
+
+
+MUTATIONS = [
+    ("gain eased", lambda t: _row(t, "gain")["limit"].update(min=54.0)),
+    ("gain side swapped", lambda t: _row(t, "gain").update(limit={"max": 55.0})),
+    ("gain unit", lambda t: _row(t, "gain").update(unit="V")),
+    ("pm eased", lambda t: _row(t, "phase_margin")["limit"].update(min=59.0)),
+    ("settling eased", lambda t: _row(t, "settling")["limit"].update(max=46.0)),
+    ("settling step", lambda t: _row(t, "settling").update(step_V=0.4)),
+    ("settling accuracy", lambda t: _row(t, "settling").update(accuracy_pct=1.0)),
+    ("cm window widened", lambda t: _row(t, "output_cm")["limit"].update(halfwidth=0.041)),
+    ("cm window centre", lambda t: _row(t, "output_cm")["limit"].update(centre=0.91)),
+    ("cm vod", lambda t: _row(t, "output_cm").update(vod_V=0.7)),
+    ("current eased", lambda t: _row(t, "supply_current")["limit"].update(max=401.0)),
+    ("current unit", lambda t: _row(t, "supply_current").update(unit="mA")),
+    ("sndr eased", lambda t: _row(t, "sndr")["limit"].update(min=71.0)),
+    ("sndr band", lambda t: _row(t, "sndr").update(band_kHz=10)),
+    ("pm load", lambda t: _row(t, "phase_margin").update(load_pF=2)),
+    ("stretch made binding", lambda t: _row(t, "cmrr").update(kind="binding")),
+    ("binding made stretch", lambda t: _row(t, "gain").update(kind="stretch")),
+    ("psrr freq", lambda t: _row(t, "psrr").update(freq_kHz=10)),
+    ("area eased", lambda t: _row(t, "area")["limit"].update(max=0.03)),
+    ("row removed", lambda t: t["rows"].remove(_row(t, "psrr"))),
+    ("row added", lambda t: t["rows"].append({"id": "extra", "kind": "binding", "title": "slew rate",
+                                               "limit": {"min": 1}, "unit": "V/us", "applies_to": []})),
+    ("corner dropped", lambda t: t["conditions"]["corners"].remove("fs")),
+    ("cold end", lambda t: t["conditions"].update(temperatures_C=[-30, 27, 125])),
+    ("hot end", lambda t: t["conditions"].update(temperatures_C=[-40, 27, 126])),
+    ("low supply", lambda t: t["conditions"].update(supplies_V=[1.63, 1.8, 1.98])),
+    ("high supply", lambda t: t["conditions"].update(supplies_V=[1.62, 1.8, 1.97])),
+    ("mc runs", lambda t: t["conditions"]["monte_carlo"].update(runs=39)),
+    ("clock", lambda t: t["system"].update(clock_MHz=8.0)),
+    ("osr", lambda t: t["system"].update(osr=256)),
+    ("cvc amplitude", lambda t: t["stimulus"].update(cvc_sine_fF=40)),
+    ("cvc bin", lambda t: t["stimulus"].update(cvc_bin_near_Hz=870)),
+]
+
+
+@pytest.mark.parametrize("name,mutate", MUTATIONS, ids=[m[0] for m in MUTATIONS])
+def test_mutated_table_is_caught(text, table, name, mutate):
+    t = copy.deepcopy(table)
+    mutate(t)
+    assert spec.compare(text, t), f"mutation '{name}' was not caught"
+
+
+def test_garbled_text_fails(text, table):
+    garbled = text.replace("2. Binding rows for each variant", "2. Rows for each variant")
+    with pytest.raises(spec.SpecError):
+        spec.compare(garbled, table)
+    with pytest.raises(spec.SpecError):
+        spec.parse_text(text.replace(">= 55 dB", ">= fifty-five dB"))
+    with pytest.raises(spec.SpecError):
+        spec.parse_text("")
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(spec.SpecError):
+        spec.load(tmp_path / "nope.yaml")
+    bad = tmp_path / "bad.yaml"
+    bad.write_text("rows: [\n")
+    with pytest.raises(Exception):
+        spec.load(bad)
+    partial = tmp_path / "partial.yaml"
+    partial.write_text("rows: []\n")
+    with pytest.raises(spec.SpecError):
+        spec.load(partial)
+
+
+def test_ci_subset(table):
+    """CI runs typical plus at least two extreme corners, all inside the full grid, and a
+    short fixed-seed Monte Carlo on a mismatch section."""
+    cond = table["conditions"]
+    ci = table["ci"]["conditions"]
+    grid = set(itertools.product(cond["corners"], cond["temperatures_C"], cond["supplies_V"]))
+    keys = [(c["corner"], c["temp_C"], c["vdd_V"]) for c in ci]
+    assert all(k in grid for k in keys)
+    nom = cond["nominal"]
+    assert (nom["corner"], nom["temp_C"], nom["vdd_V"]) in keys
+    t_ext = (min(cond["temperatures_C"]), max(cond["temperatures_C"]))
+    v_ext = (min(cond["supplies_V"]), max(cond["supplies_V"]))
+    extremes = [k for k in keys if k[0] != "tt" and k[1] in t_ext and k[2] in v_ext]
+    assert len(extremes) >= 2
+    mc, cimc = cond["monte_carlo"], table["ci"]["monte_carlo"]
+    assert 0 < cimc["runs"] < mc["runs"]
+    assert isinstance(mc["seed"], int) and cimc["seed"] == mc["seed"]
+    assert mc["section"].endswith("_mm") and cimc["section"].endswith("_mm")
+
+
+def test_every_row_has_cells_and_every_cell_is_named(table):
+    for r in table["rows"]:
+        assert r["applies_to"], r["id"]
+        for c in r["applies_to"]:
+            assert c in table["cells"], (r["id"], c)
