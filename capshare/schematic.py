@@ -405,9 +405,7 @@ def parse_sch(path) -> dict:
     names: dict = {}
     for p, lab in labels:
         names.setdefault(find(p), set()).add(lab)
-    for k, (_, _, lab) in enumerate(wires):
-        if lab:
-            names.setdefault(find(("w", k)), set()).add(lab)
+    # A wire's own lab= is what xschem last computed for it, not a name source: labels name nets.
     for name, term, p in pinpoints:
         labs = names.get(find(p), set())
         if len(labs) > 1:
@@ -529,7 +527,7 @@ def _sch_text(cell: str, entry: dict, sizing_path: Path) -> str:
                     bx, by, rot, flip = ax, ay - WIRE, 0, 1
                 else:                # lower channel terminal: wire down, label text to the right
                     bx, by, rot, flip = ax, ay + WIRE, 0, 1
-                out.append(f"N {_n(ax)} {_n(ay)} {_n(bx)} {_n(by)} {{lab={net}}}")
+                out.append(f"N {_n(ax)} {_n(ay)} {_n(bx)} {_n(by)} {{}}")
                 out.append(f"C {{{LABEL_SYMBOL}}} {_n(bx)} {_n(by)} {rot} {flip} "
                            f"{{name=l{nlab} sig_type=std_logic lab={net}}}")
             out.append(f"T {{{_esc(str(dev.get('role', '')))}}} {x0 - 100} {y0 + 62} 0 0 0.15 0.15 "
@@ -765,6 +763,38 @@ def compare_netlist(parsed: dict, entry: dict, lvs: bool) -> list[str]:
                     continue
                 if not (v > 0 and math.isfinite(v)):
                     bad.append(f"{inst}: {k}={p[k]} evaluates to {v}")
+    return bad
+
+
+def compare_netlists(a: dict, b: dict, params=("L", "W", "nf", "ad", "as", "pd", "ps", "mult", "m")) -> list[str]:
+    """Device-by-device differences between two parsed netlists (read_spice), comparing ports,
+    nodes, model and the numeric value of each parameter in `params` that either one gives
+    (kit expressions are evaluated in the line's own W and nf)."""
+    bad = []
+    if a["ports"] != b["ports"]:
+        bad.append(f"ports {a['ports']} vs {b['ports']}")
+    for inst in sorted(set(a["devices"]) ^ set(b["devices"])):
+        bad.append(f"{inst}: in only one netlist")
+    for inst in sorted(set(a["devices"]) & set(b["devices"])):
+        da, db = a["devices"][inst], b["devices"][inst]
+        if da["nodes"] != db["nodes"]:
+            bad.append(f"{inst}: nodes {da['nodes']} vs {db['nodes']}")
+        if da["model"] != db["model"]:
+            bad.append(f"{inst}: model {da['model']} vs {db['model']}")
+        for k in params:
+            pa, pb = da["params"], db["params"]
+            if (k in pa) != (k in pb):
+                bad.append(f"{inst}: {k} given in only one netlist")
+                continue
+            if k not in pa:
+                continue
+            try:
+                va, vb = eval_param(pa[k], pa), eval_param(pb[k], pb)
+            except (SchematicError, KeyError, ValueError) as exc:
+                bad.append(f"{inst}: {k}: {exc}")
+                continue
+            if not math.isclose(va, vb, rel_tol=REL_TOL, abs_tol=0.0):
+                bad.append(f"{inst}: {k}={pa[k]} vs {pb[k]}")
     return bad
 
 

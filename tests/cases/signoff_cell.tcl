@@ -27,6 +27,7 @@ proc rect {x1 y1 x2 y2 layer} {
 }
 proc pin {x1 y1 x2 y2 layer name index} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
     label $name FreeSans 0.1um 0 0 0 c $layer
     port make $index
 }

@@ -1,0 +1,626 @@
+"""Sign-off of one laid-out cell: DRC on two decks, LVS, R+C extraction, layout check.
+
+`python -m capshare signoff --cell CELL` reads build/CELL/CELL.gds and the xschem LVS
+netlist build/CELL/CELL.sch.spice, and writes into build/CELL/:
+  CELL.lvs.spice   Magic extraction for LVS (extract all; ext2spice lvs)
+  CELL.pex.spice   Magic R+C extraction after flattening, subckt renamed back to CELL
+  signoff.json     each step's verdict and counts, tool versions, what was not checked
+Scratch files of each step go to build/CELL/signoff/<step>/.
+
+Every step reads the tool's results, never its exit code alone (netgen and KLayout exit
+0 on failure, Magic exits 0 after a Tcl error when stdin is closed). Anything that
+cannot be run or read - a tool missing from PATH, a missing input, a time-out, a report
+without its end marker, a line that does not parse - raises SignoffError; signoff()
+records that as a failed step, never as a pass.
+
+The last part of this file holds helpers that make damaged copies of a SPICE netlist
+(one device's W or L scaled; two ports swapped in a .subckt line) for the fault tests.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+from . import paths
+
+LAYOUT_DIR = paths.ROOT / "layout"
+TIMEOUT_S = int(os.environ.get("CAPSHARE_SIGNOFF_TIMEOUT", "900"))
+
+# KLayout deck groups switched on, and rules whose category must be present in the
+# report to show that each group ran (the deck lists a category for every rule it runs).
+KLAYOUT_GROUPS = {
+    "feol": "1",          # front-end rules (wells, diff/tap, poly, implants, licon)
+    "beol": "1",          # back-end rules (li, mcon, met1..met5, vias, capm)
+    "offgrid": "1",       # 5 nm grid and angle rules on every layer
+    "floating_met": "1",  # met1..met5 shapes that touch no via: a cell has no use for them
+    "sram_exclude": "0",  # exclude nothing (the cells here hold no SRAM)
+    # seal: off - seal-ring rules apply to a chip's seal ring, which a cell has not.
+}
+KLAYOUT_GROUP_WITNESS = {
+    "feol": "poly.1a",
+    "beol": "m1.2",
+    "offgrid": "m1_OFFGRID",
+    "floating_met": "m1.x",
+}
+
+NOT_CHECKED = [
+    "density and fill: not checked, because the cell is not a finished tile "
+    "(the specification checks density and fill only on a finished tile)",
+]
+
+
+class SignoffError(RuntimeError):
+    """A sign-off step could not run or its output could not be read."""
+
+
+# --------------------------------------------------------------------------- tools
+
+def _tool(name: str) -> str:
+    path = shutil.which(name)
+    if not path:
+        raise SignoffError(f"{name} not found on PATH")
+    return path
+
+
+def _run(cmd, cwd: Path, log: Path, timeout: int = TIMEOUT_S, env=None) -> str:
+    """Run cmd with stdin closed; write stdout+stderr to log; return that text."""
+    try:
+        p = subprocess.run(cmd, cwd=cwd, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                           stderr=subprocess.STDOUT, timeout=timeout, env=env)
+    except subprocess.TimeoutExpired as e:
+        out = (e.stdout or b"").decode(errors="replace")
+        log.write_text(out + f"\n[capshare] time-out after {timeout} s\n")
+        raise SignoffError(f"{Path(cmd[0]).name} timed out after {timeout} s (log {log})")
+    except OSError as e:
+        raise SignoffError(f"{cmd[0]} could not be started: {e}")
+    out = p.stdout.decode(errors="replace")
+    log.write_text(out + f"\n[capshare] exit status {p.returncode}\n")
+    if p.returncode != 0:
+        raise SignoffError(f"{Path(cmd[0]).name} exited with status {p.returncode} (log {log})")
+    return out
+
+
+def magicrc() -> Path:
+    rc = paths.pdk_dir() / "libs.tech" / "magic" / f"{paths.PDK}.magicrc"
+    if not rc.is_file():
+        raise SignoffError(f"Magic rc file of the kit not found: {rc}")
+    return rc
+
+
+def netgen_setup() -> Path:
+    s = paths.pdk_dir() / "libs.tech" / "netgen" / f"{paths.PDK}_setup.tcl"
+    if not s.is_file():
+        raise SignoffError(f"netgen setup of the kit not found: {s}")
+    return s
+
+
+def klayout_deck() -> Path:
+    d = paths.pdk_dir() / "libs.tech" / "klayout" / "drc" / f"{paths.PDK}_mr.drc"
+    if not d.is_file():
+        raise SignoffError(f"KLayout DRC deck of the kit not found: {d}")
+    return d
+
+
+def _tcl_quote(s) -> str:
+    return "{" + str(s) + "}"
+
+
+def _magic(script: str, variables: dict, run_dir: Path, name: str) -> str:
+    """Run layout/<script> in Magic batch mode with so_* variables set; return the log."""
+    magic = _tool("magic")
+    src = LAYOUT_DIR / script
+    if not src.is_file():
+        raise SignoffError(f"Magic script missing: {src}")
+    drv = run_dir / f"{name}.tcl"
+    lines = [f"set {k} {_tcl_quote(v)}" for k, v in variables.items()]
+    lines.append(f"source {_tcl_quote(src)}")
+    drv.write_text("\n".join(lines) + "\n")
+    return _run([magic, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(drv)],
+                run_dir, run_dir / f"{name}.log")
+
+
+def _input(path) -> Path:
+    p = Path(path).resolve()
+    if not p.is_file():
+        raise SignoffError(f"input file missing: {p}")
+    if p.stat().st_size == 0:
+        raise SignoffError(f"input file empty: {p}")
+    if p.suffix.lower() not in (".gds", ".mag"):
+        raise SignoffError(f"layout input must be .gds or .mag: {p}")
+    return p
+
+
+def _fresh(run_dir) -> Path:
+    d = Path(run_dir).resolve()
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+# --------------------------------------------------------------------------- DRC
+
+_RULE_CODE = re.compile(r"\(([^()]*)\)\s*$")
+
+
+def parse_magic_drc_report(text: str) -> dict:
+    """Read the report written by layout/signoff_drc.tcl. Raises on any unparsed line."""
+    style, count, ended = None, None, False
+    by_rule: dict[str, int] = {}
+    n = 0
+    for i, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        f = line.split("\t")
+        if ended:
+            raise SignoffError(f"Magic DRC report: line {i} after END")
+        if f[0] == "STYLE" and len(f) == 2:
+            style = f[1]
+        elif f[0] == "ERROR" and len(f) == 3:
+            box = f[2].split()
+            if len(box) != 4:
+                raise SignoffError(f"Magic DRC report: bad box on line {i}: {line!r}")
+            [float(v) for v in box]
+            by_rule[f[1]] = by_rule.get(f[1], 0) + 1
+            n += 1
+        elif f[0] == "COUNT" and len(f) == 2 and f[1].isdigit():
+            count = int(f[1])
+        elif f[0] == "END" and len(f) == 1:
+            ended = True
+        else:
+            raise SignoffError(f"Magic DRC report: unparsed line {i}: {line!r}")
+    if not ended:
+        raise SignoffError("Magic DRC report has no END line (truncated or the run failed)")
+    if style is None or count is None:
+        raise SignoffError("Magic DRC report lacks its STYLE or COUNT line")
+    if count != n:
+        raise SignoffError(f"Magic DRC report: COUNT {count} but {n} ERROR lines")
+    return {"style_reported": style, "errors": n, "by_rule": by_rule}
+
+
+def drc_magic(gds_or_mag, top: str, run_dir) -> dict:
+    """Magic DRC, style drc(full); errors counted from `drc listall why` (microns)."""
+    src = _input(gds_or_mag)
+    rd = _fresh(run_dir)
+    rpt = rd / "magic_drc.rpt"
+    rpt.unlink(missing_ok=True)
+    _magic("signoff_drc.tcl", {"so_input": src, "so_top": top, "so_report": rpt}, rd, "magic_drc")
+    if not rpt.is_file():
+        raise SignoffError(f"Magic DRC wrote no report ({rd / 'magic_drc.log'})")
+    r = parse_magic_drc_report(rpt.read_text())
+    if r["style_reported"] != "drc(full)":
+        raise SignoffError(f"Magic DRC ran style {r['style_reported']!r}, not drc(full)")
+    return {"tool": "magic", "style": "drc(full)", "errors": r["errors"],
+            "by_rule": r["by_rule"], "pass": r["errors"] == 0, "report": str(rpt)}
+
+
+def parse_lyrdb(path, top: str, witnesses=None) -> dict:
+    """Count <item> elements of a KLayout report database, per category."""
+    p = Path(path)
+    if not p.is_file():
+        raise SignoffError(f"KLayout report missing: {p}")
+    try:
+        root = ET.parse(p).getroot()
+    except ET.ParseError as e:
+        raise SignoffError(f"KLayout report {p} does not parse: {e}")
+    if root.tag != "report-database":
+        raise SignoffError(f"KLayout report {p}: root is <{root.tag}>, not <report-database>")
+    tc = root.findtext("top-cell")
+    if tc != top:
+        raise SignoffError(f"KLayout report {p}: top cell {tc!r}, expected {top!r}")
+    cats = root.find("categories")
+    items = root.find("items")
+    if cats is None or items is None:
+        raise SignoffError(f"KLayout report {p} lacks <categories> or <items>")
+    names = {c.findtext("name") for c in cats.iter("category")}
+    missing = [w for w in (witnesses or []) if w not in names]
+    if missing:
+        raise SignoffError(f"KLayout report {p} lacks rule categories {missing}: "
+                           "a rule group did not run")
+    by_rule: dict[str, int] = {}
+    n = 0
+    for it in items.findall("item"):
+        cat = (it.findtext("category") or "").strip().strip("'")
+        if not cat:
+            raise SignoffError(f"KLayout report {p}: an item without a category")
+        by_rule[cat] = by_rule.get(cat, 0) + 1
+        n += 1
+    return {"errors": n, "by_rule": by_rule, "categories": len(names)}
+
+
+def drc_klayout(gds, top: str, run_dir) -> dict:
+    """KLayout batch run of the kit's sky130A_mr.drc deck with KLAYOUT_GROUPS on."""
+    src = _input(gds)
+    if src.suffix.lower() != ".gds":
+        raise SignoffError("the KLayout deck reads GDS only")
+    rd = _fresh(run_dir)
+    klayout = _tool("klayout")
+    rpt = rd / "klayout_drc.lyrdb"
+    rpt.unlink(missing_ok=True)
+    cmd = [klayout, "-b", "-r", str(klayout_deck()), "-rd", f"input={src}",
+           "-rd", f"top_cell={top}", "-rd", f"report={rpt}", "-rd", "thr=2"]
+    for k, v in KLAYOUT_GROUPS.items():
+        cmd += ["-rd", f"{k}={v}"]
+    log = _run(cmd, rd, rd / "klayout_drc.log")
+    bad = [l for l in log.splitlines() if re.match(r"\s*(ERROR|Error)\b", l)]
+    if bad:
+        raise SignoffError(f"KLayout printed errors: {bad[:3]}")
+    r = parse_lyrdb(rpt, top, KLAYOUT_GROUP_WITNESS.values())
+    return {"tool": "klayout", "deck": klayout_deck().name,
+            "groups": {k: v for k, v in KLAYOUT_GROUPS.items()},
+            "errors": r["errors"], "by_rule": r["by_rule"], "rule_categories": r["categories"],
+            "pass": r["errors"] == 0, "report": str(rpt)}
+
+
+# --------------------------------------------------------------------------- netlists
+
+def _logical_lines(text: str):
+    """SPICE lines with '+' continuations joined; comments dropped."""
+    out = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if not out:
+                raise SignoffError("SPICE continuation line with nothing before it")
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+def subckt_ports(spice, name: str) -> list[str]:
+    """Ports of `.subckt name` in a SPICE file, in order. Raises if absent or repeated."""
+    p = Path(spice)
+    if not p.is_file():
+        raise SignoffError(f"netlist missing: {p}")
+    found = []
+    for line in _logical_lines(p.read_text(errors="replace")):
+        f = line.split()
+        if f[0].lower() == ".subckt" and len(f) >= 2 and f[1].lower() == name.lower():
+            found.append([t for t in f[2:] if "=" not in t])
+    if not found:
+        raise SignoffError(f"no .subckt {name} in {p}")
+    if len(found) > 1:
+        raise SignoffError(f".subckt {name} appears {len(found)} times in {p}")
+    if not found[0]:
+        raise SignoffError(f".subckt {name} in {p} has no ports")
+    return found[0]
+
+
+# --------------------------------------------------------------------------- extraction
+
+def extract_lvs(gds_or_mag, top: str, run_dir, out=None) -> Path:
+    """Magic extraction for LVS (extract all; ext2spice lvs; ext2spice -o)."""
+    src = _input(gds_or_mag)
+    rd = _fresh(run_dir)
+    out = Path(out).resolve() if out else rd / f"{top}.lvs.spice"
+    out.unlink(missing_ok=True)
+    log = _magic("signoff_extract.tcl", {"so_input": src, "so_top": top, "so_out": out,
+                                         "so_mode": "lvs"}, rd, "extract_lvs")
+    if "SIGNOFF_EXTRACT_DONE" not in log or not out.is_file():
+        raise SignoffError(f"Magic LVS extraction did not finish ({rd / 'extract_lvs.log'})")
+    subckt_ports(out, top)
+    return out
+
+
+def pex(gds_or_mag, top: str, run_dir, out=None, expected_ports=None) -> Path:
+    """R+C extraction after flattening; the subckt is renamed from <top>_flat to <top>.
+
+    expected_ports: the port order to hold the result to; by default the ports of
+    <top>.lvs.spice in run_dir (extract_lvs output). Missing or reordered ports raise.
+    """
+    src = _input(gds_or_mag)
+    rd = _fresh(run_dir)
+    out = Path(out).resolve() if out else rd / f"{top}.pex.spice"
+    out.unlink(missing_ok=True)
+    if expected_ports is None:
+        ref = rd / f"{top}.lvs.spice"
+        if not ref.is_file():
+            raise SignoffError(f"pex: no expected port list and no {ref}")
+        expected_ports = subckt_ports(ref, top)
+    raw = rd / f"{top}_flat.pex.spice"
+    raw.unlink(missing_ok=True)
+    log = _magic("signoff_extract.tcl", {"so_input": src, "so_top": top, "so_out": raw,
+                                         "so_mode": "pex"}, rd, "extract_pex")
+    if "SIGNOFF_EXTRACT_DONE" not in log or not raw.is_file():
+        raise SignoffError(f"Magic R+C extraction did not finish ({rd / 'extract_pex.log'})")
+    text = raw.read_text()
+    pat = re.compile(r"^(\.subckt\s+)" + re.escape(top) + r"_flat(\s)", re.I | re.M)
+    text, n = pat.subn(lambda m: m.group(1) + top + m.group(2), text)
+    if n != 1:
+        raise SignoffError(f"pex: expected one .subckt {top}_flat in {raw}, found {n}")
+    out.write_text(text)
+    got = subckt_ports(out, top)
+    if got != list(expected_ports):
+        raise SignoffError(f"pex: ports {got} differ from expected {list(expected_ports)}")
+    n_r = sum(1 for l in _logical_lines(text) if l[:1].upper() == "R")
+    n_c = sum(1 for l in _logical_lines(text) if l[:1].upper() == "C")
+    if n_c == 0:
+        raise SignoffError(f"pex: no capacitors in {out}")
+    return out
+
+
+def pex_counts(pex_spice) -> dict:
+    lines = _logical_lines(Path(pex_spice).read_text())
+    return {"resistors": sum(1 for l in lines if l[:1].upper() == "R"),
+            "capacitors": sum(1 for l in lines if l[:1].upper() == "C"),
+            "devices": sum(1 for l in lines if l[:1].upper() in "XM")}
+
+
+# --------------------------------------------------------------------------- LVS
+
+_FINAL = re.compile(r"^Final result:\s*(.*?)\s*$", re.M)
+PASS_FINAL = "Circuits match uniquely."
+_BLACKBOX = re.compile(r"cell (\S+) is a placeholder, treated as a black box")
+KIT_DEVICE_PREFIX = "sky130_fd_pr__"
+
+
+def _side_count(groups) -> int:
+    """Count items in netgen JSON badnets/badelements: groups of [layout, schematic]."""
+    n = 0
+    for g in groups:
+        if not isinstance(g, list) or len(g) != 2 or not all(isinstance(s, list) for s in g):
+            raise SignoffError(f"netgen JSON: unexpected group {str(g)[:120]}")
+        n += max(len(g[0]), len(g[1]))
+    return n
+
+
+def parse_netgen(log_text: str, json_text: str, top: str) -> dict:
+    finals = _FINAL.findall(log_text)
+    if not finals:
+        raise SignoffError("netgen log has no 'Final result' line")
+    final = finals[-1]
+    if not final:
+        raise SignoffError("netgen log: the last 'Final result' line is empty")
+    try:
+        data = json.loads(json_text)
+    except ValueError as e:
+        raise SignoffError(f"netgen JSON does not parse: {e}")
+    if not isinstance(data, list):
+        raise SignoffError("netgen JSON is not a list of circuit comparisons")
+    tops = [e for e in data if isinstance(e, dict) and isinstance(e.get("name"), list)
+            and len(e["name"]) == 2 and all(str(n).lower() == top.lower() for n in e["name"])]
+    if len(tops) != 1:
+        raise SignoffError(f"netgen JSON: {len(tops)} entries for top cell {top}")
+    t = tops[0]
+    for key in ("badnets", "badelements", "pins", "nets", "devices"):
+        if key not in t:
+            raise SignoffError(f"netgen JSON entry for {top} lacks '{key}'")
+    props = t.get("properties", [])
+    if not isinstance(props, list):
+        raise SignoffError("netgen JSON: 'properties' is not a list")
+    pins = t["pins"]
+    if not (isinstance(pins, list) and len(pins) == 2 and all(isinstance(s, list) for s in pins)):
+        raise SignoffError("netgen JSON: 'pins' is not a pair of lists")
+    a, b = pins
+    bad_pins = abs(len(a) - len(b))
+    for x, y in zip(a, b):
+        if str(x).startswith("(no") or str(y).startswith("(no") or str(x).lower() != str(y).lower():
+            bad_pins += 1
+    nets = t["nets"]
+    blackboxes = sorted(set(_BLACKBOX.findall(log_text)))
+    own_bb = [c for c in blackboxes if not c.startswith(KIT_DEVICE_PREFIX)]
+    return {"final_result": final, "badnets": _side_count(t["badnets"]),
+            "badelements": _side_count(t["badelements"]), "properties": len(props),
+            "pins": bad_pins, "nets": nets, "devices": t["devices"],
+            "black_boxes": blackboxes, "own_cell_black_boxes": own_bb}
+
+
+def lvs(layout_spice, schematic_spice, top: str, run_dir) -> dict:
+    """netgen LVS with the kit's setup and -json, plus the .subckt port-order check."""
+    lay, sch = Path(layout_spice).resolve(), Path(schematic_spice).resolve()
+    for p in (lay, sch):
+        if not p.is_file():
+            raise SignoffError(f"LVS input missing: {p}")
+    rd = _fresh(run_dir)
+    netgen = _tool("netgen")
+    log = rd / "lvs.log"
+    js = rd / "lvs.json"
+    for f in (log, js):
+        f.unlink(missing_ok=True)
+    pl = subckt_ports(lay, top)
+    ps = subckt_ports(sch, top)
+    _run([netgen, "-batch", "lvs", f"{lay} {top}", f"{sch} {top}", str(netgen_setup()),
+          str(log), "-json"], rd, rd / "netgen.out")
+    if not log.is_file() or not js.is_file():
+        raise SignoffError(f"netgen wrote no log or no JSON in {rd}")
+    r = parse_netgen(log.read_text(errors="replace"), js.read_text(errors="replace"), top)
+    order = pl == ps
+    ok = (r["final_result"] == PASS_FINAL and r["badnets"] == 0 and r["badelements"] == 0
+          and r["properties"] == 0 and r["pins"] == 0 and not r["own_cell_black_boxes"]
+          and order)
+    r.update({"tool": "netgen", "pass": ok, "port_order_layout": pl,
+              "port_order_schematic": ps, "port_order_match": order, "log": str(log)})
+    return r
+
+
+# --------------------------------------------------------------------------- versions
+
+def tool_versions() -> dict:
+    v = {}
+
+    def grab(cmd, pat):
+        try:
+            p = subprocess.run(cmd, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, timeout=60)
+            m = re.search(pat, p.stdout.decode(errors="replace"))
+            return m.group(1) if m else "unreadable"
+        except (OSError, subprocess.TimeoutExpired) as e:
+            return f"not run: {e}"
+
+    v["magic"] = grab(["magic", "--version"], r"(\d+\.\d+\.\d+)")
+    v["netgen"] = grab(["netgen", "-batch", "quit"], r"Netgen (\S+)")
+    v["klayout"] = grab(["klayout", "-v"], r"KLayout (\S+)")
+    py = os.environ.get("PYTHON_EXE", "")
+    v["klayout.db"] = grab([py, "-c", "import klayout.db as d; print('V', d.__version__)"],
+                           r"V (\S+)") if py else "PYTHON_EXE not set"
+    v["pdk"] = str(paths.pdk_dir())
+    return v
+
+
+# --------------------------------------------------------------------------- signoff
+
+def _step(fn, *a, **k) -> dict:
+    try:
+        r = fn(*a, **k)
+    except SignoffError as e:
+        return {"pass": False, "error": str(e)}
+    except Exception as e:  # a crash is a failed step, never a pass
+        return {"pass": False, "error": f"{type(e).__name__}: {e}"}
+    if not isinstance(r, dict) or not isinstance(r.get("pass"), bool):
+        return {"pass": False, "error": "step returned no verdict"}
+    return r
+
+
+def signoff(cell: str, gds=None, schematic=None, out_dir=None, clock_nets=()) -> dict:
+    from . import layoutcheck
+
+    cdir = Path(out_dir).resolve() if out_dir else paths.cell_build(cell)
+    cdir.mkdir(parents=True, exist_ok=True)
+    gds = Path(gds) if gds else cdir / f"{cell}.gds"
+    sch = Path(schematic) if schematic else cdir / f"{cell}.sch.spice"
+    work = cdir / "signoff"
+    work.mkdir(exist_ok=True)
+    steps = {}
+    steps["drc_magic"] = _step(drc_magic, gds, cell, work / "drc_magic")
+    steps["drc_klayout"] = _step(drc_klayout, gds, cell, work / "drc_klayout")
+
+    lvs_spice = cdir / f"{cell}.lvs.spice"
+
+    def _lvs():
+        extract_lvs(gds, cell, work / "extract", out=lvs_spice)
+        r = lvs(lvs_spice, sch, cell, work / "lvs")
+        r["layout_netlist"] = str(lvs_spice)
+        return r
+    steps["lvs"] = _step(_lvs)
+
+    def _pex():
+        ports = subckt_ports(sch, cell)
+        p = pex(gds, cell, work / "pex", out=cdir / f"{cell}.pex.spice", expected_ports=ports)
+        return {"pass": True, "netlist": str(p), "ports": ports, **pex_counts(p)}
+    steps["pex"] = _step(_pex)
+
+    def _lc():
+        return layoutcheck.run(gds, cell, work / "layoutcheck.json", schematic=sch,
+                               clock_nets=clock_nets)
+    steps["layoutcheck"] = _step(_lc)
+
+    verdict = all(s["pass"] for s in steps.values())
+    result = {"cell": cell, "gds": str(gds), "schematic": str(sch), "pass": verdict,
+              "steps": steps, "failed_steps": [k for k, s in steps.items() if not s["pass"]],
+              "not_checked": NOT_CHECKED, "tool_versions": tool_versions()}
+    (cdir / "signoff.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def cli(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m capshare signoff")
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--gds", help="default build/CELL/CELL.gds")
+    ap.add_argument("--schematic", help="default build/CELL/CELL.sch.spice")
+    ap.add_argument("--out-dir", help="default build/CELL")
+    a = ap.parse_args(argv)
+    r = signoff(a.cell, a.gds, a.schematic, a.out_dir)
+    for name, s in r["steps"].items():
+        extra = s.get("error") or ", ".join(
+            f"{k}={s[k]}" for k in ("errors", "badnets", "badelements", "properties", "pins",
+                                    "port_order_match", "devices_checked", "devices_failed",
+                                    "resistors", "capacitors") if k in s)
+        print(f"{name:12s} {'PASS' if s['pass'] else 'FAIL'}  {extra}")
+    for line in r["not_checked"]:
+        print("not checked:", line)
+    print(f"signoff {a.cell}: {'PASS' if r['pass'] else 'FAIL'} "
+          f"(written {Path(a.out_dir or paths.cell_build(a.cell)) / 'signoff.json'})")
+    return 0 if r["pass"] else 1
+
+
+# --------------------------------------------------------------------------- damaged copies
+
+_NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
+_SUFFIX = {"": 1.0, "u": 1.0, "um": 1.0}  # values in um (the library sets scale=1u)
+
+
+def scale_device_param(src, dst, device: str, param: str, factor: float) -> tuple[float, float]:
+    """Copy netlist src to dst with `param` (W or L) of instance `device` times factor.
+
+    Handles '+' continuation lines by joining them. Returns (old, new). Raises if the
+    device or the parameter is not found exactly once, or the value is not a plain number.
+    """
+    text = Path(src).read_text()
+    lines = _logical_lines_keep(text)
+    hits = 0
+    old = new = None
+    out = []
+    for line in lines:
+        f = line.split()
+        if f and f[0].lower() == device.lower():
+            hits += 1
+            nf = []
+            found = 0
+            for tok in f:
+                k, eq, v = tok.partition("=")
+                if eq and k.lower() == param.lower():
+                    m = _NUM.match(v)
+                    if not m or m.group(2).lower() not in _SUFFIX:
+                        raise SignoffError(f"{device} {param}={v}: not a plain number in um")
+                    old = float(m.group(1))
+                    new = old * factor
+                    tok = f"{k}={new:.6g}"
+                    found += 1
+                nf.append(tok)
+            if found != 1:
+                raise SignoffError(f"{device}: parameter {param} found {found} times")
+            line = " ".join(nf)
+        out.append(line)
+    if hits != 1:
+        raise SignoffError(f"device {device} found {hits} times in {src}")
+    Path(dst).write_text("\n".join(out) + "\n")
+    return old, new
+
+
+def swap_ports(src, dst, subckt: str, a: str, b: str) -> list[str]:
+    """Copy netlist src to dst with ports a and b swapped in the `.subckt subckt` line only
+    (the body is unchanged, so only the port order differs). Returns the new port list."""
+    text = Path(src).read_text()
+    lines = _logical_lines_keep(text)
+    hits = 0
+    out = []
+    ports = None
+    for line in lines:
+        f = line.split()
+        if f and f[0].lower() == ".subckt" and len(f) > 1 and f[1].lower() == subckt.lower():
+            hits += 1
+            if a not in f[2:] or b not in f[2:]:
+                raise SignoffError(f".subckt {subckt}: ports {a} and {b} not both present")
+            i, j = f.index(a, 2), f.index(b, 2)
+            f[i], f[j] = f[j], f[i]
+            ports = f[2:]
+            line = " ".join(f)
+        out.append(line)
+    if hits != 1:
+        raise SignoffError(f".subckt {subckt} found {hits} times in {src}")
+    Path(dst).write_text("\n".join(out) + "\n")
+    return ports
+
+
+def _logical_lines_keep(text: str) -> list[str]:
+    """Like _logical_lines but keeps comment lines (joined continuations only)."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        s = raw.rstrip()
+        if s.lstrip().startswith("+") and out and not out[-1].lstrip().startswith("*"):
+            out[-1] += " " + s.lstrip()[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+if __name__ == "__main__":
+    sys.exit(cli())

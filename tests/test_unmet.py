@@ -1,0 +1,93 @@
+"""The list of unmet figures: what it must hold, and that it can't be made from garbage."""
+import copy
+import json
+
+import pytest
+
+from capshare import spec as specmod, unmet
+
+
+@pytest.fixture()
+def table():
+    return specmod.load()
+
+
+def _report(rows):
+    return {"rows": rows}
+
+
+def _view(verdict, worst=None, cond=None, margin=None, run="run-x"):
+    return {"verdict": verdict, "worst_value": worst, "worst_condition": cond, "margin": margin, "run": run}
+
+
+def _write(tmp_path, cell, rows):
+    (tmp_path / f"{cell}.json").write_text(json.dumps(_report(rows)))
+
+
+def _met_rows():
+    return {r: {"met": True, "views": {"sch": _view("pass", 1.0), "pex": _view("pass", 1.0)}}
+            for r in ("gain", "phase_margin", "output_cm", "supply_current")}
+
+
+def test_not_built_cells_benches_faults_are_listed(table, tmp_path):
+    _write(tmp_path, "ota_cmfb_gatepair", _met_rows())
+    lines, _ = unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")
+    text = "\n".join(lines)
+    for cell, c in table["cells"].items():
+        assert (f"NOT BUILT cell {cell}" in text) == (not c["built"])
+    for b, d in table["benches"].items():
+        assert (f"NOT BUILT bench {b}" in text) == (not d["built"])
+    for f, d in table["faults"].items():
+        assert (f"NOT BUILT planted fault {f}" in text) == (not d["built"])
+
+
+def test_met_rows_are_absent_and_a_missed_row_is_present_with_its_best_figure(table, tmp_path):
+    rows = _met_rows()
+    _write(tmp_path, "ota_cmfb_gatepair", rows)
+    lines, _ = unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")
+    assert not any(l.startswith("UNMET") for l in lines)
+    rows["output_cm"] = {"met": False, "views": {"sch": _view("pass", 0.91),
+                                                 "pex": _view("fail", 0.9415, "ss_-40C_1.62V", -0.0015, "study-1")}}
+    _write(tmp_path, "ota_cmfb_gatepair", rows)
+    lines, _ = unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")
+    miss = [l for l in lines if l.startswith("UNMET")]
+    assert len(miss) == 1 and "output_cm" in miss[0]
+    assert "0.9415" in miss[0] and "ss_-40C_1.62V" in miss[0] and "study-1" in miss[0]
+
+
+def test_a_row_not_run_is_listed(table, tmp_path):
+    rows = _met_rows()
+    del rows["gain"]
+    _write(tmp_path, "ota_cmfb_gatepair", rows)
+    lines, _ = unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")
+    assert any(l.startswith("UNMET") and "gain" in l and "not run" in l for l in lines)
+
+
+def test_missing_report_lists_every_binding_row(table, tmp_path):
+    lines, _ = unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")
+    for r in ("gain", "phase_margin", "output_cm", "supply_current"):
+        assert any(l.startswith("UNMET") and f"] {r} " in l for l in lines), r
+
+
+def test_garbled_report_fails(table, tmp_path):
+    (tmp_path / "ota_cmfb_gatepair.json").write_text('{"rows": {"gain": ')
+    with pytest.raises(unmet.UnmetError):
+        unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")
+    (tmp_path / "ota_cmfb_gatepair.json").write_text('{"figures": {}}')
+    with pytest.raises(unmet.UnmetError):
+        unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")
+
+
+def test_fault_marked_built_without_patch_is_listed(table, tmp_path):
+    t = copy.deepcopy(table)
+    _write(tmp_path, "ota_cmfb_gatepair", _met_rows())
+    lines, _ = unmet.build_list(t, reports_dir=tmp_path, build_dir=tmp_path / "b", faults_dir=tmp_path / "nofaults")
+    built = [f for f, d in t["faults"].items() if d["built"]]
+    for f in built:
+        assert any(l.startswith(f"MISSING planted fault {f}") for l in lines), f
+
+
+def test_cli_prints_the_list(capsys):
+    assert unmet.cli([]) == 0
+    out = capsys.readouterr().out
+    assert "The list of unmet figures" in out
