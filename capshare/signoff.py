@@ -340,9 +340,7 @@ def pex(gds_or_mag, top: str, run_dir, out=None, expected_ports=None) -> Path:
     got = subckt_ports(out, top)
     if got != list(expected_ports):
         raise SignoffError(f"pex: ports {got} differ from expected {list(expected_ports)}")
-    n_r = sum(1 for l in _logical_lines(text) if l[:1].upper() == "R")
-    n_c = sum(1 for l in _logical_lines(text) if l[:1].upper() == "C")
-    if n_c == 0:
+    if pex_counts(out)["capacitors"] == 0:
         raise SignoffError(f"pex: no capacitors in {out}")
     return out
 
@@ -432,13 +430,20 @@ def lvs(layout_spice, schematic_spice, top: str, run_dir) -> dict:
     if not log.is_file() or not js.is_file():
         raise SignoffError(f"netgen wrote no log or no JSON in {rd}")
     r = parse_netgen(log.read_text(errors="replace"), js.read_text(errors="replace"), top)
-    order = pl == ps
-    ok = (r["final_result"] == PASS_FINAL and r["badnets"] == 0 and r["badelements"] == 0
-          and r["properties"] == 0 and r["pins"] == 0 and not r["own_cell_black_boxes"]
-          and order)
-    r.update({"tool": "netgen", "pass": ok, "port_order_layout": pl,
-              "port_order_schematic": ps, "port_order_match": order, "log": str(log)})
+    r.update({"tool": "netgen", "port_order_layout": pl, "port_order_schematic": ps,
+              "port_order_match": pl == ps, "log": str(log)})
+    r["netgen_pass"], r["pass"] = lvs_verdict(r)
     return r
+
+
+def lvs_verdict(r: dict) -> tuple[bool, bool]:
+    """(netgen's terms alone, the whole LVS verdict with the port-order check)."""
+    netgen_ok = (r["final_result"] == PASS_FINAL and r["badnets"] == 0
+                 and r["badelements"] == 0 and r["properties"] == 0 and r["pins"] == 0
+                 and not r["own_cell_black_boxes"])
+    order_ok = (r["port_order_match"] is True and bool(r["port_order_layout"])
+                and r["port_order_layout"] == r["port_order_schematic"])
+    return netgen_ok, netgen_ok and order_ok
 
 
 # --------------------------------------------------------------------------- versions
@@ -479,19 +484,29 @@ def _step(fn, *a, **k) -> dict:
     return r
 
 
-def signoff(cell: str, gds=None, schematic=None, out_dir=None, clock_nets=()) -> dict:
+STEPS = ("drc_magic", "drc_klayout", "lvs", "pex", "layout_check")
+_ALIASES = {"layoutcheck": "layout_check"}
+
+
+def signoff(cell: str, gds=None, schematic=None, out_dir=None, clock_nets=(),
+            steps=None) -> dict:
+    """Run the sign-off steps (all of STEPS by default) and write signoff.json.
+
+    The verdict covers the steps run; signoff.json lists the steps not run, and
+    'complete' is true only when every step ran.
+    """
     from . import layoutcheck
 
+    want = list(STEPS) if not steps else [_ALIASES.get(x, x) for x in steps]
+    unknown = [x for x in want if x not in STEPS]
+    if unknown:
+        raise SignoffError(f"unknown sign-off steps {unknown}; known: {list(STEPS)}")
     cdir = Path(out_dir).resolve() if out_dir else paths.cell_build(cell)
     cdir.mkdir(parents=True, exist_ok=True)
     gds = Path(gds) if gds else cdir / f"{cell}.gds"
     sch = Path(schematic) if schematic else cdir / f"{cell}.sch.spice"
     work = cdir / "signoff"
     work.mkdir(exist_ok=True)
-    steps = {}
-    steps["drc_magic"] = _step(drc_magic, gds, cell, work / "drc_magic")
-    steps["drc_klayout"] = _step(drc_klayout, gds, cell, work / "drc_klayout")
-
     lvs_spice = cdir / f"{cell}.lvs.spice"
 
     def _lvs():
@@ -499,23 +514,31 @@ def signoff(cell: str, gds=None, schematic=None, out_dir=None, clock_nets=()) ->
         r = lvs(lvs_spice, sch, cell, work / "lvs")
         r["layout_netlist"] = str(lvs_spice)
         return r
-    steps["lvs"] = _step(_lvs)
 
     def _pex():
         ports = subckt_ports(sch, cell)
         p = pex(gds, cell, work / "pex", out=cdir / f"{cell}.pex.spice", expected_ports=ports)
         return {"pass": True, "netlist": str(p), "ports": ports, **pex_counts(p)}
-    steps["pex"] = _step(_pex)
 
     def _lc():
         return layoutcheck.run(gds, cell, work / "layoutcheck.json", schematic=sch,
                                clock_nets=clock_nets)
-    steps["layoutcheck"] = _step(_lc)
 
-    verdict = all(s["pass"] for s in steps.values())
+    runners = {
+        "drc_magic": lambda: drc_magic(gds, cell, work / "drc_magic"),
+        "drc_klayout": lambda: drc_klayout(gds, cell, work / "drc_klayout"),
+        "lvs": _lvs,
+        "pex": _pex,
+        "layout_check": _lc,
+    }
+    results = {name: _step(runners[name]) for name in STEPS if name in want}
+    verdict = bool(results) and all(s["pass"] for s in results.values())
+    not_run = [x for x in STEPS if x not in results]
     result = {"cell": cell, "gds": str(gds), "schematic": str(sch), "pass": verdict,
-              "steps": steps, "failed_steps": [k for k, s in steps.items() if not s["pass"]],
-              "not_checked": NOT_CHECKED, "tool_versions": tool_versions()}
+              "complete": not not_run, "steps": results,
+              "failed_steps": [k for k, s in results.items() if not s["pass"]],
+              "steps_not_run": not_run, "not_checked": NOT_CHECKED,
+              "tool_versions": tool_versions()}
     (cdir / "signoff.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 
@@ -526,17 +549,27 @@ def cli(argv=None) -> int:
     ap.add_argument("--gds", help="default build/CELL/CELL.gds")
     ap.add_argument("--schematic", help="default build/CELL/CELL.sch.spice")
     ap.add_argument("--out-dir", help="default build/CELL")
+    ap.add_argument("--steps", action="append",
+                    help=f"run only these steps (comma separated, repeatable): {','.join(STEPS)}")
     a = ap.parse_args(argv)
-    r = signoff(a.cell, a.gds, a.schematic, a.out_dir)
+    steps = [x for s in (a.steps or []) for x in s.split(",") if x] or None
+    try:
+        r = signoff(a.cell, a.gds, a.schematic, a.out_dir, steps=steps)
+    except SignoffError as e:
+        print(f"signoff {a.cell}: FAIL ({e})")
+        return 1
     for name, s in r["steps"].items():
         extra = s.get("error") or ", ".join(
             f"{k}={s[k]}" for k in ("errors", "badnets", "badelements", "properties", "pins",
                                     "port_order_match", "devices_checked", "devices_failed",
                                     "resistors", "capacitors") if k in s)
         print(f"{name:12s} {'PASS' if s['pass'] else 'FAIL'}  {extra}")
+    for name in r["steps_not_run"]:
+        print(f"{name:12s} NOT RUN (not asked for with --steps)")
     for line in r["not_checked"]:
         print("not checked:", line)
-    print(f"signoff {a.cell}: {'PASS' if r['pass'] else 'FAIL'} "
+    print(f"signoff {a.cell}: {'PASS' if r['pass'] else 'FAIL'}"
+          f"{'' if r['complete'] else ' (partial: only the steps listed as run)'} "
           f"(written {Path(a.out_dir or paths.cell_build(a.cell)) / 'signoff.json'})")
     return 0 if r["pass"] else 1
 

@@ -3,7 +3,9 @@
 For every device with `gm_id` and `id_uA`, the tt table of the project's own sweep
 (build/gmid/tt.npz, 27 C) gives the current density ID/W at that gate length and gm/ID;
 the total width is id_uA / density, split over `m` units of `nf` fingers each, with the
-finger width rounded to a 0.01 um grid and at least 0.42 um. Devices with a fixed `w`
+finger width rounded to a 0.01 um grid and at least 0.42 um. The table is read at
+the device's expected |VDS| (`vds` in choices.yaml, default 0.9 V; linear between the
+sweep's 0.1 V steps). Devices with a fixed `w`
 (dummies) are copied. The table's predicted |VGS|, gm and gds at the sized point are
 written next to each device as informational fields.
 
@@ -24,6 +26,7 @@ from . import paths, sweep
 
 GRID = 0.01          # um, finger-width grid
 WF_MIN = 0.42        # um, least finger width
+VDS_DEFAULT = 0.9    # V, |VDS| at which a device is sized when choices.yaml gives no vds
 TYPE_OF = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
 NETS = ("d", "g", "s", "b")
 REQUIRED = ("model", "d", "g", "s", "b", "role", "l", "nf", "m", "group")
@@ -105,6 +108,22 @@ def check_mirrors(name: str, devs: dict) -> None:
                               f"model, L and gm/ID ({detail})")
 
 
+def mirror_refs(devs: dict, look: "Lookup") -> dict[str, float]:
+    """|VGS| of every device that mirrors a diode (same gate and source nets as a device whose
+    drain is its gate): the diode's |VGS| at its own gm/ID and |VDS|. Mirror slaves are then
+    sized at that VGS and their own |VDS|, so the ratio holds in the circuit."""
+    refs: dict[str, float] = {}
+    for dn, d in devs.items():
+        if "gm_id" not in d or d["d"] != d["g"]:
+            continue
+        v = look.point(TYPE_OF[d["model"]], float(d["l"]), float(d["gm_id"]),
+                       float(d.get("vds", VDS_DEFAULT)))["vgs"]
+        for on, o in devs.items():
+            if on != dn and "gm_id" in o and o["g"] == d["g"] and o["s"] == d["s"] and o["d"] != o["g"]:
+                refs[on] = v
+    return refs
+
+
 class Lookup:
     """Current density and small-signal values against gm/ID at one L, from a sweep table."""
 
@@ -112,7 +131,17 @@ class Lookup:
         self.tab = tab
         self.W = float(tab["W"])
 
-    def point(self, typ: str, L: float, gm_id: float) -> dict[str, float]:
+    def at_vds(self, typ: str, q: str, i: int, vds: float) -> np.ndarray:
+        """Column q of L index i, linearly interpolated to |VDS| = vds on the table's grid."""
+        grid = self.tab["vds"]
+        if not (grid[0] - 1e-9 <= vds <= grid[-1] + 1e-9):
+            raise SizingError(f"|VDS|={vds} V is outside the table's {grid[0]:g} .. {grid[-1]:g} V")
+        k = int(np.clip(np.searchsorted(grid, vds) - 1, 0, len(grid) - 2))
+        f = (vds - grid[k]) / (grid[k + 1] - grid[k])
+        a = self.tab[f"{typ}_{q}"]
+        return (1 - f) * a[k, i] + f * a[k + 1, i]
+
+    def point(self, typ: str, L: float, gm_id: float, vds: float = 0.9) -> dict[str, float]:
         Ls = self.tab[f"{typ}_L"]
         hit = np.where(np.abs(Ls - L) < 1e-6)[0]
         if hit.size != 1:
@@ -120,36 +149,48 @@ class Lookup:
                               f"(has {', '.join(f'{x:g}' for x in Ls)})")
         i = int(hit[0])
         vgs = self.tab["vgs"]
-        idv = self.tab[f"{typ}_id"][i]
-        gm = self.tab[f"{typ}_gm"][i]
-        gds = self.tab[f"{typ}_gds"][i]
+        idv = self.at_vds(typ, "id", i, vds)
+        gm = self.at_vds(typ, "gm", i, vds)
+        gds = self.at_vds(typ, "gds", i, vds)
         ok = idv > 0
         g = np.where(ok, gm / np.where(ok, idv, 1.0), 0.0)
-        k0 = int(np.argmax(g))
-        # The branch above the gm/ID peak, where gm/ID falls as |VGS| rises.
-        br = slice(k0, len(vgs))
-        gb, vb = g[br], vgs[br]
-        if not np.all(np.diff(gb) < 0):
-            # keep the strictly falling run from the peak
-            stop = int(np.argmax(np.diff(gb) >= 0)) + 1
-            gb, vb = gb[:stop], vb[:stop]
+        # The run that ends at the top of the sweep and over which gm/ID falls strictly as
+        # |VGS| rises (moderate to strong inversion; weak-inversion bumps are left out).
+        j = len(g) - 1
+        while j > 0 and ok[j - 1] and g[j - 1] > g[j]:
+            j -= 1
+        gb, vb = g[j:], vgs[j:]
+        if len(gb) < 2:
+            raise SizingError(f"no falling gm/ID branch for {typ} at L={L}")
         if not (gb[-1] <= gm_id <= gb[0]):
             raise SizingError(f"gm/ID={gm_id} of {typ} at L={L} is outside the table's "
                               f"{gb[-1]:.2f} .. {gb[0]:.2f} /V")
         v = float(np.interp(gm_id, gb[::-1], vb[::-1]))
+        return self.at_vgs(typ, L, v, vds)
+
+    def at_vgs(self, typ: str, L: float, v: float, vds: float = 0.9) -> dict[str, float]:
+        """Density and small-signal values per um at |VGS| = v."""
+        i = int(np.where(np.abs(self.tab[f"{typ}_L"] - L) < 1e-6)[0][0])
+        vgs = self.tab["vgs"]
+        idv = self.at_vds(typ, "id", i, vds)
+        gm = self.at_vds(typ, "gm", i, vds)
+        gds = self.at_vds(typ, "gds", i, vds)
         dens = float(np.interp(v, vgs, idv)) / self.W          # A per um
         return {"vgs": v, "density": dens,
                 "gm_per_um": float(np.interp(v, vgs, gm)) / self.W,
                 "gds_per_um": float(np.interp(v, vgs, gds)) / self.W}
 
 
-def size_device(dn: str, d: dict, look: Lookup) -> dict:
+def size_device(dn: str, d: dict, look: Lookup, vgs_ref: float | None = None) -> dict:
     out = {k: d[k] for k in OUT_FIELDS if k in d}
     if "w" in d:  # fixed width (dummies): copied
         out["w"] = float(d["w"])
         return out
     typ = TYPE_OF[d["model"]]
-    p = look.point(typ, float(d["l"]), float(d["gm_id"]))
+    vds = float(d.get("vds", VDS_DEFAULT))
+    p = look.point(typ, float(d["l"]), float(d["gm_id"]), vds)
+    if vgs_ref is not None:   # a mirror: the VGS is the reference diode's, at this device's VDS
+        p = look.at_vgs(typ, float(d["l"]), vgs_ref, vds)
     wtot = d["id_uA"] * 1e-6 / p["density"]
     nf, m = int(d["nf"]), int(d["m"])
     wf = max(round(wtot / (nf * m) / GRID) * GRID, 0.0)
@@ -161,7 +202,9 @@ def size_device(dn: str, d: dict, look: Lookup) -> dict:
     wt = w * m
     out["gm_id"] = float(d["gm_id"])
     out["id_uA"] = float(d["id_uA"])
+    out["vds_V"] = vds
     out["vgs_V"] = round(p["vgs"], 4)
+    out["gm_id_table"] = round(p["gm_per_um"] / p["density"], 3)
     out["gm_uS"] = round(p["gm_per_um"] * wt * 1e6, 3)
     out["gds_uS"] = round(p["gds_per_um"] * wt * 1e6, 4)
     return out
@@ -174,7 +217,9 @@ def size_all(choices: dict, tab: dict) -> dict:
         check_cell(cn, cell, sized=False)
         check_mirrors(cn, cell["devices"])
         c = {k: v for k, v in cell.items() if k != "devices"}
-        c["devices"] = {dn: size_device(dn, d, look) for dn, d in cell["devices"].items()}
+        refs = mirror_refs(cell["devices"], look)
+        c["devices"] = {dn: size_device(dn, d, look, refs.get(dn))
+                        for dn, d in cell["devices"].items()}
         cells[cn] = c
     return {"cells": cells}
 
@@ -187,11 +232,11 @@ def header(tab_path: Path, tab: dict) -> str:
         pass
     return (
         "# GENERATED by capshare/size.py (`python -m capshare size`) from design/choices.yaml\n"
-        f"# and the gm/ID table {rel} (section tt, {float(tab['temp']):g} C, |VDS| = "
-        f"{float(tab['vds']):g} V, VSB = 0,\n"
+        f"# and the gm/ID table {rel} (section tt, {float(tab['temp']):g} C, |VDS| grid "
+        f"{float(tab['vds'][0]):g} .. {float(tab['vds'][-1]):g} V, VSB = 0,\n"
         f"# swept at W = {float(tab['W']):g} um, nf = 1). Edit design/choices.yaml, not this file.\n"
         "# w: total width of ONE unit over its nf fingers (um); total width = w * m.\n"
-        "# gm_id, id_uA: the sizing targets; vgs_V, gm_uS, gds_uS: the table's prediction for\n"
+        "# gm_id, id_uA, vds_V: the sizing targets; vgs_V, gm_uS, gds_uS: the table's prediction for\n"
         "# the whole device (all units) at that point (informational).\n")
 
 
@@ -226,3 +271,75 @@ def cli(argv) -> int:
             print(f"  {dn:5s} L={d['l']:<5g} w={d['w']:<8g} nf={d['nf']} m={d['m']}{extra}")
     print(f"wrote {a.out}")
     return 0
+
+
+# --- operating-point check of a sized cell ------------------------------------------
+
+OP_TOL_ID = 0.15     # relative tolerance on each device's drain current
+OP_TOL_GMID = 0.15   # relative tolerance on each device's gm/ID
+
+
+def op_deck(cell: str, sizing: dict, section: str = "tt", temp: float = 27.0,
+            vdd: float = 1.8) -> str:
+    """DC operating point of `cell` with the bench's conditions from the table's `operating`
+    block: IBIAS pushed in from VDD, both inputs at vicm_V, VCM at vocm_V, 1 pF per output.
+    Prints every non-dummy device's id, gm and the output voltages."""
+    from . import netlist, ngspice
+    c = sizing["cells"][cell]
+    op = c.get("operating")
+    if not isinstance(op, dict) or not all(k in op for k in ("ibias_uA", "vicm_V", "vocm_V")):
+        raise SizingError(f"cell {cell}: operating block lacks ibias_uA, vicm_V or vocm_V")
+    ports = c["ports"]
+    if ports != ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "IBIAS"]:
+        raise SizingError(f"cell {cell}: ports {ports} are not the OTA's port order")
+    lines = [f"* operating point of {cell}", ngspice.lib_line(section),
+             netlist.subckt(cell, sizing), f".temp {temp:g}",
+             f"VDD vdd 0 {vdd:g}", f"VCMR vcm 0 {op['vocm_V']:g}",
+             f"IB vdd ib {op['ibias_uA']:g}u", f"VIP inp 0 {op['vicm_V']:g}",
+             f"VIN inn 0 {op['vicm_V']:g}", "CLP outp 0 1p", "CLN outn 0 1p",
+             f"X1 vdd 0 inp inn outp outn vcm ib {cell}", ".control", "op"]
+    for dn, d in c["devices"].items():
+        if "gm_id" not in d:
+            continue
+        m = f"@m.x1.x{dn.lower()}.m{d['model']}"
+        lines += [f'echo "CAPSHARE {dn}.id = $&{m}[id]"', f'echo "CAPSHARE {dn}.gm = $&{m}[gm]"']
+    lines += ["let vop = v(outp)", "let von = v(outn)", "let itot = -i(VDD)",
+              'echo "CAPSHARE outp = $&vop"', 'echo "CAPSHARE outn = $&von"',
+              'echo "CAPSHARE itot = $&itot"', "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate_op(cell: str, sizing: dict, run_dir: Path, **kw) -> dict[str, dict[str, float]]:
+    """Run the operating point; return {device: {id_uA, gm_id}} plus '_nodes'."""
+    from . import ngspice
+    out = ngspice.run(op_deck(cell, sizing, **kw), Path(run_dir), "op")
+    vals = ngspice.read_values(out)
+    devs = [dn for dn, d in sizing["cells"][cell]["devices"].items() if "gm_id" in d]
+    ngspice.require(vals, [f"{dn}.{q}" for dn in devs for q in ("id", "gm")]
+                    + ["outp", "outn", "itot"])
+    res: dict[str, dict[str, float]] = {}
+    for dn in devs:
+        i = abs(vals[f"{dn}.id"])
+        res[dn] = {"id_uA": i * 1e6, "gm_id": vals[f"{dn}.gm"] / i if i > 0 else 0.0}
+    res["_nodes"] = {"outp": vals["outp"], "outn": vals["outn"], "itot_uA": vals["itot"] * 1e6}
+    return res
+
+
+def check_op(devices: dict, measured: dict, tol_id: float = OP_TOL_ID,
+             tol_gmid: float = OP_TOL_GMID) -> list[str]:
+    """Each non-dummy device's simulated current and gm/ID against the table; return misses.
+
+    A device of the table with no measurement is a miss (never a pass)."""
+    miss = []
+    for dn, d in devices.items():
+        if "gm_id" not in d:
+            continue
+        if dn not in measured:
+            miss.append(f"{dn}: no simulated operating point")
+            continue
+        mi, mg = measured[dn]["id_uA"], measured[dn]["gm_id"]
+        for what, got, want, tol in (("id_uA", mi, float(d["id_uA"]), tol_id),
+                                     ("gm_id", mg, float(d["gm_id"]), tol_gmid)):
+            if not math.isfinite(got) or abs(got / want - 1) > tol:
+                miss.append(f"{dn}: {what} {got:.4g} vs table {want:g} (tolerance {tol:.0%})")
+    return miss

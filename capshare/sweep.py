@@ -2,13 +2,13 @@
 
 One ngspice process per corner section (tt ss ff sf fs by default) runs the deck
 benches/gmid_sweep.spice with every gate length of both device types in it: |VGS| is
-swept from 0 to VGMAX at a fixed |VDS| with VSB = 0, and the devices' internal vectors
-(id gm gds vth cgg cgso cgdo cgbo) are saved. Output, per corner, in the table folder
+swept from 0 to VGMAX, nested in a sweep of |VDS| over a few fixed values, with VSB = 0,
+and the devices' internal vectors (id gm gds vth cgg cgso cgdo cgbo) are saved. Output, per corner, in the table folder
 (build/gmid by default):
 
   <corner>.npz   arrays per type t in (nfet, pfet):
-                   t_L [nL] um, vgs [nV] |VGS| in V,
-                   t_id t_gm t_gds t_vth t_cgg t_cgso t_cgdo t_cgbo [nL, nV]
+                   t_L [nL] um, vgs [nV] |VGS| in V, vds [nD] |VDS| in V,
+                   t_id t_gm t_gds t_vth t_cgg t_cgso t_cgdo t_cgbo [nD, nL, nV]
                    (|id| in A, gm gds in S, |vth| in V, caps in F, for one device of
                    width W and nf=1), and the scalars W, vds, temp.
   index.json     for every corner in the folder: file, section, temperature, W, |VDS|,
@@ -37,7 +37,7 @@ QUANTS = ("id", "gm", "gds", "vth", "cgg", "cgso", "cgdo", "cgbo")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 L_VALUES = (0.15, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
 W_UM = 5.0
-VDS = 0.9
+VDS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)   # |VDS| grid, V (0.1 V steps)
 VGMAX = 1.8
 VGSTEP = 0.01
 VDDP = 1.8
@@ -63,7 +63,7 @@ def _geom(w: float, nf: int) -> str:
             f"as='int(({nf}+2)/2) * {w}/{nf} * 0.29' ps='2*int(({nf}+2)/2) * ({w}/{nf} + 0.29)'")
 
 
-def build_deck(corner: str, lvals=L_VALUES, w: float = W_UM, vds: float = VDS,
+def build_deck(corner: str, lvals=L_VALUES, w: float = W_UM, vds=VDS,
                temp: float = TEMP, vgmax: float = VGMAX, vgstep: float = VGSTEP) -> str:
     text = TEMPLATE.read_text()
     devs, saves, vecs = [], [], {t: [] for t in TYPES}
@@ -78,7 +78,9 @@ def build_deck(corner: str, lvals=L_VALUES, w: float = W_UM, vds: float = VDS,
     fill = {
         "LIB": ngspice.lib_line(corner),
         "TEMP": f"{temp:g}",
-        "VDS": f"{vds:g}",
+        "VDS0": f"{vds[0]:g}",
+        "VDS1": f"{vds[-1]:g}",
+        "VDSSTEP": f"{(vds[-1] - vds[0]) / (len(vds) - 1):g}",
         "VDDP": f"{VDDP:g}",
         "VGMAX": f"{vgmax:g}",
         "VGSTEP": f"{vgstep:g}",
@@ -110,7 +112,7 @@ def _read_dat(path: Path, names: list[str]) -> tuple[np.ndarray, np.ndarray]:
 
 
 def run_corner(corner: str, out: Path | None = None, lvals=L_VALUES, w: float = W_UM,
-               vds: float = VDS, temp: float = TEMP) -> Path:
+               vds=VDS, temp: float = TEMP) -> Path:
     """Sweep one corner section in one ngspice process; write <corner>.npz; return its path."""
     out = table_dir(out)
     run_dir = out / "run" / corner
@@ -122,17 +124,23 @@ def run_corner(corner: str, out: Path | None = None, lvals=L_VALUES, w: float = 
     for t in TYPES:
         names = [_vec(t, i, q) for i in range(len(lvals)) for q in QUANTS]
         scale, data = _read_dat(run_dir / f"{t}.dat", names)
-        vgs = np.abs(scale)
-        data = data.reshape(len(scale), len(lvals), len(QUANTS))
+        nd = len(vds)
+        if len(scale) % nd:
+            raise ValueError(f"{corner}: {t} sweep has {len(scale)} points, not a multiple of {nd}")
+        nv = len(scale) // nd
+        vgs = np.abs(scale[:nv])
+        if not np.allclose(np.abs(scale).reshape(nd, nv), vgs):
+            raise ValueError(f"{corner}: {t} sweep points are not a |VGS| grid per |VDS|")
+        data = data.reshape(nd, nv, len(lvals), len(QUANTS))
         for k, q in enumerate(QUANTS):
-            col = data[:, :, k].T.copy()            # [nL, nV]
+            col = np.transpose(data[:, :, :, k], (0, 2, 1)).copy()   # [nD, nL, nV]
             if q in ("id", "vth"):
                 col = np.abs(col)
             arrays[f"{t}_{q}"] = col
         arrays[f"{t}_L"] = np.array(lvals, float)
         arrays["vgs"] = vgs
     arrays["W"] = np.array(w)
-    arrays["vds"] = np.array(vds)
+    arrays["vds"] = np.array(vds, float)
     arrays["temp"] = np.array(temp)
     _check(arrays, corner)
     out.mkdir(parents=True, exist_ok=True)
@@ -145,12 +153,12 @@ def _check(tab: dict, name: str) -> None:
     for t in TYPES:
         for q in QUANTS:
             a = tab[f"{t}_{q}"]
-            if a.shape != (len(tab[f"{t}_L"]), len(tab["vgs"])):
+            if a.shape != (len(tab["vds"]), len(tab[f"{t}_L"]), len(tab["vgs"])):
                 raise ValueError(f"{name}: {t}_{q} has shape {a.shape}")
             if not np.all(np.isfinite(a)):
                 raise ValueError(f"{name}: {t}_{q} holds non-finite values")
-        idv = tab[f"{t}_id"][:, 1:]
-        if np.any(np.diff(idv, axis=1) <= 0):
+        idv = tab[f"{t}_id"][:, :, 1:]
+        if np.any(np.diff(idv, axis=2) <= 0):
             raise ValueError(f"{name}: {t} drain current does not rise with |VGS|")
 
 
@@ -176,9 +184,10 @@ def ref_currents(tab: dict) -> dict[str, float]:
     """Drain currents (uA) at the reference point L=REF_L, |VGS|=|VDS|=REF_VGS (nearest)."""
     out = {}
     j = int(np.argmin(np.abs(tab["vgs"] - REF_VGS)))
+    k = int(np.argmin(np.abs(tab["vds"] - REF_VGS)))
     for t in TYPES:
         i = int(np.argmin(np.abs(tab[f"{t}_L"] - REF_L)))
-        out[t] = float(tab[f"{t}_id"][i, j] * 1e6)
+        out[t] = float(tab[f"{t}_id"][k, i, j] * 1e6)
     return out
 
 
@@ -199,12 +208,12 @@ def write_index(out: Path | None = None) -> dict:
     tabs = {c: load(c, out) for c in corners}
     refs = {c: ref_currents(tabs[c]) for c in corners}
     idx = {"note": "gm/ID tables written by capshare/sweep.py; currents for one device of "
-                   "width W, nf=1; |VGS| swept, |VDS| fixed, VSB=0",
+                   "width W, nf=1; |VGS| swept at each |VDS| of a grid, VSB=0",
            "ref_point": {"L_um": REF_L, "vgs_abs_V": REF_VGS}, "corners": {}}
     for c in corners:
         tab = tabs[c]
         ent = {"file": f"{c}.npz", "section": c, "temp_C": float(tab["temp"]),
-               "W_um": float(tab["W"]), "vds_abs_V": float(tab["vds"]),
+               "W_um": float(tab["W"]), "vds_abs_V": [float(x) for x in tab["vds"]],
                "L_um": [float(x) for x in tab["nfet_L"]],
                "ref_id_uA": {t: round(refs[c][t], 3) for t in TYPES}}
         if "tt" in refs:

@@ -86,6 +86,13 @@ proc cs::read_table {path cell} {
         set WF [u [expr {double([dict get $d w]) / $nf}]]
         if {$L < 30} { error "device $name: l = [dict get $d l] um is below 0.15 um" }
         if {$WF < 84} { error "device $name: w/nf = [expr {[dict get $d w] / double($nf)}] um is below 0.42 um" }
+        # drawn sizes sit on the 0.005 um grid; refuse a table whose sizes would
+        # move by more than half of netgen's 1% tolerance when snapped to it
+        set el [expr {abs($L / 200.0 - [dict get $d l]) / [dict get $d l]}]
+        set ew [expr {abs($WF * $nf / 200.0 - [dict get $d w]) / [dict get $d w]}]
+        if {$el > 0.005 || $ew > 0.005} {
+            error "device $name: l or w/nf off the 0.005 um grid by more than 0.5%"
+        }
         dict set out $name [dict create type [dict get $MODELS $model] model $model \
             L $L WF $WF nf $nf m [dict get $d m] \
             d [dict get $d d] g [dict get $d g] s [dict get $d s] b [dict get $d b] \
@@ -151,12 +158,15 @@ proc cs::group_units {tab names} {
 # Build the whole cell into the cell being edited.
 #   rowplan  list of rows, each a list of group names, bottom row first.
 #            Groups of the table that the plan does not name get a row each.
-# Returns a dict with the cell's bounding box and per-net bookkeeping.
+# Returns a dict: rows (groups, units, ring box, tap columns per row), nets,
+# spines and tracks (see the end of the proc).
 proc cs::build_cell {tab rowplan} {
     variable RW; variable RGAP; variable SLOTGAP; variable STUBW; variable STUBP
     variable TRW; variable TRP; variable SPW; variable SPP; variable NWENC
     set devs [dict get $tab devices]
     set ports [dict get $tab ports]
+    # box values in internal units (0.005 um); Magic's default is lambda
+    snap internal
 
     # groups in table order
     set groups [dict create]
@@ -252,7 +262,8 @@ proc cs::build_cell {tab rowplan} {
             }
         }
         set ringx1 [expr {$x + $RGAP + $RW}]
-        guard_ring $t0 $rowx0 $ringy0 $ringx1 $ringy1 $colx
+        # p+ tap ring around nfets, n+ tap ring (in an n-well) around pfets
+        guard_ring [expr {$t0 eq "n" ? "p" : "n"}] $rowx0 $ringy0 $ringx1 $ringy1 $colx
         # body stub from the ring's top-left corner
         lappend stubs [list $b0 [expr {$rowx0 + ($RW - $STUBW) / 2}] \
                            [list [expr {$ringy1 - $RW}] $ringy1]]
@@ -305,7 +316,8 @@ proc cs::build_cell {tab rowplan} {
         rect m2 $x $lo [expr {$x + $SPW}] $hi
         dict set spines $net [list $x $lo [expr {$x + $SPW}] $hi]
     }
-    # port labels on the spines' top ends, ports made in table order
+    # port labels on the spines' top ends, ports made in table order; the
+    # other nets get plain labels so that extracted netlists keep their names
     set idx 0
     foreach p $ports {
         lassign [dict get $spines $p] x0 lo x1 hi
@@ -314,10 +326,20 @@ proc cs::build_cell {tab rowplan} {
         incr idx
         port make $idx
         switch -- $p {
-            VDD { port use power; port class inout }
-            VSS { port use ground; port class inout }
-            default { port use signal; port class inout }
+            VDD { port use power; port class bidirectional }
+            VSS { port use ground; port class bidirectional }
+            INP - INN - VCM - IBIAS { port use signal; port class input }
+            OUTP - OUTN { port use signal; port class output }
+            default { port use signal; port class bidirectional }
         }
     }
-    return [dict create rows $rowinfo nets $nets bbox [list 0 0 $xmax $ringy0]]
+    foreach net $nets {
+        if {[lsearch -exact $ports $net] >= 0} { continue }
+        lassign [dict get $spines $net] x0 lo x1 hi
+        box values $x0 [expr {$hi - $TRW}] $x1 $hi
+        label $net c m2
+    }
+    # spines: net -> {x0 y0 x1 y1}; tracks: net -> list of {y0 y1} (each track runs
+    # from the net's spine to its last stub)
+    return [dict create rows $rowinfo nets $nets spines $spines tracks $tracks]
 }

@@ -16,6 +16,9 @@ if {[catch {
     drc off
     if {[string match -nocase *.gds $so_input]} {
         gds read $so_input
+        if {[lsearch -exact [cellname list allcells] $so_top] < 0} {
+            error "cell $so_top is not in $so_input"
+        }
         load $so_top
     } else {
         addpath [file dirname $so_input]
@@ -26,6 +29,10 @@ if {[catch {
     }
     select top cell
     expand
+    set bb [box values]
+    if {[lindex $bb 0] >= [lindex $bb 2] || [lindex $bb 1] >= [lindex $bb 3]} {
+        error "cell $so_top is empty"
+    }
     if {$so_mode eq "lvs"} {
         extract all
         ext2spice lvs

@@ -20,7 +20,7 @@ C {ipin.sym} -300 180 0 0 {name=p7 lab=VCM}
 C {ipin.sym} -300 220 0 0 {name=p8 lab=IBIAS}
 T {group nbias} -100 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0
-W=13.33
+W=6.54
 L=1
 nf=2
 mult=1
@@ -37,7 +37,7 @@ N 20 0 40 0 {}
 C {lab_pin.sym} 40 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {bias reference diode} -100 62 0 0 0.15 0.15 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 0 170 0 0 {name=MB1
-W=13.33
+W=6.54
 L=1
 nf=2
 mult=1
@@ -54,7 +54,7 @@ N 20 170 40 170 {}
 C {lab_pin.sym} 40 170 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {bias mirror for VBP1} -100 232 0 0 0.15 0.15 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=MB3
-W=13.33
+W=6.66
 L=1
 nf=2
 mult=1
@@ -71,8 +71,8 @@ N 20 340 40 340 {}
 C {lab_pin.sym} 40 340 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {bias mirror for VBP2} -100 402 0 0 0.15 0.15 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 0 510 0 0 {name=MB6
-W=2.5
-L=1
+W=1.16
+L=2
 nf=1
 mult=1
 model=nfet_01v8
@@ -88,10 +88,10 @@ N 20 510 40 510 {}
 C {lab_pin.sym} 40 510 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {nmos cascode bias diode (low W/L)} -100 572 0 0 0.15 0.15 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 0 680 0 0 {name=M3
-W=80
+W=34.6
 L=1
 nf=4
-mult=1
+mult=2
 model=nfet_01v8
 spiceprefix=X
 }
@@ -105,10 +105,10 @@ N 20 680 40 680 {}
 C {lab_pin.sym} 40 680 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {input tail current source} -100 742 0 0 0.15 0.15 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=M16
-W=13.33
+W=7.4
 L=1
 nf=2
-mult=1
+mult=2
 model=nfet_01v8
 spiceprefix=X
 }
@@ -122,10 +122,10 @@ N 20 850 40 850 {}
 C {lab_pin.sym} 40 850 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {CMFB pair A tail} -100 912 0 0 0.15 0.15 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1020 0 0 {name=M17
-W=13.33
+W=7.4
 L=1
 nf=2
-mult=1
+mult=2
 model=nfet_01v8
 spiceprefix=X
 }
@@ -140,7 +140,7 @@ C {lab_pin.sym} 40 1020 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {CMFB pair B tail} -100 1082 0 0 0.15 0.15 {layer=8}
 T {group pbias} 220 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=MB2
-W=40
+W=14.46
 L=1
 nf=2
 mult=1
@@ -157,7 +157,7 @@ N 340 0 360 0 {}
 C {lab_pin.sym} 360 0 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {pmos bias diode VBP1} 220 62 0 0 0.15 0.15 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 320 170 0 0 {name=MB4
-W=7.5
+W=1.61
 L=1
 nf=1
 mult=1
@@ -174,7 +174,7 @@ N 340 170 360 170 {}
 C {lab_pin.sym} 360 170 0 1 {name=l36 sig_type=std_logic lab=VDD}
 T {pmos cascode bias diode (low W/L)} 220 232 0 0 0.15 0.15 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 320 340 0 0 {name=MB5
-W=40
+W=14.46
 L=1
 nf=2
 mult=1
@@ -192,7 +192,7 @@ C {lab_pin.sym} 360 340 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {pmos mirror feeding VBN2} 220 402 0 0 0.15 0.15 {layer=8}
 T {group inpair} 540 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M1
-W=37.5
+W=10.6
 L=0.5
 nf=4
 mult=2
@@ -209,7 +209,7 @@ N 660 0 680 0 {}
 C {lab_pin.sym} 680 0 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {input pair (+)} 540 62 0 0 0.15 0.15 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 640 170 0 0 {name=M2
-W=37.5
+W=10.6
 L=0.5
 nf=4
 mult=2
@@ -244,10 +244,10 @@ C {lab_pin.sym} 680 340 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {dummy at the input pair's ends} 540 402 0 0 0.15 0.15 {layer=8}
 T {group ptop} 860 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M4
-W=163.64
-L=1
+W=34.32
+L=0.5
 nf=4
-mult=1
+mult=2
 model=pfet_01v8
 spiceprefix=X
 }
@@ -259,12 +259,12 @@ N 980 -30 980 -50 {}
 C {lab_pin.sym} 980 -50 0 1 {name=l55 sig_type=std_logic lab=VDD}
 N 980 0 1000 0 {}
 C {lab_pin.sym} 1000 0 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {top current source} 860 62 0 0 0.15 0.15 {layer=8}
+T {top current source, CMFB-controlled} 860 62 0 0 0.15 0.15 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 960 170 0 0 {name=M5
-W=163.64
-L=1
+W=34.32
+L=0.5
 nf=4
-mult=1
+mult=2
 model=pfet_01v8
 spiceprefix=X
 }
@@ -276,11 +276,11 @@ N 980 140 980 120 {}
 C {lab_pin.sym} 980 120 0 1 {name=l59 sig_type=std_logic lab=VDD}
 N 980 170 1000 170 {}
 C {lab_pin.sym} 1000 170 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {top current source} 860 232 0 0 0.15 0.15 {layer=8}
+T {top current source, CMFB-controlled} 860 232 0 0 0.15 0.15 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 960 340 0 0 {name=M18
-W=27.27
-L=1
-nf=1
+W=14.94
+L=0.5
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -295,9 +295,9 @@ N 980 340 1000 340 {}
 C {lab_pin.sym} 1000 340 0 1 {name=l64 sig_type=std_logic lab=VDD}
 T {CMFB sense-side diode load} 860 402 0 0 0.15 0.15 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 960 510 0 0 {name=M19
-W=27.27
-L=1
-nf=1
+W=14.94
+L=0.5
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -310,10 +310,10 @@ N 980 480 980 460 {}
 C {lab_pin.sym} 980 460 0 1 {name=l67 sig_type=std_logic lab=VDD}
 N 980 510 1000 510 {}
 C {lab_pin.sym} 1000 510 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {CMFB reference-side diode load} 860 572 0 0 0.15 0.15 {layer=8}
+T {CMFB reference-side diode load, mirrored by M4 M5} 860 572 0 0 0.15 0.15 {layer=8}
 T {group pcas} 1180 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M6
-W=112.5
+W=40.44
 L=0.5
 nf=4
 mult=1
@@ -330,7 +330,7 @@ N 1300 0 1320 0 {}
 C {lab_pin.sym} 1320 0 0 1 {name=l72 sig_type=std_logic lab=VDD}
 T {pmos cascode} 1180 62 0 0 0.15 0.15 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 170 0 0 {name=M7
-W=112.5
+W=40.44
 L=0.5
 nf=4
 mult=1
@@ -348,7 +348,7 @@ C {lab_pin.sym} 1320 170 0 1 {name=l76 sig_type=std_logic lab=VDD}
 T {pmos cascode} 1180 232 0 0 0.15 0.15 {layer=8}
 T {group ncas} 1500 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M8
-W=37.5
+W=10.14
 L=0.5
 nf=2
 mult=1
@@ -365,7 +365,7 @@ N 1620 0 1640 0 {}
 C {lab_pin.sym} 1640 0 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {nmos cascode} 1500 62 0 0 0.15 0.15 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 170 0 0 {name=M9
-W=37.5
+W=10.14
 L=0.5
 nf=2
 mult=1
@@ -383,7 +383,7 @@ C {lab_pin.sym} 1640 170 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {nmos cascode} 1500 232 0 0 0.15 0.15 {layer=8}
 T {group nsink} 1820 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 0 0 0 {name=M10
-W=40
+W=21
 L=1
 nf=2
 mult=1
@@ -400,7 +400,7 @@ N 1940 0 1960 0 {}
 C {lab_pin.sym} 1960 0 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {nmos current sink} 1820 62 0 0 0.15 0.15 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 170 0 0 {name=M11
-W=40
+W=21
 L=1
 nf=2
 mult=1
@@ -418,7 +418,7 @@ C {lab_pin.sym} 1960 170 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {nmos current sink} 1820 232 0 0 0.15 0.15 {layer=8}
 T {group cmfb} 2140 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 0 0 0 {name=M12
-W=2.27
+W=1.73
 L=1
 nf=1
 mult=2
@@ -433,9 +433,9 @@ N 2260 30 2260 50 {}
 C {lab_pin.sym} 2260 50 0 1 {name=l95 sig_type=std_logic lab=CT1}
 N 2260 0 2280 0 {}
 C {lab_pin.sym} 2280 0 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {CMFB pair A} 2140 62 0 0 0.15 0.15 {layer=8}
+T {CMFB pair A, output side} 2140 62 0 0 0.15 0.15 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 170 0 0 {name=M13
-W=2.27
+W=1.73
 L=1
 nf=1
 mult=2
@@ -450,9 +450,9 @@ N 2260 200 2260 220 {}
 C {lab_pin.sym} 2260 220 0 1 {name=l99 sig_type=std_logic lab=CT1}
 N 2260 170 2280 170 {}
 C {lab_pin.sym} 2280 170 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {CMFB pair A} 2140 232 0 0 0.15 0.15 {layer=8}
+T {CMFB pair A, reference side} 2140 232 0 0 0.15 0.15 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 340 0 0 {name=M14
-W=2.27
+W=1.73
 L=1
 nf=1
 mult=2
@@ -467,9 +467,9 @@ N 2260 370 2260 390 {}
 C {lab_pin.sym} 2260 390 0 1 {name=l103 sig_type=std_logic lab=CT2}
 N 2260 340 2280 340 {}
 C {lab_pin.sym} 2280 340 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {CMFB pair B} 2140 402 0 0 0.15 0.15 {layer=8}
+T {CMFB pair B, output side} 2140 402 0 0 0.15 0.15 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 510 0 0 {name=M15
-W=2.27
+W=1.73
 L=1
 nf=1
 mult=2
@@ -484,7 +484,7 @@ N 2260 540 2260 560 {}
 C {lab_pin.sym} 2260 560 0 1 {name=l107 sig_type=std_logic lab=CT2}
 N 2260 510 2280 510 {}
 C {lab_pin.sym} 2280 510 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {CMFB pair B} 2140 572 0 0 0.15 0.15 {layer=8}
+T {CMFB pair B, reference side} 2140 572 0 0 0.15 0.15 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 680 0 0 {name=MD2
 W=1
 L=1

@@ -9,6 +9,7 @@
 #
 # The caller sets before sourcing this file:
 #   outdir  folder for signoff_cell.gds and the .mag views
+#   m1gap   (optional) the gap of the met1 arm below, in um, overriding the fault's
 #   fault   one of: none      the clean cell
 #                   m1space   the met1 arm from IN ends 0.10 um from the EN line
 #                             (clean: 0.30 um; the limit is 0.14 um)
@@ -45,7 +46,10 @@ proc place {gen name x y args} {
 
 if {[catch {
     cd $outdir
-    load signoff_cell -silent
+    # ringgap: the hierarchy is drawn in signoff_cell_hier and flattened into signoff_cell
+    set cname signoff_cell
+    if {$fault eq "ringgap"} { set cname signoff_cell_hier }
+    load $cname -silent
     set ring2 1
     if {$fault eq "noring"} { set ring2 0 }
 
@@ -87,6 +91,7 @@ if {[catch {
     # Arm from IN toward the EN line: gap 0.30 um clean, 0.10 um for the spacing fault.
     set gap 0.30
     if {$fault eq "m1space"} { set gap 0.10 }
+    if {[info exists m1gap]} { set gap $m1gap }
     rect 0.115 1.60 [expr {2.885 - $gap}] 1.83 metal1
     if {$fault eq "short"} {
         rect 0.115 2.00 2.885 2.23 metal1
@@ -107,11 +112,10 @@ if {[catch {
     if {$fault eq "ringgap"} {
         # Flatten, then erase every layer over a 0.4 um slot through the bottom
         # side of MN2's ring (tap, licon, li, mcon and the met1 bar).
-        flatten signoff_cell_gap
-        load signoff_cell_gap
+        flatten signoff_cell
+        load signoff_cell
         box 2.8um -1.30um 3.2um -0.98um
         erase
-        writeall force signoff_cell_gap
         gds write signoff_cell.gds
     } else {
         gds write signoff_cell.gds

@@ -1,0 +1,161 @@
+"""Layout step: run the cell's Magic Tcl generator (layout/<cell>.tcl) headless.
+
+`python -m capshare layout --cell ota_cmfb_gatepair [--sizing F] [--out DIR]` runs
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+          layout/<cell>.tcl </dev/null
+
+with CAPSHARE_SIZING (the sizing table) and CAPSHARE_OUT (the output folder) in the
+environment, and leaves <cell>.gds and <cell>.mag in build/<cell>/ (or DIR), plus
+<cell>.layout.log (Magic's output) and <cell>.layout.json (bounding box, area, rows,
+run time).  The generator draws every device of the table from the table; Python only
+drives it.
+
+Magic exits 0 after a Tcl error when stdin is closed, so the generator exits 1 itself
+on any error, and this driver also fails unless the log holds no error line and both
+views exist and were written by this run (stale views are removed before the run).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shutil
+import struct
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import paths
+
+LAYOUT_DIR = paths.ROOT / "layout"
+INTERNAL_UM = 0.005  # one Magic internal unit with the kit's magicrc (`snap internal`)
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def magic_exe() -> str:
+    exe = shutil.which("magic")
+    if not exe:
+        raise LayoutError("magic not found on PATH")
+    return exe
+
+
+def magicrc() -> Path:
+    rc = paths.pdk_dir() / "libs.tech" / "magic" / f"{paths.PDK}.magicrc"
+    if not rc.is_file():
+        raise LayoutError(f"Magic rc file of the kit not found: {rc}")
+    return rc
+
+
+def build_layout(cell: str, sizing_path=None, out_dir=None, timeout: int = 600) -> Path:
+    """Draw `cell` from the sizing table; return the GDS path. Raises LayoutError."""
+    script = LAYOUT_DIR / f"{cell}.tcl"
+    if not script.is_file():
+        raise LayoutError(f"no layout generator for {cell}: {script} missing")
+    sizing = Path(sizing_path or paths.SIZING).resolve()
+    if not sizing.is_file():
+        raise LayoutError(f"sizing table missing: {sizing}")
+    out = Path(out_dir or paths.cell_build(cell)).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    gds, mag = out / f"{cell}.gds", out / f"{cell}.mag"
+    log, info = out / f"{cell}.layout.log", out / f"{cell}.layout.json"
+    for f in (gds, mag, log, info):
+        f.unlink(missing_ok=True)
+
+    env = dict(os.environ, CAPSHARE_SIZING=str(sizing), CAPSHARE_OUT=str(out))
+    cmd = [magic_exe(), "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)]
+    t0 = time.time()
+    try:
+        p = subprocess.run(cmd, cwd=out, env=env, stdin=subprocess.DEVNULL,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                           text=True, errors="replace", timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise LayoutError(f"Magic timed out after {timeout} s on {script}") from e
+    dt = time.time() - t0
+    log.write_text(p.stdout)
+    errs = [ln for ln in p.stdout.splitlines()
+            if "CAPSHARE layout error" in ln or ln.startswith("Error")]
+    if p.returncode != 0 or errs:
+        raise LayoutError(f"Magic failed on {script} (exit {p.returncode}): "
+                          f"{errs[0] if errs else 'see ' + str(log)}")
+    for f in (gds, mag):
+        if not f.is_file() or f.stat().st_size == 0 or f.stat().st_mtime < t0 - 1:
+            raise LayoutError(f"Magic did not write {f} (see {log})")
+
+    m = re.search(r"^CAPSHARE bbox_internal = (-?\d+) (-?\d+) (-?\d+) (-?\d+)\s*$",
+                  p.stdout, re.M)
+    if not m:
+        raise LayoutError(f"no bounding box line in {log}")
+    x0, y0, x1, y1 = (int(v) * INTERNAL_UM for v in m.groups())
+    rows = re.findall(r"^CAPSHARE row (.*?): (.*)$", p.stdout, re.M)
+    summary = gds_summary(gds)
+    if cell not in summary["cells"]:
+        raise LayoutError(f"{gds} has no cell {cell}")
+    info.write_text(json.dumps({
+        "cell": cell, "sizing": str(sizing), "gds": str(gds), "mag": str(mag),
+        "bbox_um": [round(v, 3) for v in (x0, y0, x1, y1)],
+        "width_um": round(x1 - x0, 3), "height_um": round(y1 - y0, 3),
+        "area_um2": round((x1 - x0) * (y1 - y0), 1),
+        "rows": [{"groups": g.split(), "units": u.split()} for g, u in rows],
+        "runtime_s": round(dt, 2),
+    }, indent=1) + "\n")
+    return gds
+
+
+def gds_summary(path) -> dict:
+    """Structure names and, per structure, its text labels (string, layer, texttype).
+
+    A small reader of GDSII records (no KLayout in the venv); raises LayoutError on a
+    truncated or malformed stream.
+    """
+    data = Path(path).read_bytes()
+    cells: dict[str, list] = {}
+    cur = None
+    layer = texttype = None
+    i = 0
+    ended = False
+    while i + 4 <= len(data):
+        n, rtype, dtype = struct.unpack(">HBB", data[i:i + 4])
+        if n < 4 or i + n > len(data):
+            raise LayoutError(f"{path}: malformed GDS record at byte {i}")
+        body = data[i + 4:i + n]
+        if rtype == 0x06:  # STRNAME
+            cur = body.rstrip(b"\0").decode("ascii", "replace")
+            cells[cur] = []
+        elif rtype == 0x0C:  # TEXT
+            layer = texttype = None
+        elif rtype == 0x0D:  # LAYER
+            layer = struct.unpack(">h", body[:2])[0]
+        elif rtype == 0x16:  # TEXTTYPE
+            texttype = struct.unpack(">h", body[:2])[0]
+        elif rtype == 0x19 and cur is not None:  # STRING
+            cells[cur].append((body.rstrip(b"\0").decode("ascii", "replace"), layer, texttype))
+        elif rtype == 0x04:  # ENDLIB
+            ended = True
+            break
+        i += n
+    if not ended:
+        raise LayoutError(f"{path}: GDS stream has no end-of-library record")
+    return {"cells": cells}
+
+
+def cli(argv) -> int:
+    ap = argparse.ArgumentParser(prog="python -m capshare layout")
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--sizing", help="sizing table (default design/sizing.yaml)")
+    ap.add_argument("--out", help="output folder (default build/<cell>)")
+    a = ap.parse_args(argv)
+    try:
+        gds = build_layout(a.cell, a.sizing, a.out)
+    except LayoutError as e:
+        print(f"layout {a.cell}: FAIL: {e}", file=sys.stderr)
+        return 1
+    info = json.loads(gds.with_name(f"{a.cell}.layout.json").read_text())
+    print(f"layout {a.cell}: wrote {gds} ({info['width_um']} x {info['height_um']} um, "
+          f"{info['area_um2']} um2, {len(info['rows'])} rows) in {info['runtime_s']} s")
+    return 0

@@ -1,0 +1,358 @@
+"""Tests of the sign-off tools (capshare/signoff.py) on the small test cell of
+tests/cases/signoff_cell.tcl (three MOS devices with tap rings; reference netlist
+tests/cases/signoff_cell.spice).
+
+Each gate has: the clean cell passing; a case just past its limit failing; a case with a
+single item failing while the others pass; removed or garbled inputs failing.
+"""
+import json
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+from capshare import signoff as so
+from capshare.signoff import SignoffError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+import signoff_cells as cells  # noqa: E402
+
+TOP = cells.TOP
+SCH = cells.SPICE
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    root = tmp_path_factory.mktemp("signoff_cells")
+    cache = {}
+
+    def get(fault, m1gap=None):
+        key = (fault, m1gap)
+        if key not in cache:
+            cache[key] = cells.build(fault, root / f"{fault}_{m1gap}", m1gap=m1gap)
+        return cache[key]
+    return get
+
+
+@pytest.fixture(scope="session")
+def clean_signoff(built, tmp_path_factory):
+    out = tmp_path_factory.mktemp("so_clean")
+    r = so.signoff(TOP, gds=built("none"), schematic=SCH, out_dir=out)
+    return out, r
+
+
+@pytest.fixture(scope="session")
+def clean_lvs_spice(clean_signoff):
+    out, r = clean_signoff
+    return out / f"{TOP}.lvs.spice"
+
+
+# ------------------------------------------------------------------ clean cell
+
+def test_clean_cell_passes_every_step(clean_signoff):
+    out, r = clean_signoff
+    assert r["pass"] is True, r["failed_steps"]
+    s = r["steps"]
+    assert s["drc_magic"]["errors"] == 0 and s["drc_magic"]["style"] == "drc(full)"
+    assert s["drc_klayout"]["errors"] == 0 and s["drc_klayout"]["rule_categories"] > 100
+    assert s["lvs"]["final_result"] == "Circuits match uniquely."
+    assert s["lvs"]["port_order_layout"] == ["VDD", "VSS", "IN", "EN", "OUT"]
+    assert s["layout_check"]["devices_checked"] == 3
+    assert s["pex"]["capacitors"] > 0 and s["pex"]["resistors"] > 0
+    for f in (f"{TOP}.lvs.spice", f"{TOP}.pex.spice", "signoff.json"):
+        assert (out / f).is_file()
+    j = json.loads((out / "signoff.json").read_text())
+    assert j["pass"] is True
+    assert any("density and fill" in x and "not a finished tile" in x for x in j["not_checked"])
+    assert set(j["tool_versions"]) >= {"magic", "netgen", "klayout", "klayout.db"}
+    assert "shields are not checked" in j["steps"]["layout_check"]["shields"]["note"]
+
+
+def test_pex_ports_same_order_as_schematic(clean_signoff):
+    out, _ = clean_signoff
+    assert so.subckt_ports(out / f"{TOP}.pex.spice", TOP) == so.subckt_ports(SCH, TOP)
+
+
+def test_cli_returns_zero_on_clean_and_nonzero_on_fault(built, tmp_path):
+    assert so.cli(["--cell", TOP, "--gds", str(built("none")), "--schematic", str(SCH),
+                   "--out-dir", str(tmp_path / "a")]) == 0
+    assert so.cli(["--cell", TOP, "--gds", str(built("short")), "--schematic", str(SCH),
+                   "--out-dir", str(tmp_path / "b")]) != 0
+
+
+# ------------------------------------------------------------------ DRC
+
+def test_m1_spacing_cut_fails_both_decks(built, tmp_path):
+    gds = built("m1space")
+    m = so.drc_magic(gds, TOP, tmp_path / "m")
+    k = so.drc_klayout(gds, TOP, tmp_path / "k")
+    assert m["pass"] is False and k["pass"] is False
+    # a single rule fails while every other rule passes
+    assert list(m["by_rule"]) == ["Metal1 spacing < 0.14 (met1.2)"]
+    assert k["by_rule"] == {"m1.2": 1}
+
+
+@pytest.mark.parametrize("gap,ok", [(0.14, True), (0.135, False)])
+def test_m1_spacing_at_and_just_past_limit(built, tmp_path, gap, ok):
+    gds = built("none", m1gap=gap)
+    m = so.drc_magic(gds, TOP, tmp_path / "m")
+    k = so.drc_klayout(gds, TOP, tmp_path / "k")
+    assert m["pass"] is ok and k["pass"] is ok, (m["by_rule"], k["by_rule"])
+    if not ok:
+        assert set(m["by_rule"]) == {"Metal1 spacing < 0.14 (met1.2)"}
+        assert set(k["by_rule"]) == {"m1.2"}
+
+
+def test_drc_missing_gds_fails(tmp_path):
+    with pytest.raises(SignoffError):
+        so.drc_magic(tmp_path / "nothing.gds", TOP, tmp_path / "m")
+    with pytest.raises(SignoffError):
+        so.drc_klayout(tmp_path / "nothing.gds", TOP, tmp_path / "k")
+
+
+def test_drc_garbled_gds_fails(tmp_path):
+    g = tmp_path / "garbled.gds"
+    g.write_bytes(b"\x00\x06\x00\x02\x00\x03this is not a gds stream" * 4)
+    with pytest.raises(SignoffError):
+        so.drc_magic(g, TOP, tmp_path / "m")
+    with pytest.raises(SignoffError):
+        so.drc_klayout(g, TOP, tmp_path / "k")
+
+
+def test_drc_wrong_top_cell_fails(built, tmp_path):
+    with pytest.raises(SignoffError):
+        so.drc_magic(built("none"), "no_such_cell", tmp_path / "m")
+    with pytest.raises(SignoffError):
+        so.drc_klayout(built("none"), "no_such_cell", tmp_path / "k")
+
+
+def test_magic_drc_report_garbled_fails():
+    good = "STYLE\tdrc(full)\nERROR\tsome rule (x.1)\t0 0 1 1\nCOUNT\t1\nEND\n"
+    assert so.parse_magic_drc_report(good)["errors"] == 1
+    for bad in [good.replace("END\n", ""),                       # truncated
+                good.replace("COUNT\t1", "COUNT\t0"),            # count disagrees
+                good.replace("0 0 1 1", "0 0 1"),                # garbled box
+                good + "junk line\n",                            # unparsed line
+                "", "STYLE\tdrc(full)\nEND\n"]:                  # empty / no COUNT
+        with pytest.raises(SignoffError):
+            so.parse_magic_drc_report(bad)
+
+
+def test_lyrdb_missing_or_garbled_fails(clean_signoff, tmp_path):
+    out, r = clean_signoff
+    good = Path(r["steps"]["drc_klayout"]["report"])
+    w = so.KLAYOUT_GROUP_WITNESS.values()
+    assert so.parse_lyrdb(good, TOP, w)["errors"] == 0
+    with pytest.raises(SignoffError):
+        so.parse_lyrdb(tmp_path / "missing.lyrdb", TOP, w)
+    text = good.read_text()
+    cut = tmp_path / "cut.lyrdb"
+    cut.write_text(text[: len(text) // 2])
+    with pytest.raises(SignoffError):
+        so.parse_lyrdb(cut, TOP, w)
+    with pytest.raises(SignoffError):                 # wrong top cell
+        so.parse_lyrdb(good, "other_cell", w)
+    nog = tmp_path / "nogroup.lyrdb"                  # an offgrid group that did not run
+    nog.write_text(text.replace("<name>m1_OFFGRID</name>", "<name>gone</name>"))
+    with pytest.raises(SignoffError):
+        so.parse_lyrdb(nog, TOP, w)
+    # one item added under a rule: counted, verdict fails
+    one = tmp_path / "one.lyrdb"
+    one.write_text(text.replace("<items>", "<items><item><category>'m1.2'</category>"
+                                "<cell>signoff_cell</cell><values/></item>", 1))
+    assert so.parse_lyrdb(one, TOP, w)["by_rule"] == {"m1.2": 1}
+
+
+# ------------------------------------------------------------------ LVS
+
+def _lvs(clean_lvs_spice, sch, tmp_path):
+    return so.lvs(clean_lvs_spice, sch, TOP, tmp_path / "lvs")
+
+
+def test_lvs_clean(clean_lvs_spice, tmp_path):
+    r = _lvs(clean_lvs_spice, SCH, tmp_path)
+    assert r["pass"] and r["netgen_pass"] and r["port_order_match"]
+    assert r["badnets"] == r["badelements"] == r["properties"] == r["pins"] == 0
+
+
+@pytest.mark.parametrize("param,factor,ok", [
+    ("W", 1.0102, False), ("W", 1.0099, True), ("W", 0.9898, False), ("W", 0.9901, True),
+    ("L", 1.0102, False), ("L", 1.0099, True), ("L", 0.9898, False), ("L", 0.9901, True),
+])
+def test_lvs_size_tolerance(clean_lvs_spice, tmp_path, param, factor, ok):
+    """netgen setup tolerance 1% relative to the mean: just inside passes, just past
+    fails, on each side; one device wrong while the other two match."""
+    dam = tmp_path / "damaged.spice"
+    so.scale_device_param(SCH, dam, "XMN2", param, factor)
+    r = _lvs(clean_lvs_spice, dam, tmp_path)
+    assert r["pass"] is ok, r
+    if not ok:
+        assert r["properties"] == 1 and r["badnets"] == 0 and r["badelements"] == 0
+        # netgen's last Final result still reads as a match: the JSON decides
+        assert r["final_result"] == so.PASS_FINAL
+
+
+def test_lvs_swapped_ports_fail_by_port_order_only(clean_lvs_spice, tmp_path):
+    dam = tmp_path / "swapped.spice"
+    assert so.swap_ports(SCH, dam, TOP, "IN", "EN") == ["VDD", "VSS", "EN", "IN", "OUT"]
+    r = _lvs(clean_lvs_spice, dam, tmp_path)
+    assert r["netgen_pass"] is True          # netgen alone passes this
+    assert r["port_order_match"] is False and r["pass"] is False
+
+
+def test_lvs_net_short_in_layout_fails(built, tmp_path):
+    lay = so.extract_lvs(built("short"), TOP, tmp_path / "x")
+    r = so.lvs(lay, SCH, TOP, tmp_path / "lvs")
+    assert r["pass"] is False and r["netgen_pass"] is False
+
+
+def test_lvs_missing_inputs_fail(clean_lvs_spice, tmp_path):
+    with pytest.raises(SignoffError):
+        so.lvs(tmp_path / "none.spice", SCH, TOP, tmp_path / "a")
+    with pytest.raises(SignoffError):
+        so.lvs(clean_lvs_spice, tmp_path / "none.spice", TOP, tmp_path / "b")
+    nosub = tmp_path / "nosub.spice"
+    nosub.write_text("* no subckt here\n.end\n")
+    with pytest.raises(SignoffError):
+        so.lvs(clean_lvs_spice, nosub, TOP, tmp_path / "c")
+
+
+def test_netgen_log_and_json_garbled_fail(clean_lvs_spice, tmp_path):
+    r = _lvs(clean_lvs_spice, SCH, tmp_path)
+    log = Path(r["log"]).read_text()
+    js = (Path(r["log"]).parent / "lvs.json").read_text()
+    assert so.parse_netgen(log, js, TOP)["final_result"] == so.PASS_FINAL
+    with pytest.raises(SignoffError):           # log without 'Final result'
+        so.parse_netgen(log.replace("Final result", "Final"), js, TOP)
+    with pytest.raises(SignoffError):           # last Final result empty
+        so.parse_netgen(log + "\nFinal result: \n", js, TOP)
+    with pytest.raises(SignoffError):           # truncated JSON
+        so.parse_netgen(log, js[: len(js) // 2], TOP)
+    with pytest.raises(SignoffError):           # garbled JSON
+        so.parse_netgen(log, js.replace("[", "{", 3), TOP)
+    with pytest.raises(SignoffError):           # JSON without the top cell's entry
+        so.parse_netgen(log, js.replace('"signoff_cell"', '"other"'), TOP)
+    with pytest.raises(SignoffError):           # top entry without badnets
+        so.parse_netgen(log, js.replace('"badnets"', '"bad_nets"'), TOP)
+    # the LAST Final result decides
+    later = log + "\nFinal result: Netlists do not match.\n"
+    p = so.parse_netgen(later, js, TOP)
+    assert p["final_result"] == "Netlists do not match."
+
+
+def test_lvs_verdict_each_term_fails_alone():
+    base = {"final_result": so.PASS_FINAL, "badnets": 0, "badelements": 0, "properties": 0,
+            "pins": 0, "own_cell_black_boxes": [], "port_order_match": True,
+            "port_order_layout": ["A", "B"], "port_order_schematic": ["A", "B"]}
+    assert so.lvs_verdict(base) == (True, True)
+    for k, v in [("final_result", "Netlists do not match."), ("badnets", 1),
+                 ("badelements", 1), ("properties", 1), ("pins", 1),
+                 ("own_cell_black_boxes", ["my_cell"])]:
+        assert so.lvs_verdict({**base, k: v}) == (False, False), k
+    assert so.lvs_verdict({**base, "port_order_match": False,
+                           "port_order_schematic": ["B", "A"]}) == (True, False)
+    assert so.lvs_verdict({**base, "port_order_layout": [], "port_order_schematic": []})[1] \
+        is False
+
+
+def test_own_cell_black_box_is_reported():
+    log = ("Warning: Equate pins:  cell sky130_fd_pr__nfet_01v8 is a placeholder, treated "
+           "as a black box.\nWarning: Equate pins:  cell my_amp is a placeholder, treated "
+           "as a black box.\nFinal result: Circuits match uniquely.\n")
+    js = json.dumps([{"name": [TOP, TOP], "devices": [[], []], "nets": [1, 1],
+                      "badnets": [], "badelements": [], "pins": [["A"], ["A"]]}])
+    p = so.parse_netgen(log, js, TOP)
+    assert p["own_cell_black_boxes"] == ["my_amp"]
+
+
+# ------------------------------------------------------------------ extraction
+
+def test_pex_reordered_or_missing_ports_fail(built, tmp_path):
+    with pytest.raises(SignoffError):
+        so.pex(built("none"), TOP, tmp_path / "a",
+               expected_ports=["VSS", "VDD", "IN", "EN", "OUT"])
+    with pytest.raises(SignoffError):
+        so.pex(built("none"), TOP, tmp_path / "b",
+               expected_ports=["VDD", "VSS", "IN", "EN", "OUT", "VCM"])
+    with pytest.raises(SignoffError):            # no expected ports and no .lvs.spice
+        so.pex(built("none"), TOP, tmp_path / "c")
+    with pytest.raises(SignoffError):
+        so.pex(tmp_path / "missing.gds", TOP, tmp_path / "d", expected_ports=["A"])
+
+
+# ------------------------------------------------------------------ tools and crashes
+
+def test_tools_not_on_path_fail(built, clean_lvs_spice, tmp_path, monkeypatch):
+    empty = tmp_path / "empty_bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(SignoffError, match="magic not found"):
+        so.drc_magic(built("none"), TOP, tmp_path / "m")
+    with pytest.raises(SignoffError, match="klayout not found"):
+        so.drc_klayout(built("none"), TOP, tmp_path / "k")
+    with pytest.raises(SignoffError, match="netgen not found"):
+        so.lvs(clean_lvs_spice, SCH, TOP, tmp_path / "l")
+    with pytest.raises(SignoffError, match="magic not found"):
+        so.extract_lvs(built("none"), TOP, tmp_path / "x")
+
+
+def test_signoff_with_missing_inputs_fails_every_step(tmp_path):
+    r = so.signoff(TOP, gds=tmp_path / "missing.gds", schematic=tmp_path / "missing.spice",
+                   out_dir=tmp_path / "out")
+    assert r["pass"] is False
+    assert set(r["failed_steps"]) == {"drc_magic", "drc_klayout", "lvs", "pex", "layout_check"}
+    assert json.loads((tmp_path / "out" / "signoff.json").read_text())["pass"] is False
+
+
+def test_time_out_fails(tmp_path):
+    with pytest.raises(SignoffError, match="timed out"):
+        so._run(["sleep", "5"], tmp_path, tmp_path / "t.log", timeout=1)
+
+
+def test_magic_tcl_error_fails(tmp_path):
+    """A Tcl error inside the sign-off script makes Magic exit 1, read as a failure."""
+    with pytest.raises(SignoffError):
+        so._magic("signoff_extract.tcl", {"so_input": "/nonexistent.gds", "so_top": TOP,
+                                          "so_out": tmp_path / "x.spice", "so_mode": "lvs"},
+                  tmp_path, "bad")
+
+
+# ------------------------------------------------------------------ damaged-copy helpers
+
+def test_scale_device_param_with_continuation(tmp_path):
+    src = tmp_path / "a.spice"
+    src.write_text(".subckt t A B\nXM1 A B A A sky130_fd_pr__nfet_01v8\n+ L=0.5 W=4 nf=1\n"
+                   "XM2 A B A A sky130_fd_pr__nfet_01v8 L=0.5 W=4\n.ends\n")
+    dst = tmp_path / "b.spice"
+    assert so.scale_device_param(src, dst, "XM1", "W", 1.0102) == (4.0, pytest.approx(4.0408))
+    text = dst.read_text()
+    assert "W=4.0408" in text and text.count("W=4") == 2  # XM2 untouched
+    with pytest.raises(SignoffError):
+        so.scale_device_param(src, dst, "XM9", "W", 1.1)
+    with pytest.raises(SignoffError):
+        so.scale_device_param(src, dst, "XM1", "AD", 1.1)
+
+
+def test_swap_ports_changes_only_the_subckt_line(tmp_path):
+    dst = tmp_path / "s.spice"
+    so.swap_ports(SCH, dst, TOP, "VDD", "OUT")
+    a = [l for l in SCH.read_text().splitlines() if not l.startswith(".subckt")]
+    b = [l for l in dst.read_text().splitlines() if not l.startswith(".subckt")]
+    assert a == b
+    assert so.subckt_ports(dst, TOP) == ["OUT", "VSS", "IN", "EN", "VDD"]
+    with pytest.raises(SignoffError):
+        so.swap_ports(SCH, dst, TOP, "IN", "NOPE")
+
+
+def test_steps_subset_runs_only_those_and_says_so(built, tmp_path):
+    out = tmp_path / "sub"
+    rc = so.cli(["--cell", TOP, "--gds", str(built("m1space")), "--schematic", str(SCH),
+                 "--out-dir", str(out), "--steps", "lvs,layout_check"])
+    assert rc == 0          # the spacing cut is not seen by LVS or the layout check
+    j = json.loads((out / "signoff.json").read_text())
+    assert list(j["steps"]) == ["lvs", "layout_check"] and j["complete"] is False
+    assert j["steps_not_run"] == ["drc_magic", "drc_klayout", "pex"]
+    assert so.cli(["--cell", TOP, "--gds", str(built("m1space")), "--schematic", str(SCH),
+                   "--out-dir", str(out), "--steps", "drc_klayout"]) == 1
+    assert so.cli(["--cell", TOP, "--out-dir", str(out), "--steps", "nosuchstep"]) == 1
