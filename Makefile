@@ -7,6 +7,9 @@ CELLS ?= ota_cmfb_gatepair
 JOBS  ?= $(shell nproc)
 B      = build/$(CELL)
 export PYTHONPATH := $(CURDIR)
+export PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
 
 .PHONY: venv sweep size schematic layout signoff bench-sch bench-pex judge ci-flow test study study-cell unmet faults clean
 
