@@ -56,7 +56,8 @@ let t = -v(fa)/v(fb)
 let t_re = real(t)
 let t_im = imag(t)
 wrdata loop.dat t_re t_im
-* --- servo off: fine and wide DC sweeps of Vid, transients at fixed inputs ---
+* --- servo off: DC sweeps of Vid (the servo held at 0 by Ven = 0, the input set by Vsw),
+*     then transients at the servo's three input points ---
 alter ven dc=0
 let lo = {$op0}.vs0 - @@FINE_SPAN@@
 let hi = {$op0}.vs0 + @@FINE_SPAN@@
@@ -66,16 +67,27 @@ let vid = v(inp)-v(inn)
 let vod = v(outp)-v(outn)
 let voc = (v(outp)+v(outn))/2
 wrdata sweep_fine.dat vid vod voc
-let w = 4*max(abs({$opp}.vsp - {$op0}.vs0), abs({$opn}.vsn - {$op0}.vs0))
-let lo = {$op0}.vs0 - w
-let hi = {$op0}.vs0 + w
-let st = w/@@WIDE_HALFSTEPS@@
+* windows around the servo's +-VODPK points; Python interpolates Vod = +-VODPK in them
+let w = @@WIN_FRAC@@*abs({$opp}.vsp - {$op0}.vs0) + 1e-6
+let lo = {$opp}.vsp - w
+let hi = {$opp}.vsp + w
+let st = w/@@WIN_HALFSTEPS@@
 dc vsw $&lo $&hi $&st
 let vid = v(inp)-v(inn)
 let vod = v(outp)-v(outn)
 let voc = (v(outp)+v(outn))/2
 let idd = -i(vdd)
-wrdata sweep_wide.dat vid vod voc idd
+wrdata sweep_pos.dat vid vod voc idd
+let w = @@WIN_FRAC@@*abs({$opn}.vsn - {$op0}.vs0) + 1e-6
+let lo = {$opn}.vsn - w
+let hi = {$opn}.vsn + w
+let st = w/@@WIN_HALFSTEPS@@
+dc vsw $&lo $&hi $&st
+let vid = v(inp)-v(inn)
+let vod = v(outp)-v(outn)
+let voc = (v(outp)+v(outn))/2
+let idd = -i(vdd)
+wrdata sweep_neg.dat vid vod voc idd
 alter vsw dc={$op0}.vs0
 tran @@TRAN_STEP@@ @@TRAN_STOP@@
 meas tran iavg0 avg i(vdd) from=@@TRAN_FROM@@ to=@@TRAN_STOP@@

@@ -75,33 +75,67 @@ CELL = "ota_cmfb_gatepair"
 
 
 def _gate_cmds(gate: str) -> list[list[str]]:
-    """Commands of one gate, run in a copy. The gate passes when every command exits 0."""
+    """Commands that prepare and run one gate in a copy; each must exit 0 for the gate to
+    have run (the gate's verdict is then read from what it wrote, see _verdict)."""
     m = [PY, "-m", "capshare"]
     if gate in ("gain", "output_cm"):
-        return [m + ["schematic", "--cell", CELL],
+        return [m + ["schematic", "--cell", CELL, "--netlist-only"],
                 m + ["bench", "--cell", CELL, "--view", "sch", "--set", "ci", "--only", "tt_27C_1.80V",
-                     "--netlist", f"build/{CELL}/{CELL}.spice", "--jobs", "1"],
-                m + ["judge", "--cell", CELL, "--set", "ci", "--views", "sch", "--rows", gate, "--no-ledger"]]
-    if gate == "lvs":
-        return [m + ["schematic", "--cell", CELL], m + ["layout", "--cell", CELL],
-                m + ["signoff", "--cell", CELL, "--steps", "lvs"]]
+                     "--netlist", f"build/{CELL}/{CELL}.spice", "--jobs", "1"]]
+    if gate in ("lvs", "layout_check"):
+        return [m + ["schematic", "--cell", CELL, "--netlist-only"], m + ["layout", "--cell", CELL],
+                m + ["signoff", "--cell", CELL, "--steps", gate]]
     if gate in ("drc_magic", "drc_klayout"):
         return [m + ["layout", "--cell", CELL], m + ["signoff", "--cell", CELL, "--steps", gate]]
-    if gate == "layout_check":
-        return [m + ["layout", "--cell", CELL], m + ["signoff", "--cell", CELL, "--steps", "layout_check"]]
     if gate == "judge_tests":
-        return [[PY, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", "tests/test_judge.py"]]
+        return [[PY, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_judge.py"]]
+    raise FaultError(f"no gate named {gate}")
+
+
+def _verdict(copy_dir: Path, gate: str, last: subprocess.CompletedProcess) -> tuple[bool | None, str]:
+    """The gate's own verdict: True (passes), False (fails), None (could not be decided)."""
+    b = copy_dir / "build" / CELL
+    if gate in ("lvs", "layout_check", "drc_magic", "drc_klayout"):
+        f = b / "signoff.json"
+        if not f.is_file():
+            return None, "signoff.json missing"
+        step = json.loads(f.read_text()).get("steps", {}).get(gate)
+        if not isinstance(step, dict) or not isinstance(step.get("pass"), bool):
+            return None, f"no verdict for step {gate}"
+        if "error" in step:
+            return None, f"step {gate} could not run: {step['error'][:300]}"
+        keys = ("errors", "by_rule", "properties", "badnets", "badelements", "pins", "port_order_match",
+                "final_result", "devices_failed")
+        return step["pass"], json.dumps({k: step[k] for k in keys if k in step})[:600]
+    if gate in ("gain", "output_cm"):
+        r = _run(copy_dir, [PY, "-c", "import json,sys; from capshare import judge; "
+                            f"print(json.dumps(judge.row_verdict({CELL!r}, 'sch', {gate!r}, 'ci')))"])
+        if r.returncode != 0:
+            return None, f"judge could not decide: {(r.stdout + r.stderr)[-400:]}"
+        v = json.loads(r.stdout.strip().splitlines()[-1])
+        if not isinstance(v.get("pass"), bool):
+            return None, f"judge gave no verdict: {v}"
+        return v["pass"], json.dumps(v)[:600]
+    if gate == "judge_tests":
+        # pytest: 0 all passed, 1 some failed; anything else (usage, interrupted, no tests) is undecided
+        if last.returncode in (0, 1):
+            return last.returncode == 0, (last.stdout + last.stderr)[-600:]
+        return None, f"pytest exit {last.returncode}: {(last.stdout + last.stderr)[-400:]}"
     raise FaultError(f"no gate named {gate}")
 
 
 def run_gate(copy_dir: Path, gate: str) -> dict:
+    """Run one gate in a copy: {'pass': True|False|None, ...}; None means it could not run."""
     t0 = time.time()
-    for cmd in _gate_cmds(gate):
-        r = _run(copy_dir, cmd)
-        if r.returncode != 0:
-            return {"gate": gate, "pass": False, "failed_command": " ".join(cmd[1:]),
-                    "tail": (r.stdout + r.stderr)[-1500:], "seconds": round(time.time() - t0, 1)}
-    return {"gate": gate, "pass": True, "seconds": round(time.time() - t0, 1)}
+    cmds = _gate_cmds(gate)
+    last = None
+    for i, cmd in enumerate(cmds):
+        last = _run(copy_dir, cmd)
+        if last.returncode != 0 and i < len(cmds) - 1:
+            return {"gate": gate, "pass": None, "detail": f"could not run: {' '.join(cmd[1:])}",
+                    "tail": (last.stdout + last.stderr)[-1500:], "seconds": round(time.time() - t0, 1)}
+    verdict, detail = _verdict(copy_dir, gate, last)
+    return {"gate": gate, "pass": verdict, "detail": detail, "seconds": round(time.time() - t0, 1)}
 
 
 def patch_for(fid: str, gate: str) -> Path:
@@ -120,13 +154,17 @@ def run_fault(fid: str, work: Path, baseline: dict[str, dict]) -> dict:
         base = baseline.get(gate)
         if base is None:
             base = baseline[gate] = run_gate(make_copy(work / "_baseline"), gate)
-        if not base["pass"]:
-            raise FaultError(f"gate {gate} fails on the unpatched copy, so fault {fid} cannot be judged:\n{base}")
+        if base["pass"] is not True:
+            raise FaultError(f"gate {gate} does not pass on the unpatched copy, so fault {fid} cannot be judged:\n{base}")
         patch = patch_for(fid, gate)
         copy_dir = make_copy(work / f"{fid}.{gate}")
         apply_patch(copy_dir, patch)
         result["gates"][gate] = dict(run_gate(copy_dir, gate), patch=patch.name)
-    result["caught"] = all(not g["pass"] for g in result["gates"].values())
+    undecided = [g for g, v in result["gates"].items() if v["pass"] is None]
+    if undecided:
+        raise FaultError(f"fault {fid}: gate(s) {undecided} could not run on the patched copy: "
+                         + "; ".join(result["gates"][g]["detail"] for g in undecided))
+    result["caught"] = all(v["pass"] is False for v in result["gates"].values())
     return result
 
 
