@@ -59,9 +59,11 @@ wrdata loop.dat t_re t_im
 * --- servo off: DC sweeps of Vid (the servo held at 0 by Ven = 0, the input set by Vsw),
 *     then transients at the servo's three input points ---
 alter ven dc=0
-let lo = {$op0}.vs0 - @@FINE_SPAN@@
-let hi = {$op0}.vs0 + @@FINE_SPAN@@
-let st = @@FINE_SPAN@@/@@FINE_HALFSTEPS@@
+* fine sweep: a span that moves Vod by about +-FINE_VOD at the AC gain
+let span = @@FINE_VOD@@/exp(ln(10)*gain_db/20)
+let lo = {$op0}.vs0 - span
+let hi = {$op0}.vs0 + span
+let st = span/@@FINE_HALFSTEPS@@
 dc vsw $&lo $&hi $&st
 let vid = v(inp)-v(inn)
 let vod = v(outp)-v(outn)

@@ -37,7 +37,7 @@ def tracked_files(root: Path = paths.ROOT) -> list[str]:
 
 
 def make_copy(dest: Path, root: Path = paths.ROOT) -> Path:
-    dest = Path(dest)
+    dest = Path(dest).resolve()
     if dest.exists():
         shutil.rmtree(dest)
     for f in tracked_files(root):
