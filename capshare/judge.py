@@ -1,0 +1,424 @@
+"""Hold each bench figure against the specification table's row for the cell.
+
+    python -m capshare judge [--cell C] [--update-ledger] [--require sch,pex]
+
+For each row that applies to the cell and each view (sch, pex side by side): a verdict per
+condition (PVT conditions, and for the output common-mode row also each Monte Carlo
+sample), the worst condition (least for a minimum limit, greatest for a maximum limit,
+farthest from the centre for a window), its signed margin (positive = met) and the run that
+made it. A view without results is 'not run' and fails the row, never a pass. Rows whose
+figure no bench of the cell reports yet are 'not built'.
+
+Writes reports/<cell>.json and reports/<cell>.md (capshare/report.py renders the latter).
+The ledger (reports/ledger.json) lists rows once met (row, cell, view, run); the judge
+exits non-zero when a ledger row is missed, when a results file is missing a section, holds
+a non-finite or missing figure or condition, or records a failed bench run, or when a view
+named in --require has no results. A binding row that is simply unmet does not change the
+exit code: it is printed in the list of unmet rows.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+from pathlib import Path
+
+import yaml
+
+from . import paths
+
+VIEWS = ("sch", "pex")
+# The figures a row is judged on, per condition: the row's value at a condition is the
+# worst of its terms (vocm at Vod = +0.8 and -0.8 V; the current at the three points).
+TERMS = {
+    "gain": ["gain_db"],
+    "phase_margin": ["pm_deg"],
+    "output_cm": ["vocm_pos_V", "vocm_neg_V"],
+    "supply_current": ["idd0_uA", "idd_pos_uA", "idd_neg_uA"],
+}
+# Rows the Monte Carlo covers (its samples are judged as conditions of these rows).
+MC_ROWS = ("output_cm",)
+EPS = 1e-9   # relative slack for float round-off at the limit (0.86 against 0.9 +- 0.04)
+
+
+class JudgeInputError(RuntimeError):
+    """The results cannot be judged (missing, garbled, or a failed bench run)."""
+
+
+# --------------------------------------------------------------------------- limits
+
+def limit_kind(limit) -> str | None:
+    if not limit:
+        return None
+    if set(limit) == {"min"}:
+        return "min"
+    if set(limit) == {"max"}:
+        return "max"
+    if set(limit) == {"centre", "halfwidth"}:
+        return "window"
+    raise JudgeInputError(f"unknown limit form {limit}")
+
+
+def margin(kind: str, value: float, limit: dict) -> float:
+    """Signed margin: positive or zero = met."""
+    if kind == "min":
+        return value - limit["min"]
+    if kind == "max":
+        return limit["max"] - value
+    if kind == "window":
+        return limit["halfwidth"] - abs(value - limit["centre"])
+    raise JudgeInputError(f"unknown limit kind {kind}")
+
+
+def _scale(limit: dict) -> float:
+    return max([1.0] + [abs(float(v)) for v in limit.values()])
+
+
+def passes(kind: str, value, limit: dict) -> bool:
+    if value is None:
+        return False
+    return margin(kind, value, limit) >= -EPS * _scale(limit)
+
+
+# One small function per limit kind picks the worst of (key, value) pairs. A value of None
+# (a figure the bench could not reach) is worse than any number.
+
+def least(items):
+    """The pair with the smallest value (worst for a minimum limit)."""
+    items = list(items)
+    unreached = [kv for kv in items if kv[1] is None]
+    if unreached:
+        return unreached[0]
+    return min(items, key=lambda kv: kv[1])
+
+
+def greatest(items):
+    """The pair with the greatest value (worst for a maximum limit)."""
+    items = list(items)
+    unreached = [kv for kv in items if kv[1] is None]
+    if unreached:
+        return unreached[0]
+    return max(items, key=lambda kv: kv[1])
+
+
+def farthest(items, centre: float):
+    """The pair farthest from centre (worst for a window limit)."""
+    items = list(items)
+    unreached = [kv for kv in items if kv[1] is None]
+    if unreached:
+        return unreached[0]
+    return max(items, key=lambda kv: abs(kv[1] - centre))
+
+
+def worst(kind: str, items, limit: dict):
+    items = list(items)
+    if not items:
+        raise JudgeInputError("no values to choose the worst from")
+    if kind == "min":
+        return least(items)
+    if kind == "max":
+        return greatest(items)
+    if kind == "window":
+        return farthest(items, limit["centre"])
+    raise JudgeInputError(f"unknown limit kind {kind}")
+
+
+# --------------------------------------------------------------------------- inputs
+
+def load_spec() -> dict:
+    return yaml.safe_load(paths.SPEC_YAML.read_text())
+
+
+def expected_conditions(spec: dict, set_name: str) -> tuple[list[str], dict | None]:
+    from .bench import conditions_for  # one naming of conditions for bench and judge
+    conds, mc = conditions_for(set_name, spec)
+    return [c["name"] for c in conds], mc
+
+
+def load_results(path: Path):
+    """The parsed results file, or None when it does not exist. A file that exists but
+    cannot be parsed raises JudgeInputError."""
+    path = Path(path)
+    if not path.exists():
+        return None
+    try:
+        return json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+        raise JudgeInputError(f"{path}: not readable JSON ({exc})") from exc
+
+
+def _number(v, where: str):
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        raise JudgeInputError(f"{where}: not a number ({v!r})")
+    if not math.isfinite(v):
+        raise JudgeInputError(f"{where}: not finite ({v})")
+    return float(v)
+
+
+def _term_value(rec: dict, term: str, where: str):
+    figs = rec.get("figures")
+    if not isinstance(figs, dict):
+        raise JudgeInputError(f"{where}: no figures section")
+    if term not in figs:
+        raise JudgeInputError(f"{where}: figure {term} missing")
+    v = figs[term]
+    if v is None:
+        reason = (rec.get("unreached") or {}).get(term)
+        if not reason:
+            raise JudgeInputError(f"{where}: figure {term} is null without a recorded reason")
+        return None, reason
+    return _number(v, f"{where}: {term}"), None
+
+
+def check_results(res, cell: str, view: str, spec: dict) -> None:
+    """Raise JudgeInputError unless `res` is a complete results set of the cell and view."""
+    if not isinstance(res, dict):
+        raise JudgeInputError(f"{view}: results are not a mapping")
+    for key in ("cell", "view", "set", "conditions", "ok", "netlist"):
+        if key not in res:
+            raise JudgeInputError(f"{view}: results section '{key}' missing")
+    if res["cell"] != cell or res["view"] != view:
+        raise JudgeInputError(f"{view}: results are for {res['cell']}/{res['view']}")
+    if res["ok"] is not True:
+        raise JudgeInputError(f"{view}: the bench run recorded a failure (ok = {res['ok']!r})")
+    if not isinstance(res["conditions"], list):
+        raise JudgeInputError(f"{view}: conditions is not a list")
+    names, mc = expected_conditions(spec, res["set"])
+    have = {}
+    for c in res["conditions"]:
+        if not isinstance(c, dict) or "name" not in c:
+            raise JudgeInputError(f"{view}: a condition record without a name")
+        have[c["name"]] = c
+    missing = [n for n in names if n not in have]
+    if missing:
+        raise JudgeInputError(f"{view}: conditions missing: {', '.join(missing)}")
+    for n in names:
+        c = have[n]
+        if c.get("ok") is not True:
+            raise JudgeInputError(f"{view}/{n}: bench failed: {c.get('error', 'no ok flag')}")
+        if not c.get("run_id"):
+            raise JudgeInputError(f"{view}/{n}: no run id")
+    m = res.get("monte_carlo")
+    if not isinstance(m, dict):
+        raise JudgeInputError(f"{view}: monte_carlo section missing")
+    if m.get("ok") is not True:
+        raise JudgeInputError(f"{view}: Monte Carlo failed: {m.get('error', 'no ok flag')}")
+    samples = m.get("samples")
+    if not isinstance(samples, list) or len(samples) != int(mc["runs"]):
+        raise JudgeInputError(f"{view}: Monte Carlo holds {len(samples) if isinstance(samples, list) else 'no'}"
+                              f" samples, the set asks for {mc['runs']}")
+    if not m.get("run_id"):
+        raise JudgeInputError(f"{view}: Monte Carlo has no run id")
+
+
+# --------------------------------------------------------------------------- judging
+
+def judge_row_view(row: dict, res, view: str, spec: dict) -> dict:
+    """One row in one view: per-condition verdicts, worst condition, margin, run."""
+    if res is None:
+        return {"status": "not run", "conditions": [], "worst": None}
+    kind = limit_kind(row["limit"])
+    terms = TERMS[row["id"]]
+    names, _ = expected_conditions(spec, res["set"])
+    by_name = {c["name"]: c for c in res["conditions"]}
+    recs = [(by_name[n], by_name[n]["run_id"]) for n in names]
+    if row["id"] in MC_ROWS:
+        m = res["monte_carlo"]
+        for s in m["samples"]:
+            if not isinstance(s, dict) or "name" not in s:
+                raise JudgeInputError(f"{view}: a Monte Carlo sample without a name")
+            recs.append((s, m["run_id"]))
+    out = []
+    for rec, run_id in recs:
+        where = f"{view}/{rec['name']}"
+        tv = {}
+        notes = []
+        for t in terms:
+            v, why = _term_value(rec, t, where)
+            tv[t] = v
+            if why:
+                notes.append(f"{t}: {why}")
+        wt, wv = worst(kind, tv.items(), row["limit"])
+        # The row's own figure, when reported, must be the worst of its terms.
+        fig = row["figure"]
+        if fig not in terms and fig in (rec.get("figures") or {}):
+            rv = rec["figures"][fig]
+            if rv is None:
+                if wv is not None:
+                    raise JudgeInputError(f"{where}: {fig} is null but every term was reached")
+            else:
+                rv = _number(rv, f"{where}: {fig}")
+                if wv is None or abs(rv - wv) > 1e-9 * max(1.0, abs(wv)):
+                    raise JudgeInputError(f"{where}: {fig} = {rv} is not the worst of its terms ({wv})")
+        ok = passes(kind, wv, row["limit"])
+        out.append({"name": rec["name"], "value": wv, "term": wt, "terms": tv,
+                    "verdict": "pass" if ok else "fail",
+                    "margin": None if wv is None else margin(kind, wv, row["limit"]),
+                    "run_id": run_id, "note": "; ".join(notes)})
+    wname, wval = worst(kind, [(c["name"], c["value"]) for c in out], row["limit"])
+    wc = next(c for c in out if c["name"] == wname)
+    status = "met" if all(c["verdict"] == "pass" for c in out) else "unmet"
+    return {"status": status, "set": res["set"], "conditions": out,
+            "worst": {"condition": wname, "value": wval, "term": wc["term"],
+                      "margin": wc["margin"], "run_id": wc["run_id"], "note": wc["note"]}}
+
+
+def judge_cell(cell: str, results_by_view: dict, spec: dict) -> dict:
+    """The judged report of one cell. results_by_view maps 'sch'/'pex' to a parsed results
+    set or None (not run). Garbled results raise JudgeInputError."""
+    views = {}
+    for v in VIEWS:
+        res = results_by_view.get(v)
+        if res is not None:
+            check_results(res, cell, v, spec)
+            views[v] = {"status": "run", "set": res["set"], "stamp": res.get("stamp"),
+                        "netlist": res["netlist"]}
+        else:
+            views[v] = {"status": "not run"}
+    rows, others = [], []
+    for row in spec["rows"]:
+        base = {k: row.get(k) for k in ("id", "title", "kind", "at", "limit", "unit", "figure")}
+        if cell not in row["applies_to"]:
+            others.append({**base, "cells": row["applies_to"], "status": "not built"})
+            continue
+        if row["id"] not in TERMS:
+            rows.append({**base, "status": "not built", "views": {}})
+            continue
+        per_view = {v: judge_row_view(row, results_by_view.get(v), v, spec) for v in VIEWS}
+        status = "met" if all(per_view[v]["status"] == "met" for v in VIEWS) else "unmet"
+        rows.append({**base, "status": status, "views": per_view})
+    return {"cell": cell, "views": views, "rows": rows, "other_cells_rows": others}
+
+
+# --------------------------------------------------------------------------- ledger
+
+def load_ledger(path: Path) -> dict:
+    path = Path(path)
+    if not path.exists():
+        return {"met": []}
+    try:
+        led = json.loads(path.read_text())
+    except json.JSONDecodeError as exc:
+        raise JudgeInputError(f"ledger {path} is not readable JSON ({exc})") from exc
+    if not isinstance(led, dict) or not isinstance(led.get("met"), list):
+        raise JudgeInputError(f"ledger {path} has no 'met' list")
+    for e in led["met"]:
+        if not isinstance(e, dict) or not all(k in e for k in ("row", "cell", "view", "run")):
+            raise JudgeInputError(f"ledger entry {e!r} lacks row, cell, view or run")
+    return led
+
+
+def ledger_misses(report: dict, ledger: dict) -> list[dict]:
+    """Ledger entries of the report's cell whose row is not met now in that view."""
+    misses = []
+    rows = {r["id"]: r for r in report["rows"]}
+    for e in ledger["met"]:
+        if e["cell"] != report["cell"]:
+            continue
+        r = rows.get(e["row"])
+        st = r["views"].get(e["view"], {}).get("status") if r and r.get("views") else None
+        if st != "met":
+            misses.append({**e, "now": st or "not built"})
+    return misses
+
+
+def ledger_additions(report: dict, ledger: dict) -> list[dict]:
+    """Rows met now in a view judged on the full study set and not yet in the ledger."""
+    have = {(e["row"], e["cell"], e["view"]) for e in ledger["met"]}
+    add = []
+    for r in report["rows"]:
+        for v, rv in (r.get("views") or {}).items():
+            if rv["status"] == "met" and rv.get("set") == "study" and (r["id"], report["cell"], v) not in have:
+                add.append({"row": r["id"], "cell": report["cell"], "view": v,
+                            "run": rv["worst"]["run_id"]})
+    return add
+
+
+# --------------------------------------------------------------------------- cli
+
+def unmet_lines(report: dict) -> list[str]:
+    lines = []
+    for r in report["rows"]:
+        if r["status"] == "met":
+            continue
+        if r["status"] == "not built":
+            lines.append(f"  {r['kind']:8s} {r['id']}: not built")
+            continue
+        parts = []
+        for v in VIEWS:
+            rv = r["views"][v]
+            if rv["status"] == "not run":
+                parts.append(f"{v} not run")
+            else:
+                w = rv["worst"]
+                val = "unreached" if w["value"] is None else f"{w['value']:.4g} {r['unit']}"
+                parts.append(f"{v} {rv['status']}, worst {val} at {w['condition']} ({w['run_id']})")
+        lines.append(f"  {r['kind']:8s} {r['id']}: " + "; ".join(parts))
+    return lines
+
+
+def cli(argv) -> int:
+    from . import report as _report
+    ap = argparse.ArgumentParser(prog="python -m capshare judge")
+    ap.add_argument("--cell", action="append", help="cell to judge (default: every built cell)")
+    ap.add_argument("--update-ledger", action="store_true",
+                    help="add rows met on the full study set to the ledger")
+    ap.add_argument("--require", default="sch",
+                    help="comma-separated views that must have results (default: sch)")
+    ap.add_argument("--reports", type=Path, default=paths.REPORTS)
+    ap.add_argument("--ledger", type=Path, default=None)
+    a = ap.parse_args(argv)
+    spec = load_spec()
+    cells = a.cell or [c for c, d in spec["cells"].items() if d.get("built")]
+    ledger_path = a.ledger or (a.reports / "ledger.json")
+    required = [v for v in a.require.split(",") if v]
+    bad = [v for v in required if v not in VIEWS]
+    if bad:
+        print(f"judge: unknown view(s) {bad}")
+        return 2
+    rc = 0
+    try:
+        ledger = load_ledger(ledger_path)
+    except JudgeInputError as exc:
+        print(f"judge: {exc}")
+        return 1
+    additions = []
+    for cell in cells:
+        from .bench import results_path
+        try:
+            res = {v: load_results(results_path(cell, v)) for v in VIEWS}
+            rep = judge_cell(cell, res, spec)
+        except JudgeInputError as exc:
+            print(f"judge {cell}: FAILED, results cannot be judged: {exc}")
+            rc = 1
+            continue
+        for v in required:
+            if res[v] is None:
+                print(f"judge {cell}: FAILED, view {v} has no results ({results_path(cell, v)})")
+                rc = 1
+        rep["ledger_missed"] = ledger_misses(rep, ledger)
+        a.reports.mkdir(parents=True, exist_ok=True)
+        (a.reports / f"{cell}.json").write_text(json.dumps(rep, indent=1))
+        (a.reports / f"{cell}.md").write_text(_report.datasheet(rep, spec))
+        print(f"judge {cell}: wrote {a.reports / (cell + '.md')} and .json")
+        for line in _report.summary_lines(rep):
+            print(line)
+        if rep["ledger_missed"]:
+            rc = 1
+            for m in rep["ledger_missed"]:
+                print(f"  LEDGER MISS: {m['row']} ({m['view']}) met in run {m['run']}, now {m['now']}")
+        ul = unmet_lines(rep)
+        print(f"  rows not met ({len(ul)}):")
+        for line in ul:
+            print(line)
+        if a.update_ledger:
+            additions += ledger_additions(rep, ledger)
+    if a.update_ledger:
+        if additions:
+            ledger["met"].extend(additions)
+            ledger_path.parent.mkdir(parents=True, exist_ok=True)
+            ledger_path.write_text(json.dumps(ledger, indent=1) + "\n")
+        print(f"ledger: {len(additions)} row(s) added to {ledger_path}")
+        for e in additions:
+            print(f"  + {e['row']} {e['cell']} {e['view']} {e['run']}")
+    return rc

@@ -1,0 +1,148 @@
+"""Render a judged cell report (capshare/judge.py) as a Markdown datasheet."""
+from __future__ import annotations
+
+import yaml
+
+from . import paths
+
+VIEWS = ("sch", "pex")
+VIEW_TITLE = {"sch": "schematic", "pex": "extracted (R+C)"}
+
+# Used when design/choices.yaml gives no `input_pair_reason` for the cell; edit freely.
+INPUT_PAIR_DEFAULT = (
+    "The input pair is nfet_01v8. On this kit pfet_01v8 |Vth| is near 1 V (about 0.96 to "
+    "1.02 V for L >= 0.5 um at 27 C, and higher at -40 C), so a pmos pair plus its tail "
+    "source would need about |Vth| + 2 Vdsat + swing below a 1.62 V supply, leaving the "
+    "input common mode almost no room. An nmos pair (Vth about 0.53 to 0.64 V) with its "
+    "tail sink fits under an input common mode of 1.0 V with headroom at every corner, "
+    "and the folded pmos cascodes carry the output to the 0.9 V common mode.")
+
+
+def input_pair_text(cell: str) -> str:
+    try:
+        ch = yaml.safe_load(paths.CHOICES.read_text())["cells"][cell]
+    except (OSError, KeyError, TypeError, yaml.YAMLError):
+        return INPUT_PAIR_DEFAULT
+    return ch.get("input_pair_reason") or INPUT_PAIR_DEFAULT
+
+
+def _lim(limit, unit) -> str:
+    if not limit:
+        return "no value given"
+    if "min" in limit:
+        return f">= {limit['min']:g} {unit}"
+    if "max" in limit:
+        return f"<= {limit['max']:g} {unit}"
+    return f"{limit['centre']:g} +- {limit['halfwidth']:g} {unit}"
+
+
+def _v(x, nd=4) -> str:
+    if x is None:
+        return "unreached"
+    return f"{x:.{nd}g}" if abs(x) >= 1e-3 or x == 0 else f"{x:.3e}"
+
+
+def _cell(cv) -> str:
+    if cv is None:
+        return "not run"
+    s = f"{_v(cv['value'])} {cv['verdict']}"
+    if cv.get("note"):
+        s += " (" + cv["note"] + ")"
+    return s
+
+
+def summary_lines(rep: dict) -> list[str]:
+    out = []
+    for r in rep["rows"]:
+        if r["status"] == "not built":
+            out.append(f"  {r['id']:15s} not built")
+            continue
+        parts = []
+        for v in VIEWS:
+            rv = r["views"][v]
+            if rv["status"] == "not run":
+                parts.append(f"{v}: not run")
+            else:
+                w = rv["worst"]
+                m = "n/a" if w["margin"] is None else f"{w['margin']:+.4g}"
+                parts.append(f"{v}: {rv['status']}, worst {_v(w['value'])} {r['unit']} at "
+                             f"{w['condition']}, margin {m}")
+        out.append(f"  {r['id']:15s} {r['status']:6s} " + " | ".join(parts))
+    return out
+
+
+def datasheet(rep: dict, spec: dict) -> str:
+    cell = rep["cell"]
+    title = spec["cells"].get(cell, {}).get("title", cell)
+    L = [f"# {cell}: datasheet", "", f"{title}.", "",
+         "Written by `python -m capshare judge` from the bench results; each figure is "
+         "held against the specification's row (the specification, Requirements item 2). "
+         "A view without results is shown as not run and fails the row.", "", "## Runs", ""]
+    for v in VIEWS:
+        vv = rep["views"][v]
+        if vv["status"] == "run":
+            L.append(f"- {VIEW_TITLE[v]} ({v}): set `{vv['set']}`, invocation {vv.get('stamp')}, "
+                     f"DUT netlist `{vv['netlist']['path']}` (sha256 {vv['netlist']['sha256'][:16]}...)")
+        else:
+            L.append(f"- {VIEW_TITLE[v]} ({v}): not run")
+    L += ["", "## Input pair", "", input_pair_text(cell), "", "## Rows", ""]
+    L += ["| row | kind | limit | sch | pex | status |", "|---|---|---|---|---|---|"]
+    for r in rep["rows"]:
+        cols = []
+        for v in VIEWS:
+            rv = (r.get("views") or {}).get(v)
+            if r["status"] == "not built":
+                cols.append("not built")
+            elif rv["status"] == "not run":
+                cols.append("not run")
+            else:
+                w = rv["worst"]
+                m = "n/a" if w["margin"] is None else f"{w['margin']:+.4g}"
+                cols.append(f"{rv['status']}: worst {_v(w['value'])} at {w['condition']}, margin {m}")
+        L.append(f"| {r['title']} ({r['at']}) | {r['kind']} | {_lim(r['limit'], r['unit'])} | "
+                 f"{cols[0]} | {cols[1]} | {r['status']} |")
+    for r in rep["rows"]:
+        if r["status"] == "not built":
+            continue
+        L += ["", f"### {r['title']} ({r['unit']}), limit {_lim(r['limit'], r['unit'])}", ""]
+        L.append(f"Judged figure per condition: the worst of {', '.join(_terms(r))}.")
+        L += ["", "| condition | schematic | extracted |", "|---|---|---|"]
+        names = []
+        for v in VIEWS:
+            for c in r["views"][v]["conditions"]:
+                if c["name"] not in names:
+                    names.append(c["name"])
+        byv = {v: {c["name"]: c for c in r["views"][v]["conditions"]} for v in VIEWS}
+        for n in names:
+            L.append(f"| {n} | {_cell(byv['sch'].get(n))} | {_cell(byv['pex'].get(n))} |")
+        L.append("")
+        for v in VIEWS:
+            rv = r["views"][v]
+            if rv["status"] == "not run":
+                L.append(f"- {VIEW_TITLE[v]}: not run (the row fails)")
+                continue
+            w = rv["worst"]
+            m = "n/a" if w["margin"] is None else f"{w['margin']:+.4g} {r['unit']}"
+            L.append(f"- {VIEW_TITLE[v]}: {rv['status']}; worst condition {w['condition']} "
+                     f"({w['term']}) = {_v(w['value'])} {r['unit']}, margin {m}, run `{w['run_id']}`")
+    nb = [r for r in rep["rows"] if r["status"] == "not built"]
+    if nb:
+        L += ["", "## Rows of this cell not built yet", ""]
+        for r in nb:
+            L.append(f"- {r['title']} ({r['kind']}, {_lim(r['limit'], r['unit'])}): not built; "
+                     "no bench reports its figure yet.")
+    if rep.get("other_cells_rows"):
+        L += ["", "## Rows of other cells (not built here)", ""]
+        for r in rep["other_cells_rows"]:
+            L.append(f"- {r['title']} ({r['kind']}, {_lim(r['limit'], r['unit'])}) for "
+                     f"{', '.join(r['cells'])}: not built")
+    if rep.get("ledger_missed"):
+        L += ["", "## Ledger rows missed", ""]
+        for m in rep["ledger_missed"]:
+            L.append(f"- {m['row']} ({m['view']}): met in run {m['run']}, now {m['now']}")
+    return "\n".join(L) + "\n"
+
+
+def _terms(r) -> list[str]:
+    from .judge import TERMS
+    return TERMS.get(r["id"], [r["figure"]])

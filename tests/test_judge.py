@@ -1,0 +1,357 @@
+"""The judge: limits just past each side, one failing condition among passing ones, worst /
+least / greatest on unequal inputs in both orders, garbled inputs, the ledger.
+
+Works on the hand-written results set tests/cases/judge_ci/results.json (made-up values,
+every binding row met with margin); each test changes a copy.
+"""
+import copy
+import json
+import math
+
+import pytest
+
+from capshare import judge, paths
+
+CASE = paths.ROOT / "tests" / "cases" / "judge_ci" / "results.json"
+CELL = "ota_cmfb_gatepair"
+SPEC = judge.load_spec()
+PVT = ["tt_27C_1.8V", "ss_m40C_1.62V", "ff_125C_1.98V"]
+MC = [f"tt_mm_27C_1.8V_mc{k:02d}" for k in range(4)]
+
+
+def base(view="sch"):
+    r = json.loads(CASE.read_text())
+    r["view"] = view
+    return r
+
+
+def both():
+    return {"sch": base("sch"), "pex": base("pex")}
+
+
+def record(res, name):
+    for c in res["conditions"]:
+        if c["name"] == name:
+            return c
+    for s in res["monte_carlo"]["samples"]:
+        if s["name"] == name:
+            return s
+    raise KeyError(name)
+
+
+def put(res, name, term, value):
+    """Set one term and keep the row figure (the worst of its terms) consistent."""
+    rec = record(res, name)
+    f = rec["figures"]
+    f[term] = value
+    if term.startswith("vocm_"):
+        a, b = f["vocm_pos_V"], f["vocm_neg_V"]
+        f["vocm_V"] = a if abs(a - 0.9) >= abs(b - 0.9) else b
+    if term.startswith("idd") and "idd_uA" in f:
+        f["idd_uA"] = max(f["idd0_uA"], f["idd_pos_uA"], f["idd_neg_uA"])
+
+
+def row(rep, rid):
+    return next(r for r in rep["rows"] if r["id"] == rid)
+
+
+def judged(views):
+    return judge.judge_cell(CELL, views, SPEC)
+
+
+def test_base_case_meets_every_measured_row():
+    rep = judged(both())
+    for rid in ("gain", "phase_margin", "output_cm", "supply_current"):
+        assert row(rep, rid)["status"] == "met", rid
+
+
+# ---- just past the limit, one condition failing while the rest pass ------------------
+
+CASES = [
+    # row, term, conditions, failing value, passing value at the limit
+    ("gain", "gain_db", PVT, 54.99, 55.00),
+    ("phase_margin", "pm_deg", PVT, 59.99, 60.00),
+    ("supply_current", "idd0_uA", PVT, 400.01, 400.00),
+    ("supply_current", "idd_pos_uA", PVT, 400.01, 400.00),
+    ("supply_current", "idd_neg_uA", PVT, 400.01, 400.00),
+    ("output_cm", "vocm_pos_V", PVT + MC, 0.9401, 0.94),
+    ("output_cm", "vocm_pos_V", PVT + MC, 0.8599, 0.86),
+    ("output_cm", "vocm_neg_V", PVT + MC, 0.9401, 0.94),
+    ("output_cm", "vocm_neg_V", PVT + MC, 0.8599, 0.86),
+]
+
+
+@pytest.mark.parametrize("view", ["sch", "pex"])
+@pytest.mark.parametrize("rid,term,names,bad,good", CASES)
+def test_single_condition_just_past_fails(view, rid, term, names, bad, good):
+    for name in names:
+        views = both()
+        put(views[view], name, term, bad)
+        rep = judged(views)
+        r = row(rep, rid)
+        assert r["status"] == "unmet", (name, term, bad)
+        rv = r["views"][view]
+        assert rv["status"] == "unmet"
+        failing = [c["name"] for c in rv["conditions"] if c["verdict"] == "fail"]
+        assert failing == [name]
+        assert rv["worst"]["condition"] == name
+        assert rv["worst"]["term"] == term
+        assert rv["worst"]["margin"] < 0
+        other = "pex" if view == "sch" else "sch"
+        assert r["views"][other]["status"] == "met"
+
+        views = both()
+        put(views[view], name, term, good)
+        rep = judged(views)
+        r = row(rep, rid)
+        assert r["status"] == "met", (name, term, good)
+        assert r["views"][view]["worst"]["condition"] == name
+        assert r["views"][view]["worst"]["margin"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_margins_signed():
+    lim = {"min": 55}
+    assert judge.margin("min", 57.0, lim) == pytest.approx(2.0)
+    assert judge.margin("min", 54.0, lim) == pytest.approx(-1.0)
+    assert judge.margin("max", 390.0, {"max": 400}) == pytest.approx(10.0)
+    assert judge.margin("max", 410.0, {"max": 400}) == pytest.approx(-10.0)
+    w = {"centre": 0.9, "halfwidth": 0.04}
+    assert judge.margin("window", 0.91, w) == pytest.approx(0.03)
+    assert judge.margin("window", 0.85, w) == pytest.approx(-0.01)
+    assert not judge.passes("min", None, lim)
+
+
+# ---- worst, least, greatest on unequal inputs in both orders ------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_selectors_both_orders(order):
+    lo, hi = ("a", 1.0), ("b", 2.0)
+    items = [lo, hi][::order]
+    assert judge.least(items) == lo
+    assert judge.greatest(items) == hi
+    assert judge.worst("min", items, {"min": 0}) == lo
+    assert judge.worst("max", items, {"max": 5}) == hi
+    near, far = ("n", 0.93), ("f", 0.85)
+    items = [near, far][::order]
+    assert judge.farthest(items, 0.9) == far
+    assert judge.worst("window", items, {"centre": 0.9, "halfwidth": 0.04}) == far
+    items = [("u", None), ("x", 3.0)][::order]
+    assert judge.least(items)[0] == "u"
+    assert judge.greatest(items)[0] == "u"
+    assert judge.farthest(items, 0.9)[0] == "u"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("rid,term,low,high,worst_is", [
+    ("gain", "gain_db", 56.0, 70.0, "low"),
+    ("phase_margin", "pm_deg", 61.0, 80.0, "low"),
+    ("supply_current", "idd0_uA", 100.0, 390.0, "high"),
+])
+def test_judged_worst_condition_both_orders(order, rid, term, low, high, worst_is):
+    views = both()
+    a, b = PVT[0], PVT[1]
+    va, vb = (low, high) if order == 1 else (high, low)
+    for name in PVT:
+        put(views["sch"], name, term, (low + high) / 2)
+    put(views["sch"], a, term, va)
+    put(views["sch"], b, term, vb)
+    w = row(judged(views), rid)["views"]["sch"]["worst"]
+    want = low if worst_is == "low" else high
+    assert w["value"] == want
+    assert w["condition"] == (a if va == want else b)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_worst_is_farthest_both_orders(order):
+    views = both()
+    a, b = PVT[0], PVT[1]
+    va, vb = (0.925, 0.87) if order == 1 else (0.87, 0.925)
+    put(views["sch"], a, "vocm_pos_V", va)
+    put(views["sch"], b, "vocm_pos_V", vb)
+    w = row(judged(views), "output_cm")["views"]["sch"]["worst"]
+    assert w["value"] == 0.87
+    assert w["condition"] == (a if va == 0.87 else b)
+
+
+# ---- views, rows not built ------------------------------------------------------------
+
+def test_view_not_run_fails_row():
+    rep = judged({"sch": base("sch"), "pex": None})
+    assert rep["views"]["pex"]["status"] == "not run"
+    for rid in ("gain", "phase_margin", "output_cm", "supply_current"):
+        r = row(rep, rid)
+        assert r["views"]["sch"]["status"] == "met"
+        assert r["views"]["pex"]["status"] == "not run"
+        assert r["status"] == "unmet"
+
+
+def test_unmeasured_rows_not_built():
+    rep = judged(both())
+    for rid in ("cmrr", "psrr", "area"):
+        assert row(rep, rid)["status"] == "not built"
+    others = {r["id"] for r in rep["other_cells_rows"]}
+    assert {"settling", "sndr", "temp_inaccuracy"} <= others
+
+
+def test_unreached_figure_fails_condition_and_is_worst():
+    views = both()
+    rec = record(views["sch"], PVT[1])
+    rec["figures"]["vocm_pos_V"] = None
+    rec["figures"]["vocm_V"] = None
+    rec["unreached"] = {"vocm_pos_V": "servo could not reach Vod = +0.8 V",
+                        "vocm_V": "servo could not reach Vod = +0.8 V"}
+    rv = row(judged(views), "output_cm")["views"]["sch"]
+    assert rv["status"] == "unmet"
+    assert rv["worst"]["condition"] == PVT[1]
+    assert rv["worst"]["value"] is None
+
+
+# ---- garbled or missing inputs must fail -------------------------------------------------
+
+def _garble(fn):
+    views = both()
+    fn(views["sch"])
+    with pytest.raises(judge.JudgeInputError):
+        judged(views)
+
+
+@pytest.mark.parametrize("term", ["gain_db", "pm_deg", "vocm_pos_V", "vocm_neg_V",
+                                  "idd0_uA", "idd_pos_uA", "idd_neg_uA"])
+def test_missing_figure_fails(term):
+    _garble(lambda r: record(r, PVT[2])["figures"].pop(term))
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, "60", True])
+def test_non_number_figure_fails(value):
+    _garble(lambda r: record(r, PVT[0])["figures"].__setitem__("gain_db", value))
+
+
+def test_nan_in_monte_carlo_fails():
+    _garble(lambda r: record(r, MC[2])["figures"].__setitem__("vocm_neg_V", math.nan))
+
+
+def test_null_without_reason_fails():
+    _garble(lambda r: record(r, PVT[0])["figures"].__setitem__("pm_deg", None))
+
+
+def test_missing_condition_fails():
+    _garble(lambda r: r["conditions"].pop(1))
+
+
+def test_missing_mc_sample_fails():
+    _garble(lambda r: r["monte_carlo"]["samples"].pop())
+
+
+@pytest.mark.parametrize("section", ["conditions", "monte_carlo", "ok", "set", "netlist"])
+def test_missing_section_fails(section):
+    _garble(lambda r: r.pop(section))
+
+
+def test_failed_bench_run_fails():
+    _garble(lambda r: r.__setitem__("ok", False))
+    _garble(lambda r: record(r, PVT[0]).__setitem__("ok", False))
+
+
+def test_row_figure_not_worst_of_terms_fails():
+    # vocm_V must be the term farther from 0.9 V; a nearer one (a min-for-max slip) fails.
+    def f(r):
+        fig = record(r, PVT[0])["figures"]
+        fig["vocm_V"] = min([fig["vocm_pos_V"], fig["vocm_neg_V"]], key=lambda v: abs(v - 0.9))
+    _garble(f)
+
+    def g(r):
+        fig = record(r, PVT[2])["figures"]
+        fig["idd_uA"] = min(fig["idd0_uA"], fig["idd_pos_uA"], fig["idd_neg_uA"])
+    _garble(g)
+
+
+def test_truncated_results_file_fails(tmp_path):
+    p = tmp_path / "results.json"
+    text = CASE.read_text()
+    p.write_text(text[: len(text) // 2])
+    with pytest.raises(judge.JudgeInputError):
+        judge.load_results(p)
+
+
+def _cli_setup(tmp_path, monkeypatch, sch, pex=None):
+    monkeypatch.setattr(paths, "BUILD", tmp_path / "build")
+    for view, res in (("sch", sch), ("pex", pex)):
+        if res is None:
+            continue
+        d = tmp_path / "build" / CELL / "bench" / view
+        d.mkdir(parents=True)
+        (d / "results.json").write_text(res if isinstance(res, str) else json.dumps(res))
+    rep = tmp_path / "reports"
+    rep.mkdir(parents=True)
+    return rep
+
+
+def test_cli_passes_on_good_results(tmp_path, monkeypatch):
+    rep = _cli_setup(tmp_path, monkeypatch, base("sch"), base("pex"))
+    assert judge.cli(["--cell", CELL, "--reports", str(rep), "--require", "sch,pex"]) == 0
+    data = json.loads((rep / f"{CELL}.json").read_text())
+    assert row(data, "gain")["status"] == "met"
+    md = (rep / f"{CELL}.md").read_text()
+    assert "## Input pair" in md and "not built" in md
+
+
+def test_cli_fails_on_truncated_results(tmp_path, monkeypatch):
+    text = CASE.read_text()
+    rep = _cli_setup(tmp_path, monkeypatch, text[: len(text) // 3])
+    assert judge.cli(["--cell", CELL, "--reports", str(rep)]) != 0
+
+
+def test_cli_fails_on_missing_required_view(tmp_path, monkeypatch):
+    rep = _cli_setup(tmp_path, monkeypatch, base("sch"))
+    assert judge.cli(["--cell", CELL, "--reports", str(rep), "--require", "sch,pex"]) != 0
+    rep2 = _cli_setup(tmp_path / "b", monkeypatch, None)
+    assert judge.cli(["--cell", CELL, "--reports", str(rep2)]) != 0
+
+
+# ---- the ledger ---------------------------------------------------------------------
+
+def _ledger(rep_dir, entries):
+    (rep_dir / "ledger.json").write_text(json.dumps({"met": entries}))
+
+
+def test_ledger_row_missed_fails(tmp_path, monkeypatch):
+    sch = base("sch")
+    put(sch, PVT[1], "gain_db", 54.99)
+    rep = _cli_setup(tmp_path, monkeypatch, sch, base("pex"))
+    _ledger(rep, [{"row": "gain", "cell": CELL, "view": "sch", "run": "study/sch/x/old"}])
+    assert judge.cli(["--cell", CELL, "--reports", str(rep)]) != 0
+    data = json.loads((rep / f"{CELL}.json").read_text())
+    assert [m["row"] for m in data["ledger_missed"]] == ["gain"]
+
+
+def test_ledger_row_met_passes(tmp_path, monkeypatch):
+    rep = _cli_setup(tmp_path, monkeypatch, base("sch"), base("pex"))
+    _ledger(rep, [{"row": "gain", "cell": CELL, "view": "sch", "run": "study/sch/x/old"}])
+    assert judge.cli(["--cell", CELL, "--reports", str(rep)]) == 0
+
+
+def test_ledger_view_not_run_fails(tmp_path, monkeypatch):
+    rep = _cli_setup(tmp_path, monkeypatch, base("sch"))
+    _ledger(rep, [{"row": "output_cm", "cell": CELL, "view": "pex", "run": "study/pex/x/old"}])
+    assert judge.cli(["--cell", CELL, "--reports", str(rep)]) != 0
+
+
+def test_ledger_garbled_fails(tmp_path, monkeypatch):
+    rep = _cli_setup(tmp_path, monkeypatch, base("sch"), base("pex"))
+    (rep / "ledger.json").write_text('{"met": [{"row": "gain"')
+    assert judge.cli(["--cell", CELL, "--reports", str(rep)]) != 0
+
+
+def test_ledger_additions_only_from_study():
+    rep = judged(both())
+    led = {"met": []}
+    assert judge.ledger_additions(rep, led) == []          # the ci set adds nothing
+    rep2 = copy.deepcopy(rep)
+    for r in rep2["rows"]:
+        for rv in (r.get("views") or {}).values():
+            rv["set"] = "study"
+    add = judge.ledger_additions(rep2, led)
+    assert {(a["row"], a["view"]) for a in add} == {
+        (rid, v) for rid in ("gain", "phase_margin", "output_cm", "supply_current") for v in ("sch", "pex")}
+    led["met"] = add
+    assert judge.ledger_additions(rep2, led) == []
