@@ -71,6 +71,17 @@ def describe_miss(row: dict, status: dict | None, where: str) -> str | None:
     return f"{row['id']} ({row['title']}; the specification's limit {lim_txt} {row['unit']}): " + "; ".join(parts or ["not met"])
 
 
+def attempts_note(reports_dir: Path, cell: str, row_id: str) -> str:
+    """The record of attempts at a row, when there is one: its count and best figure."""
+    rec = reports_dir / f"attempts-{cell}-{row_id}.md"
+    if not rec.is_file():
+        return "; no attempt recorded yet"
+    for line in rec.read_text().splitlines():
+        if line.startswith("Attempts recorded:"):
+            return f"; {line.strip()} (record: reports/{rec.name})"
+    raise UnmetError(f"{rec} has no 'Attempts recorded:' line")
+
+
 def build_list(spec: dict | None = None, reports_dir: Path | None = None,
                build_dir: Path | None = None, faults_dir: Path | None = None) -> tuple[list[str], list[str]]:
     """Return (unmet lines, stretch lines)."""
@@ -101,7 +112,7 @@ def build_list(spec: dict | None = None, reports_dir: Path | None = None,
                     continue
                 line = describe_miss(r, row_status(rep, r["id"]), label)
                 if line:
-                    unmet.append(f"UNMET {cell} [{label}] {line}")
+                    unmet.append(f"UNMET {cell} [{label}] {line}" + attempts_note(reports_dir, cell, r["id"]))
 
     for b, d in spec["benches"].items():
         if not d.get("built"):

@@ -1,6 +1,6 @@
 """Bench of the recorded CMFB attempts on ota_cmfb_gatepair (reports/attempts-ota_cmfb_gatepair-output_cm.md).
 
-Adapted from the sizing helper's scratch bench (same servo and AC set-up):
+Adapted from the bench that sized the starting design (same servo and AC set-up):
 python benches/attempts/bench.py SIZING.yaml --conds tt:27:1.8,fs:-40:1.62,... --run DIR [--mc N --seed S]
 One ngspice process per library section (at most 3 at once); per condition: op at Vod=0
 (supply current, output CM), AC (gain at 1 Hz, unity-gain frequency, phase margin) with

@@ -18,6 +18,14 @@ attempt eases it.
 (attempt 2, degenerated sense pairs). The starting design's is 352 mV. The analysis below shows
 why variant (b) with VCM = 0.9 V cannot reach +-40 mV at +-0.4 V per output on this kit's devices.
 
+Attempts recorded: 3. Best figure reached: 191 mV from 0.9 V at |Vod| = 0.8 V (attempt 2, degenerated sense pairs, not adopted).
+
+**Decision:** the design keeps attempt 0. Attempt 2 narrows the full-swing error from 352 mV to
+191 mV but still misses the row by far, adds four devices, and moves the output CM at Vod = 0 up
+to 0.988 V (attempt 0 keeps it within 0.867 to 0.903 V over the same conditions), which would
+cost the integrator its common-mode range in normal operation. The row stays on the list of
+unmet figures with both figures.
+
 ## What was run (bench and commands)
 
 The bench of these attempts, `benches/attempts/bench.py`, is adapted from the bench that sized the
