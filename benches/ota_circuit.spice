@@ -7,6 +7,8 @@
 .temp @@TEMP@@
 .include @@DUT@@
 .option reltol=1e-5
+* KLU: measured about 5x faster than the default sparse solver on the R+C extracted netlist
+.options klu
 * --- supplies and references (IBIAS is pushed from the bench's VDD node, so the VDD
 *     source's current includes it) ---
 VDD vdd 0 @@VDD@@

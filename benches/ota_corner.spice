@@ -62,7 +62,7 @@ alter ven dc=0
 * fine sweep: a span that moves Vod by about +-FINE_VOD at the AC gain
 let span = @@FINE_VOD@@/exp(ln(10)*gain_db/20)
 let lo = {$op0}.vs0 - span
-let hi = {$op0}.vs0 + span
+let hi = {$op0}.vs0 + span*1.001
 let st = span/@@FINE_HALFSTEPS@@
 dc vsw $&lo $&hi $&st
 let vid = v(inp)-v(inn)
@@ -72,7 +72,7 @@ wrdata sweep_fine.dat vid vod voc
 * windows around the servo's +-VODPK points; Python interpolates Vod = +-VODPK in them
 let w = @@WIN_FRAC@@*abs({$opp}.vsp - {$op0}.vs0) + 1e-6
 let lo = {$opp}.vsp - w
-let hi = {$opp}.vsp + w
+let hi = {$opp}.vsp + w*1.001
 let st = w/@@WIN_HALFSTEPS@@
 dc vsw $&lo $&hi $&st
 let vid = v(inp)-v(inn)
@@ -82,7 +82,7 @@ let idd = -i(vdd)
 wrdata sweep_pos.dat vid vod voc idd
 let w = @@WIN_FRAC@@*abs({$opn}.vsn - {$op0}.vs0) + 1e-6
 let lo = {$opn}.vsn - w
-let hi = {$opn}.vsn + w
+let hi = {$opn}.vsn + w*1.001
 let st = w/@@WIN_HALFSTEPS@@
 dc vsw $&lo $&hi $&st
 let vid = v(inp)-v(inn)
@@ -90,6 +90,10 @@ let vod = v(outp)-v(outn)
 let voc = (v(outp)+v(outn))/2
 let idd = -i(vdd)
 wrdata sweep_neg.dat vid vod voc idd
+* the servo is off (Ven = 0): shrink its L and C so that the transients see ordinary
+* element values (1e9 H and 1e9 F upset the transient's time step with KLU)
+alter lservo = 1e-6
+alter cservo = 1e-12
 alter vsw dc={$op0}.vs0
 tran @@TRAN_STEP@@ @@TRAN_STOP@@
 meas tran iavg0 avg i(vdd) from=@@TRAN_FROM@@ to=@@TRAN_STOP@@

@@ -3,14 +3,19 @@
 * sample re-reads the circuit and draws new mismatch (`.option seed` alone would repeat
 * one sample). Per sample: the servo at Vod = 0 and +-VODPK, and DC sweeps of Vid in
 * windows around the +-VODPK points (independent figure, read by capshare/bench.py).
+* Every process draws all samples in the same order (mc_source for each k) but analyses
+* only samples FIRST to LAST-1, so the samples do not depend on how the runs are split
+* over processes.
 .control
 set wr_singlescale
 set wr_vecnames
 setseed @@SEED@@
 let k = 0
-dowhile k < @@RUNS@@
+dowhile k < @@LAST@@
 mc_source
 set kk = "$&k"
+if k >= @@FIRST@@
+if k < @@LAST@@
 alter vtgt dc=0
 op
 set op0 = $curplot
@@ -41,7 +46,7 @@ echo "CAPSHARE mc{$kk}_vocm_neg_V = $&voc"
 alter ven dc=0
 let w = @@WIN_FRAC@@*abs({$opp}.vsp - {$op0}.vs0) + 1e-6
 let lo = {$opp}.vsp - w
-let hi = {$opp}.vsp + w
+let hi = {$opp}.vsp + w*1.001
 let st = w/@@WIN_HALFSTEPS@@
 dc vsw $&lo $&hi $&st
 let vid = v(inp)-v(inn)
@@ -50,7 +55,7 @@ let voc = (v(outp)+v(outn))/2
 wrdata mc{$kk}_sweep_pos.dat vid vod voc
 let w = @@WIN_FRAC@@*abs({$opn}.vsn - {$op0}.vs0) + 1e-6
 let lo = {$opn}.vsn - w
-let hi = {$opn}.vsn + w
+let hi = {$opn}.vsn + w*1.001
 let st = w/@@WIN_HALFSTEPS@@
 dc vsw $&lo $&hi $&st
 let vid = v(inp)-v(inn)
@@ -60,6 +65,8 @@ wrdata mc{$kk}_sweep_neg.dat vid vod voc
 alter ven dc=1
 alter vsw dc=0
 echo "CAPSHARE mc{$kk}_done = 1"
+end
+end
 let k = k + 1
 end
 echo "CAPSHARE mc_runs = $&k"

@@ -22,7 +22,13 @@ folder build/<cell>/bench/<view>/<condition>/ and gives, at that condition:
 
 The mismatch Monte Carlo (the `<corner>_mm` section, `setseed` once and `mc_source` per
 sample, benches/ota_mc.spice) runs the servo points and the sweeps per sample for the
-output common-mode row.
+output common-mode row. Its samples may be split over several processes (--jobs): each
+process draws every sample up to its last in the same order and analyses only its own,
+so a sample does not depend on the split.
+
+ngspice runs in HSPICE compatibility mode here (capshare/ngspice.py's .spiceinit); in that
+mode a DC sweep solves each point like a fresh operating point (gmin stepping every time),
+so the sweeps use few points: a cubic fit for the slope, linear interpolation for vocm.
 
 Each figure is held against its independent figure (CHECK_TOL); a disagreement, a failed
 ngspice run, a missing or unparsed result fails the run (non-zero exit), and results.json
@@ -82,7 +88,7 @@ REACH_TOL_V = 1e-3      # a servo point counts as reached when |Vod - target| <=
 SERVO_GAIN = 1e4
 SERVO_LIMIT_V = 0.3     # the servo's differential input stays within +-0.3 V
 AC = {"AC_PPD": "50", "AC_FSTART": "1", "AC_FSTOP": "10e9"}
-SWEEP = {"FINE_VOD": "0.1", "FINE_HALFSTEPS": "20", "WIN_FRAC": "0.2", "WIN_HALFSTEPS": "20"}
+SWEEP = {"FINE_VOD": "0.1", "FINE_HALFSTEPS": "3", "WIN_FRAC": "0.2", "WIN_HALFSTEPS": "1"}
 TRAN = {"TRAN_STEP": "0.5e-9", "TRAN_STOP": "100e-9", "TRAN_FROM": "20e-9"}
 TIMEOUT_S = 900.0
 
@@ -184,9 +190,17 @@ def corner_deck(subs: dict) -> str:
     return fill(text, {**subs, **AC, **SWEEP, **TRAN})
 
 
-def mc_deck(subs: dict, runs: int, seed: int) -> str:
+def mc_deck(subs: dict, seed: int, first: int, last: int) -> str:
     text = (BENCHES / "ota_circuit.spice").read_text() + (BENCHES / "ota_mc.spice").read_text()
-    return fill(text, {**subs, **SWEEP, "RUNS": str(int(runs)), "SEED": str(int(seed))})
+    return fill(text, {**subs, **SWEEP, "SEED": str(int(seed)), "FIRST": str(int(first)),
+                       "LAST": str(int(last))})
+
+
+def mc_chunks(runs: int, jobs: int) -> list[tuple[int, int]]:
+    """Contiguous ranges [first, last) of Monte Carlo samples, one per process."""
+    n = max(1, min(int(runs), int(jobs)))
+    edges = [round(i * runs / n) for i in range(n + 1)]
+    return [(edges[i], edges[i + 1]) for i in range(n) if edges[i + 1] > edges[i]]
 
 
 # --------------------------------------------------------------------------- analysis
@@ -342,12 +356,17 @@ def analyse_corner(vals: dict, run_dir: Path, vodpk: float, vocm_ref: float) -> 
                           "vid_pos_V": vals["vid_pos_V"], "vid_neg_V": vals["vid_neg_V"]}}
 
 
-def analyse_mc(vals: dict, run_dir: Path, runs: int, vodpk: float, vocm_ref: float) -> list[dict]:
+def analyse_mc(vals: dict, run_dir: Path, first: int, last: int, vodpk: float,
+               vocm_ref: float) -> list[dict]:
     ngspice.require(vals, ["mc_runs", "bench_done"])
-    if int(vals["mc_runs"]) != runs:
-        raise BenchError(f"Monte Carlo ran {vals['mc_runs']:g} samples, asked for {runs}")
+    if int(vals["mc_runs"]) != last:
+        raise BenchError(f"Monte Carlo loop ended at sample {vals['mc_runs']:g}, asked for {last}")
+    extra = [k for k in vals if k.startswith("mc") and k.endswith("_done")
+             and not first <= int(k[2:-5]) < last]
+    if extra:
+        raise BenchError(f"Monte Carlo analysed samples outside {first}..{last - 1}: {extra}")
     samples = []
-    for k in range(runs):
+    for k in range(first, last):
         p = f"mc{k}_"
         ngspice.require(vals, [p + n for n in ("vid0_V", "vod0_V", "vid_pos_V", "vod_pos_V", "vocm_pos_V",
                                                "vid_neg_V", "vod_neg_V", "vocm_neg_V", "done")])
@@ -369,9 +388,6 @@ def analyse_mc(vals: dict, run_dir: Path, runs: int, vodpk: float, vocm_ref: flo
         checks = [compare(f, fig[f], ind[INDEPENDENT[f]]) for f in MC_FIGURES]
         samples.append({"index": k, "figures": fig, "independent": ind, "unreached": unreached,
                         "checks": checks, "vid0_V": vals[p + "vid0_V"]})
-    vid0 = [s["vid0_V"] for s in samples]
-    if runs > 1 and len(set(vid0)) < runs:
-        raise BenchError("Monte Carlo samples repeat (identical input offsets): seeding is wrong")
     return samples
 
 
@@ -412,39 +428,58 @@ def run_condition(cell: str, view: str, cond: dict, netlist: Path, op: dict, spe
     return rec
 
 
-def run_monte_carlo(cell: str, view: str, mc: dict, netlist: Path, op: dict, spec: dict,
-                    out_root: Path, run_id: str, lib_path=None) -> dict:
-    run_dir = out_root / mc["name"]
+def run_mc_chunk(cell: str, mc: dict, first: int, last: int, netlist: Path, op: dict,
+                 spec: dict, out_root: Path, lib_path=None) -> dict:
+    """Samples first..last-1 of the Monte Carlo in one ngspice process and run folder."""
+    run_dir = out_root / f"{mc['name']}_{first:02d}_{last - 1:02d}"
     cond = {"name": mc["name"], "corner": mc["section"], "section": mc["section"],
             "temp_C": mc["temp_C"], "vdd_V": mc["vdd_V"]}
-    rec = {"name": mc["name"], "section": mc["section"], "temp_C": mc["temp_C"],
-           "vdd_V": mc["vdd_V"], "runs": int(mc["runs"]), "seed": int(mc["seed"]),
-           "run_id": run_id, "run_dir": str(run_dir), "figures_covered": list(MC_FIGURES)}
     try:
         for old in run_dir.glob("*.dat"):
             old.unlink()
         dut = prepare_dut(netlist, cell, run_dir)
         subs = circuit_subs(cell, cond, dut, op, spec, lib_path)
-        out = ngspice.run(mc_deck(subs, mc["runs"], mc["seed"]), run_dir, "mc",
-                          timeout=TIMEOUT_S + 60.0 * int(mc["runs"]))
+        out = ngspice.run(mc_deck(subs, mc["seed"], first, last), run_dir, "mc",
+                          timeout=TIMEOUT_S * (last - first + 1))
         vals = ngspice.read_values(out)
         vodpk = _row(spec, "output_cm")["vod_V"]
-        samples = analyse_mc(vals, run_dir, int(mc["runs"]), vodpk, op["vocm_V"])
-        for s in samples:
-            s["name"] = f"{mc['name']}{s['index']:02d}"
-        rec["samples"] = samples
-        reached = [s for s in samples if s["figures"]["vocm_V"] is not None]
-        if len(reached) == len(samples):
-            w = max(samples, key=lambda s: abs(s["figures"]["vocm_V"] - op["vocm_V"]))
-            rec["worst"] = {"sample": w["name"], "vocm_V": w["figures"]["vocm_V"]}
-        else:
-            rec["worst"] = {"sample": [s["name"] for s in samples if s not in reached][0], "vocm_V": None}
-        rec["ok"] = all(c["ok"] for s in samples for c in s["checks"])
-        if not rec["ok"]:
-            rec["error"] = "figure and independent figure disagree in " + ", ".join(
-                s["name"] for s in samples if not all(c["ok"] for c in s["checks"]))
+        return {"ok": True, "run_dir": str(run_dir),
+                "samples": analyse_mc(vals, run_dir, first, last, vodpk, op["vocm_V"])}
     except (ngspice.NgspiceError, BenchError, OSError, ValueError, KeyError) as exc:
-        rec.update(ok=False, error=f"{type(exc).__name__}: {exc}")
+        return {"ok": False, "run_dir": str(run_dir),
+                "error": f"samples {first}..{last - 1}: {type(exc).__name__}: {exc}"}
+
+
+def merge_mc(mc: dict, chunks: list[dict], run_id: str, vocm_ref: float) -> dict:
+    rec = {"name": mc["name"], "section": mc["section"], "temp_C": mc["temp_C"],
+           "vdd_V": mc["vdd_V"], "runs": int(mc["runs"]), "seed": int(mc["seed"]),
+           "run_id": run_id, "run_dirs": [c["run_dir"] for c in chunks],
+           "figures_covered": list(MC_FIGURES)}
+    errors = [c["error"] for c in chunks if not c["ok"]]
+    if errors:
+        rec.update(ok=False, error="; ".join(errors))
+        return rec
+    samples = [s for c in chunks for s in c["samples"]]
+    if [s["index"] for s in samples] != list(range(int(mc["runs"]))):
+        rec.update(ok=False, error="Monte Carlo samples missing or out of order")
+        return rec
+    vid0 = [s["vid0_V"] for s in samples]
+    if len(samples) > 1 and len(set(vid0)) < len(samples):
+        rec.update(ok=False, error="Monte Carlo samples repeat (identical input offsets): seeding is wrong")
+        return rec
+    for s in samples:
+        s["name"] = f"{mc['name']}{s['index']:02d}"
+    rec["samples"] = samples
+    unreached = [s for s in samples if s["figures"]["vocm_V"] is None]
+    if unreached:
+        rec["worst"] = {"sample": unreached[0]["name"], "vocm_V": None}
+    else:
+        w = max(samples, key=lambda s: abs(s["figures"]["vocm_V"] - vocm_ref))
+        rec["worst"] = {"sample": w["name"], "vocm_V": w["figures"]["vocm_V"]}
+    rec["ok"] = all(c["ok"] for s in samples for c in s["checks"])
+    if not rec["ok"]:
+        rec["error"] = "figure and independent figure disagree in " + ", ".join(
+            s["name"] for s in samples if not all(c["ok"] for c in s["checks"]))
     return rec
 
 
@@ -468,11 +503,12 @@ def run_bench(cell: str, view: str, set_name: str, netlist: Path, jobs: int = 1,
     with cf.ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
         futs = [pool.submit(run_condition, cell, view, c, netlist, op, spec, out_root,
                             run_id_for(set_name, view, c["name"], stamp), lib_path) for c in conds]
-        fut_mc = (pool.submit(run_monte_carlo, cell, view, mc, netlist, op, spec, out_root,
-                              run_id_for(set_name, view, mc["name"], stamp), lib_path)
-                  if with_mc else None)
+        fut_mc = ([pool.submit(run_mc_chunk, cell, mc, a, b, netlist, op, spec, out_root, lib_path)
+                   for a, b in mc_chunks(mc["runs"], jobs)] if with_mc else [])
         cond_recs = [f.result() for f in futs]
-        mc_rec = fut_mc.result() if fut_mc else None
+        mc_rec = (merge_mc(mc, [f.result() for f in fut_mc],
+                           run_id_for(set_name, view, mc["name"], stamp), op["vocm_V"])
+                  if with_mc else None)
     ok = all(r["ok"] for r in cond_recs) and (mc_rec is None or mc_rec["ok"])
     return {
         "cell": cell, "view": view, "set": set_name, "stamp": stamp,

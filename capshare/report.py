@@ -11,11 +11,11 @@ VIEW_TITLE = {"sch": "schematic", "pex": "extracted (R+C)"}
 # Used when design/choices.yaml gives no `input_pair_reason` for the cell; edit freely.
 INPUT_PAIR_DEFAULT = (
     "The input pair is nfet_01v8. On this kit pfet_01v8 |Vth| is near 1 V (about 0.96 to "
-    "1.02 V for L >= 0.5 um at 27 C, and higher at -40 C), so a pmos pair plus its tail "
-    "source would need about |Vth| + 2 Vdsat + swing below a 1.62 V supply, leaving the "
-    "input common mode almost no room. An nmos pair (Vth about 0.53 to 0.64 V) with its "
-    "tail sink fits under an input common mode of 1.0 V with headroom at every corner, "
-    "and the folded pmos cascodes carry the output to the 0.9 V common mode.")
+    "1.02 V for L >= 0.5 um at 27 C, and higher at -40 C), so a pmos pair's input common "
+    "mode would have to sit below VDD - |VGS| - Vdsat(tail), about 0.3 V or less at "
+    "1.62 V and -40 C. An nmos pair (Vth about 0.53 to 0.64 V) with its tail sink works "
+    "at an input common mode of 1.0 V with headroom at every corner, and the folded pmos "
+    "cascodes carry the output to the 0.9 V common mode.")
 
 
 def input_pair_text(cell: str) -> str:
@@ -49,6 +49,11 @@ def _cell(cv) -> str:
     if cv.get("note"):
         s += " (" + cv["note"] + ")"
     return s
+
+
+def _md(*cells) -> str:
+    """One Markdown table row; a '|' inside a cell is escaped."""
+    return "| " + " | ".join(str(c).replace("|", "\\|") for c in cells) + " |"
 
 
 def summary_lines(rep: dict) -> list[str]:
@@ -99,8 +104,9 @@ def datasheet(rep: dict, spec: dict) -> str:
                 w = rv["worst"]
                 m = "n/a" if w["margin"] is None else f"{w['margin']:+.4g}"
                 cols.append(f"{rv['status']}: worst {_v(w['value'])} at {w['condition']}, margin {m}")
-        L.append(f"| {r['title']} ({r['at']}) | {r['kind']} | {_lim(r['limit'], r['unit'])} | "
-                 f"{cols[0]} | {cols[1]} | {r['status']} |")
+        at = f" ({r['at']})" if r.get("at") else ""
+        L.append(_md(f"{r['title']}{at}", r["kind"], _lim(r["limit"], r["unit"]), cols[0], cols[1],
+                     r["status"]))
     for r in rep["rows"]:
         if r["status"] == "not built":
             continue
@@ -114,7 +120,7 @@ def datasheet(rep: dict, spec: dict) -> str:
                     names.append(c["name"])
         byv = {v: {c["name"]: c for c in r["views"][v]["conditions"]} for v in VIEWS}
         for n in names:
-            L.append(f"| {n} | {_cell(byv['sch'].get(n))} | {_cell(byv['pex'].get(n))} |")
+            L.append(_md(n, _cell(byv["sch"].get(n)), _cell(byv["pex"].get(n))))
         L.append("")
         for v in VIEWS:
             rv = r["views"][v]

@@ -657,3 +657,45 @@ def _logical_lines_keep(text: str) -> list[str]:
 
 if __name__ == "__main__":
     sys.exit(cli())
+
+
+def read_signoff(path) -> dict:
+    """Read a signoff.json and decide it again from its counts, not from its 'pass' flags
+    alone. Raises SignoffError when the file is missing, garbled or lacks a section; returns
+    the document with 'pass' set to the re-decided verdict and 'complete' as recorded."""
+    path = Path(path)
+    if not path.is_file():
+        raise SignoffError(f"{path} missing")
+    try:
+        d = json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        raise SignoffError(f"{path} garbled: {e}") from e
+    steps = d.get("steps")
+    if not isinstance(steps, dict) or not isinstance(d.get("complete"), bool):
+        raise SignoffError(f"{path} has no steps or no 'complete'")
+    missing = [s for s in STEPS if s not in steps] if d["complete"] else []
+    if missing:
+        raise SignoffError(f"{path} says complete but lacks steps {missing}")
+    ok = {}
+    for name, s in steps.items():
+        if not isinstance(s, dict) or not isinstance(s.get("pass"), bool):
+            raise SignoffError(f"{path}: step {name} has no verdict")
+        try:
+            if name in ("drc_magic", "drc_klayout"):
+                again = int(s["errors"]) == 0
+            elif name == "lvs":
+                again = (str(s["final_result"]).startswith("Circuits match uniquely")
+                         and all(int(s[k]) == 0 for k in ("badnets", "badelements", "properties", "pins"))
+                         and s["port_order_match"] is True)
+            elif name == "layout_check":
+                again = int(s["devices_checked"]) > 0 and int(s["devices_failed"]) == 0
+            elif name == "pex":
+                again = Path(s["netlist"]).is_file()
+            else:
+                raise SignoffError(f"{path}: unknown step {name}")
+        except (KeyError, TypeError, ValueError) as e:
+            raise SignoffError(f"{path}: step {name} lacks its counts ({e})") from e
+        ok[name] = again and s["pass"] and "error" not in s
+    d["pass"] = bool(ok) and all(ok.values())
+    d["failed_steps"] = [k for k, v in ok.items() if not v]
+    return d
