@@ -44,8 +44,10 @@ bench-sch: schematic
 bench-pex: signoff
 	$(PY) -m capshare bench --cell $(CELL) --view pex --set $(SET) --netlist $(B)/$(CELL).pex.spice --jobs $(JOBS)
 
+# the judge: CI writes its datasheet to build/judge-ci/ and holds it against the committed
+# ledger; the study writes reports/ and adds newly met rows to the ledger
 judge:
-	$(PY) -m capshare judge --cell $(CELL) --set $(SET)
+	$(PY) -m capshare judge --cell $(CELL) --require sch,pex --reports build/judge-ci --ledger reports/ledger.json
 
 # the CI flow: short benches on schematic and extraction, sign-off, judge against the ledger
 ci-flow: venv
@@ -62,8 +64,9 @@ study: venv size
 	for c in $(CELLS); do $(MAKE) study-cell CELL=$$c || exit 1; done
 	$(MAKE) unmet
 study-cell:
+	$(PY) -m capshare schematic --cell $(CELL) --write
 	$(MAKE) bench-sch bench-pex SET=study
-	$(PY) -m capshare judge --cell $(CELL) --set study --update-ledger
+	$(PY) -m capshare judge --cell $(CELL) --require sch,pex --update-ledger
 
 faults: venv
 	$(PY) -m capshare faults --all

@@ -54,7 +54,7 @@ from . import ngspice, paths
 
 BENCHES = paths.ROOT / "benches"
 VIEWS = ("sch", "pex")
-SETS = ("ci", "study")
+SETS = ("ci", "study", "nominal")   # nominal: the typical point alone, for planted-fault gates
 
 # Agreement of each figure with its independent figure: tight enough to catch a factor
 # of 2, a swapped sign and min for max.
@@ -141,12 +141,18 @@ def conditions_for(set_name: str, spec: dict) -> tuple[list[dict], dict]:
         conds = [{"corner": k, "temp_C": t, "vdd_V": v}
                  for k in c["corners"] for t in c["temperatures_C"] for v in c["supplies_V"]]
         mc = dict(c["monte_carlo"])
+    elif set_name == "nominal":
+        # the typical point alone, no Monte Carlo: for the planted-fault gates only; the
+        # judge's report and ledger refuse it
+        conds = [dict(spec["conditions"]["nominal"])]
+        mc = None
     else:
         raise BenchError(f"unknown set {set_name!r} (ci or study)")
     for cd in conds:
         cd["section"] = cd["corner"]
         cd["name"] = cond_name(cd["corner"], cd["temp_C"], cd["vdd_V"])
-    mc["name"] = cond_name(mc["section"], mc["temp_C"], mc["vdd_V"]) + "_mc"
+    if mc is not None:
+        mc["name"] = cond_name(mc["section"], mc["temp_C"], mc["vdd_V"]) + "_mc"
     return conds, mc
 
 
@@ -368,7 +374,7 @@ def analyse_mc(vals: dict, run_dir: Path, first: int, last: int, vodpk: float,
     samples = []
     for k in range(first, last):
         p = f"mc{k}_"
-        ngspice.require(vals, [p + n for n in ("vid0_V", "vod0_V", "vid_pos_V", "vod_pos_V", "vocm_pos_V",
+        ngspice.require(vals, [p + n for n in ("vid0_V", "vod0_V", "voc0_V", "vid_pos_V", "vod_pos_V", "vocm_pos_V",
                                                "vid_neg_V", "vod_neg_V", "vocm_neg_V", "done")])
         if abs(_f(vals, p + "vod0_V")) > REACH_TOL_V:
             raise BenchError(f"sample {k}: servo did not reach Vod = 0")
@@ -387,7 +393,8 @@ def analyse_mc(vals: dict, run_dir: Path, first: int, last: int, vodpk: float,
         ind["vocm_V_sweep"] = farther(ind["vocm_pos_V_sweep"], ind["vocm_neg_V_sweep"], vocm_ref)
         checks = [compare(f, fig[f], ind[INDEPENDENT[f]]) for f in MC_FIGURES]
         samples.append({"index": k, "figures": fig, "independent": ind, "unreached": unreached,
-                        "checks": checks, "vid0_V": vals[p + "vid0_V"]})
+                        "checks": checks, "vid0_V": vals[p + "vid0_V"],
+                        "operating": {"vid0_V": vals[p + "vid0_V"], "voc0_V": vals[p + "voc0_V"]}})
     return samples
 
 
@@ -497,6 +504,7 @@ def run_bench(cell: str, view: str, set_name: str, netlist: Path, jobs: int = 1,
     spec = load_spec()
     op = load_operating(cell)
     conds, mc = conditions_for(set_name, spec)
+    with_mc = with_mc and mc is not None
     out_root = Path(out_root) if out_root else paths.cell_build(cell) / "bench" / view
     out_root.mkdir(parents=True, exist_ok=True)
     stamp = invocation_stamp()

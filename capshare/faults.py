@@ -78,9 +78,9 @@ def _gate_cmds(gate: str) -> list[list[str]]:
     """Commands that prepare and run one gate in a copy; each must exit 0 for the gate to
     have run (the gate's verdict is then read from what it wrote, see _verdict)."""
     m = [PY, "-m", "capshare"]
-    if gate in ("gain", "output_cm"):
+    if gate in ("gain", "output_cm", "cm_vod0"):
         return [m + ["schematic", "--cell", CELL, "--netlist-only"],
-                m + ["bench", "--cell", CELL, "--view", "sch", "--set", "ci", "--only", "tt_27C_1.80V",
+                m + ["bench", "--cell", CELL, "--view", "sch", "--set", "nominal",
                      "--netlist", f"build/{CELL}/{CELL}.spice", "--jobs", "1"]]
     if gate in ("lvs", "layout_check"):
         return [m + ["schematic", "--cell", CELL, "--netlist-only"], m + ["layout", "--cell", CELL],
@@ -107,9 +107,10 @@ def _verdict(copy_dir: Path, gate: str, last: subprocess.CompletedProcess) -> tu
         keys = ("errors", "by_rule", "properties", "badnets", "badelements", "pins", "port_order_match",
                 "final_result", "devices_failed")
         return step["pass"], json.dumps({k: step[k] for k in keys if k in step})[:600]
-    if gate in ("gain", "output_cm"):
+    if gate in ("gain", "output_cm", "cm_vod0"):
+        fn = "check_verdict" if gate in ("cm_vod0",) else "row_verdict"
         r = _run(copy_dir, [PY, "-c", "import json,sys; from capshare import judge; "
-                            f"print(json.dumps(judge.row_verdict({CELL!r}, 'sch', {gate!r}, 'ci')))"])
+                            f"print(json.dumps(judge.{fn}({CELL!r}, 'sch', {gate!r})))"])
         if r.returncode != 0:
             return None, f"judge could not decide: {(r.stdout + r.stderr)[-400:]}"
         v = json.loads(r.stdout.strip().splitlines()[-1])
@@ -124,47 +125,83 @@ def _verdict(copy_dir: Path, gate: str, last: subprocess.CompletedProcess) -> tu
     raise FaultError(f"no gate named {gate}")
 
 
-def run_gate(copy_dir: Path, gate: str) -> dict:
+class Copy:
+    """A copy of the project and the commands already run in it (with their outcome), so
+    that gates sharing a preparation step (netlisting, a layout build, a bench run) run it
+    once per copy."""
+
+    def __init__(self, path: Path, patch: Path | None = None):
+        self.path = make_copy(path)
+        if patch is not None:
+            apply_patch(self.path, patch)
+        self.done: dict[tuple, subprocess.CompletedProcess] = {}
+
+    def run(self, cmd: list[str]) -> subprocess.CompletedProcess:
+        key = tuple(cmd)
+        if key not in self.done:
+            self.done[key] = _run(self.path, cmd)
+        return self.done[key]
+
+
+def run_gate(copy: Copy, gate: str) -> dict:
     """Run one gate in a copy: {'pass': True|False|None, ...}; None means it could not run."""
     t0 = time.time()
     cmds = _gate_cmds(gate)
     last = None
     for i, cmd in enumerate(cmds):
-        last = _run(copy_dir, cmd)
+        last = copy.run(cmd)
         if last.returncode != 0 and i < len(cmds) - 1:
             return {"gate": gate, "pass": None, "detail": f"could not run: {' '.join(cmd[1:])}",
                     "tail": (last.stdout + last.stderr)[-1500:], "seconds": round(time.time() - t0, 1)}
-    verdict, detail = _verdict(copy_dir, gate, last)
+    verdict, detail = _verdict(copy.path, gate, last)
     return {"gate": gate, "pass": verdict, "detail": detail, "seconds": round(time.time() - t0, 1)}
 
 
+# Where each gate looks: a fault that must be planted differently for different gates (a
+# short drawn in the layout for LVS, in the schematic for the benches) has one patch per
+# side, tests/faults/<id>.<side>.patch; otherwise one patch, tests/faults/<id>.patch.
+GATE_SIDE = {"gain": "schematic", "output_cm": "schematic", "cm_vod0": "schematic",
+             "lvs": "layout", "layout_check": "layout", "drc_magic": "layout", "drc_klayout": "layout",
+             "judge_tests": "code"}
+
+
 def patch_for(fid: str, gate: str) -> Path:
-    """A fault's patch for one gate: tests/faults/<id>.<gate>.patch where the fault must be
-    planted differently per gate (a short drawn in the layout for LVS, in the schematic for
-    the benches), else tests/faults/<id>.patch."""
-    per_gate = FAULT_DIR / f"{fid}.{gate}.patch"
-    return per_gate if per_gate.is_file() else FAULT_DIR / f"{fid}.patch"
+    side = FAULT_DIR / f"{fid}.{GATE_SIDE[gate]}.patch"
+    return side if side.is_file() else FAULT_DIR / f"{fid}.patch"
 
 
-def run_fault(fid: str, work: Path, baseline: dict[str, dict]) -> dict:
+def run_fault(fid: str, work: Path, baseline: dict) -> dict:
+    """Plant one fault and run its gates. `baseline` caches the unpatched copy and its
+    gates' verdicts across faults (the same dict should be passed for every fault).
+
+    A gate that does not pass on the unpatched copy cannot judge the fault (a row that is
+    unmet anyway); it is recorded as not judgeable. The fault is caught when every gate that
+    can judge it fails on the patched copy, and at least one can."""
     spec = specmod.load()
     f = spec["faults"][fid]
-    result = {"fault": fid, "what": f["what"], "gates": {}}
+    if "_copy" not in baseline:
+        baseline["_copy"] = Copy(work / "_baseline")
+    result = {"fault": fid, "what": f["what"], "gates": {}, "not_judgeable": {}}
+    copies: dict[Path, Copy] = {}
     for gate in f["gate"]:
         base = baseline.get(gate)
         if base is None:
-            base = baseline[gate] = run_gate(make_copy(work / "_baseline"), gate)
-        if base["pass"] is not True:
-            raise FaultError(f"gate {gate} does not pass on the unpatched copy, so fault {fid} cannot be judged:\n{base}")
+            base = baseline[gate] = run_gate(baseline["_copy"], gate)
+        if base["pass"] is None:
+            raise FaultError(f"gate {gate} could not run on the unpatched copy: {base['detail']}")
+        if base["pass"] is False:
+            result["not_judgeable"][gate] = f"fails on the unpatched copy too: {base['detail'][:300]}"
+            continue
         patch = patch_for(fid, gate)
-        copy_dir = make_copy(work / f"{fid}.{gate}")
-        apply_patch(copy_dir, patch)
-        result["gates"][gate] = dict(run_gate(copy_dir, gate), patch=patch.name)
+        if patch not in copies:
+            copies[patch] = Copy(work / patch.name.removesuffix(".patch"), patch)
+        result["gates"][gate] = dict(run_gate(copies[patch], gate), patch=patch.name,
+                                     baseline=base["detail"])
     undecided = [g for g, v in result["gates"].items() if v["pass"] is None]
     if undecided:
         raise FaultError(f"fault {fid}: gate(s) {undecided} could not run on the patched copy: "
                          + "; ".join(result["gates"][g]["detail"] for g in undecided))
-    result["caught"] = all(v["pass"] is False for v in result["gates"].values())
+    result["caught"] = bool(result["gates"]) and all(v["pass"] is False for v in result["gates"].values())
     return result
 
 
@@ -180,7 +217,7 @@ def cli(argv) -> int:
         return 2
     work = paths.BUILD / "faults"
     work.mkdir(parents=True, exist_ok=True)
-    baseline: dict[str, dict] = {}
+    baseline: dict = {}
     summary, rc = {}, 0
     for fid in ids:
         try:
@@ -192,5 +229,6 @@ def cli(argv) -> int:
         print(f"fault {fid}: {'caught' if res.get('caught') else 'NOT CAUGHT'}"
               + (f" ({res['error'][:300]})" if "error" in res else ""))
         rc |= 0 if res.get("caught") else 1
-    (work / "summary.json").write_text(json.dumps({"faults": summary, "baseline": baseline}, indent=1))
+    base = {k: v for k, v in baseline.items() if k != "_copy"}
+    (work / "summary.json").write_text(json.dumps({"faults": summary, "baseline": base}, indent=1))
     return rc

@@ -199,6 +199,10 @@ def check_results(res, cell: str, view: str, spec: dict) -> None:
         if not c.get("run_id"):
             raise JudgeInputError(f"{view}/{n}: no run id")
     m = res.get("monte_carlo")
+    if mc is None:
+        if m is not None:
+            raise JudgeInputError(f"{view}: set {res['set']} has no Monte Carlo, yet results hold one")
+        return
     if not isinstance(m, dict):
         raise JudgeInputError(f"{view}: monte_carlo section missing")
     if m.get("ok") is not True:
@@ -222,7 +226,7 @@ def judge_row_view(row: dict, res, view: str, spec: dict) -> dict:
     names, _ = expected_conditions(spec, res["set"])
     by_name = {c["name"]: c for c in res["conditions"]}
     recs = [(by_name[n], by_name[n]["run_id"]) for n in names]
-    if row["id"] in MC_ROWS:
+    if row["id"] in MC_ROWS and res["monte_carlo"] is not None:
         m = res["monte_carlo"]
         for s in m["samples"]:
             if not isinstance(s, dict) or "name" not in s:
@@ -287,7 +291,87 @@ def judge_cell(cell: str, results_by_view: dict, spec: dict) -> dict:
         per_view = {v: judge_row_view(row, results_by_view.get(v), v, spec) for v in VIEWS}
         status = "met" if all(per_view[v]["status"] == "met" for v in VIEWS) else "unmet"
         rows.append({**base, "status": status, "views": per_view})
-    return {"cell": cell, "views": views, "rows": rows, "other_cells_rows": others}
+    checks = []
+    for cid, c in CHECKS.items():
+        per_view = {v: judge_check_view(cid, results_by_view.get(v), v, spec) for v in VIEWS
+                    if results_by_view.get(v) is not None}
+        status = "met" if per_view and all(x["status"] == "met" for x in per_view.values()) else "unmet"
+        checks.append({"id": cid, "title": c["title"], "unit": c["unit"], "limit": check_limit(cid, spec),
+                       "status": status, "views": per_view})
+    return {"cell": cell, "views": views, "rows": rows, "checks": checks, "other_cells_rows": others}
+
+
+# Project checks: not rows of the specification. They gate CI like the sign-off checks and
+# are printed in the datasheet apart from the rows. cm_vod0 holds the CMFB loop to its own
+# job at rest: the output common mode at Vod = 0, in the output common-mode row's window.
+CHECKS = {
+    "cm_vod0": {"title": "output common mode at Vod = 0 (project check of the CMFB loop; "
+                         "not a row of the specification)",
+                "operating": "voc0_V", "window_of_row": "output_cm", "unit": "V"},
+}
+
+
+def check_limit(check_id: str, spec: dict) -> dict:
+    c = CHECKS[check_id]
+    row = next(r for r in spec["rows"] if r["id"] == c["window_of_row"])
+    return dict(row["limit"])
+
+
+def judge_check_view(check_id: str, res, view: str, spec: dict) -> dict:
+    """A project check in one view, over the set's conditions and Monte Carlo samples."""
+    if res is None:
+        return {"status": "not run", "conditions": [], "worst": None}
+    c = CHECKS[check_id]
+    limit = check_limit(check_id, spec)
+    kind = limit_kind(limit)
+    names, _ = expected_conditions(spec, res["set"])
+    by_name = {x["name"]: x for x in res["conditions"]}
+    recs = [(by_name[n], by_name[n]["run_id"]) for n in names]
+    if res["monte_carlo"] is not None:
+        recs += [(smp, res["monte_carlo"]["run_id"]) for smp in res["monte_carlo"]["samples"]]
+    out = []
+    for rec, run_id in recs:
+        name = rec.get("name", f"mc{rec.get('index')}")
+        op = rec.get("operating")
+        if not isinstance(op, dict) or c["operating"] not in op:
+            raise JudgeInputError(f"{view}/{name}: operating point {c['operating']} missing")
+        v = _number(op[c["operating"]], f"{view}/{name}: {c['operating']}")
+        out.append({"name": name, "value": v, "verdict": "pass" if passes(kind, v, limit) else "fail",
+                    "margin": margin(kind, v, limit), "run_id": run_id})
+    wname, wval = worst(kind, [(x["name"], x["value"]) for x in out], limit)
+    wc = next(x for x in out if x["name"] == wname)
+    return {"status": "met" if all(x["verdict"] == "pass" for x in out) else "unmet",
+            "set": res["set"], "limit": limit, "conditions": out,
+            "worst": {"condition": wname, "value": wval, "margin": wc["margin"], "run_id": wc["run_id"]}}
+
+
+def row_verdict(cell: str, view: str, row_id: str) -> dict:
+    """One row of one cell in one view, judged from that view's results file as the bench
+    left it: {'pass': bool, 'status', 'worst'}. Used by the planted-fault gates; a results
+    file that cannot be judged raises JudgeInputError."""
+    from .bench import results_path
+    spec = load_spec()
+    res = load_results(results_path(cell, view))
+    if res is None:
+        raise JudgeInputError(f"{view}: no results for {cell}")
+    check_results(res, cell, view, spec)
+    row = next((r for r in spec["rows"] if r["id"] == row_id and cell in r["applies_to"]), None)
+    if row is None or row_id not in TERMS:
+        raise JudgeInputError(f"row {row_id} is not judged for {cell}")
+    rv = judge_row_view(row, res, view, spec)
+    return {"pass": rv["status"] == "met", "status": rv["status"], "worst": rv["worst"]}
+
+
+def check_verdict(cell: str, view: str, check_id: str) -> dict:
+    """A project check of one cell in one view, as row_verdict does for a row."""
+    from .bench import results_path
+    spec = load_spec()
+    res = load_results(results_path(cell, view))
+    if res is None:
+        raise JudgeInputError(f"{view}: no results for {cell}")
+    check_results(res, cell, view, spec)
+    cv = judge_check_view(check_id, res, view, spec)
+    return {"pass": cv["status"] == "met", "status": cv["status"], "worst": cv["worst"]}
 
 
 # --------------------------------------------------------------------------- ledger
@@ -387,6 +471,10 @@ def cli(argv) -> int:
         from .bench import results_path
         try:
             res = {v: load_results(results_path(cell, v)) for v in VIEWS}
+            for v, r in res.items():
+                if isinstance(r, dict) and r.get("set") not in ("ci", "study"):
+                    raise JudgeInputError(f"{v}: results of set {r.get('set')!r}; a datasheet is "
+                                          "judged on the ci or the study set only")
             rep = judge_cell(cell, res, spec)
         except JudgeInputError as exc:
             print(f"judge {cell}: FAILED, results cannot be judged: {exc}")
@@ -403,6 +491,14 @@ def cli(argv) -> int:
         print(f"judge {cell}: wrote {a.reports / (cell + '.md')} and .json")
         for line in _report.summary_lines(rep):
             print(line)
+        for chk in rep["checks"]:
+            for v, cv in chk["views"].items():
+                w = cv["worst"]
+                print(f"  check {chk['id']} ({v}): {cv['status']}, worst {w['value']:.4g} {chk['unit']} "
+                      f"at {w['condition']} ({w['run_id']})")
+            if chk["status"] != "met":
+                rc = 1
+                print(f"  CHECK FAILED: {chk['id']}: {chk['title']}")
         if rep["ledger_missed"]:
             rc = 1
             for m in rep["ledger_missed"]:

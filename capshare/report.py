@@ -131,6 +131,14 @@ def datasheet(rep: dict, spec: dict) -> str:
             m = "n/a" if w["margin"] is None else f"{w['margin']:+.4g} {r['unit']}"
             L.append(f"- {VIEW_TITLE[v]}: {rv['status']}; worst condition {w['condition']} "
                      f"({w['term']}) = {_v(w['value'])} {r['unit']}, margin {m}, run `{w['run_id']}`")
+    if rep.get("checks"):
+        L += ["", "## Project checks (not rows of the specification; they gate CI)", ""]
+        for chk in rep["checks"]:
+            L.append(f"- {chk['title']}, window {_lim(chk['limit'], chk['unit'])}: {chk['status']}")
+            for v, cv in chk["views"].items():
+                w = cv["worst"]
+                L.append(f"  - {VIEW_TITLE[v]}: worst {w['condition']} = {_v(w['value'])} {chk['unit']}, "
+                         f"margin {w['margin']:+.4g} {chk['unit']}, run `{w['run_id']}`")
     nb = [r for r in rep["rows"] if r["status"] == "not built"]
     if nb:
         L += ["", "## Rows of this cell not built yet", ""]

@@ -3,7 +3,9 @@
 One list, printed at the end of every CI run. It holds
   - every binding row of a built cell that is not met, with the best figure reached, the
     condition and the run that made it (from the study's datasheet, reports/<cell>.json,
-    and this run's CI-set judgement, build/<cell>/judge-ci.json, when there is one);
+    and this run's CI-set judgement, build/judge-ci/<cell>.json, when there is one);
+  - planted faults not built, not caught in this run (build/faults/<id>.json), or with a
+    gate that cannot judge them (a row unmet on the unpatched design);
   - every row, cell, bench and planted fault of the specification not built yet;
   - open findings recorded in reports/findings.yaml (things seen that could not be mended).
 Stretch rows are printed below the list, measured or not, and gate nothing.
@@ -42,30 +44,39 @@ def _fmt(v) -> str:
 
 
 def row_status(report: dict | None, row_id: str) -> dict | None:
-    """A row's judgement from a judge report: {'met': bool, 'views': {view: {...}}} or None."""
+    """A row's judgement from a judge report (capshare/judge.py: 'rows' is a list of rows,
+    each with 'status' and per-view 'status' and 'worst'), or None when the row is absent."""
     if report is None:
         return None
     rows = report.get("rows")
-    if not isinstance(rows, dict):
-        raise UnmetError("judge report has no 'rows' section")
-    return rows.get(row_id)
+    if not isinstance(rows, list):
+        raise UnmetError("judge report has no 'rows' list")
+    for r in rows:
+        if not isinstance(r, dict) or "id" not in r or "status" not in r:
+            raise UnmetError(f"judge report holds a garbled row: {r!r:.200}")
+        if r["id"] == row_id:
+            return r
+    return None
 
 
 def describe_miss(row: dict, status: dict | None, where: str) -> str | None:
     """One line for a binding row that is not met in a report, or None when it is met."""
-    if status is None:
+    if status is None or status["status"] == "not built":
         return f"{row['id']} ({row['title']}): not run in {where}"
-    if status.get("met") is True:
+    if status["status"] == "met":
         return None
     parts = []
     for view, v in sorted((status.get("views") or {}).items()):
-        if v.get("verdict") == "pass":
+        if v.get("status") == "met":
             continue
-        if v.get("worst_value") is None:
-            parts.append(f"{view}: {v.get('verdict', 'not run')}")
+        w = v.get("worst")
+        if not w:
+            parts.append(f"{view}: {v.get('status', 'not run')}")
+        elif w.get("value") is None:
+            parts.append(f"{view}: unreached at {w.get('condition')} (run {w.get('run_id')})")
         else:
-            parts.append(f"{view}: best reached {_fmt(v['worst_value'])} {row['unit']} at worst condition "
-                         f"{v.get('worst_condition')} (margin {_fmt(v.get('margin'))}, run {v.get('run')})")
+            parts.append(f"{view}: best reached {_fmt(w['value'])} {row['unit']} at worst condition "
+                         f"{w.get('condition')} (margin {_fmt(w.get('margin'))}, run {w.get('run_id')})")
     lim = row["limit"]
     lim_txt = ", ".join(f"{k} {v}" for k, v in lim.items()) if lim else "no limit given"
     return f"{row['id']} ({row['title']}; the specification's limit {lim_txt} {row['unit']}): " + "; ".join(parts or ["not met"])
@@ -98,11 +109,11 @@ def build_list(spec: dict | None = None, reports_dir: Path | None = None,
             unmet.append(f"NOT BUILT cell {cell}: {c['title']} (rows: {', '.join(r['id'] for r in rows) or 'none'})")
             continue
         study = _load_json(reports_dir / f"{cell}.json")
-        ci = _load_json(build_dir / cell / "judge-ci.json")
+        ci = _load_json(build_dir / "judge-ci" / f"{cell}.json")
         for r in rows:
             if r["kind"] == "stretch":
                 st = row_status(study, r["id"])
-                if st is None or not st.get("views"):
+                if st is None or st["status"] == "not built":
                     unmet.append(f"NOT BUILT row {r['id']} ({r['title']}, stretch) of {cell}: no bench measures it yet")
                 else:
                     stretch.append(f"{cell} {r['id']}: " + (describe_miss(r, st, 'the study') or "met"))
@@ -122,10 +133,18 @@ def build_list(spec: dict | None = None, reports_dir: Path | None = None,
         if not d.get("built"):
             unmet.append(f"NOT BUILT planted fault {f}: {d['what']} (caught by {', '.join(d['gate'])})")
             continue
+        from .faults import GATE_SIDE
         for gate in d["gate"]:
-            if not ((faults_dir / f"{f}.{gate}.patch").is_file() or (faults_dir / f"{f}.patch").is_file()):
+            side = GATE_SIDE.get(gate, "?")
+            if not ((faults_dir / f"{f}.{side}.patch").is_file() or (faults_dir / f"{f}.patch").is_file()):
                 unmet.append(f"MISSING planted fault {f} for gate {gate}: the table says built but "
-                             f"tests/faults has no {f}.{gate}.patch or {f}.patch")
+                             f"tests/faults has no {f}.{side}.patch or {f}.patch")
+        res = _load_json(build_dir / "faults" / f"{f}.json")
+        if res is not None:
+            for gate, why in (res.get("not_judgeable") or {}).items():
+                unmet.append(f"NOT JUDGEABLE planted fault {f} by {gate}: the gate {why}")
+            if res.get("caught") is not True:
+                unmet.append(f"NOT CAUGHT planted fault {f}: {res.get('error', 'its gates passed on the patched copy')[:400]}")
 
     findings = reports_dir / "findings.yaml"
     if findings.is_file():

@@ -171,7 +171,10 @@ benches:
 # gate: what must catch it. built: whether capshare plants it yet.
 faults:
   cascode_l_cut: {what: the cascode L cut to 0.15 um, gate: [gain], source: specification, built: true}
-  cmfb_sense_short: {what: a CMFB sense net shorted to one output, gate: [output_cm, lvs], source: specification, built: true}
+  cmfb_sense_short: {what: a CMFB sense net shorted to one output, gate: [output_cm, gain, lvs], source: specification, built: true}
+  # While the output common-mode row is unmet on the unpatched design it cannot judge this
+  # fault (the list of unmet figures says so); the short also loads OUTP with the sense
+  # diode, which the gain row sees.
   int_cap_opened: {what: an integrating capacitor opened in the layout, gate: [lvs], source: specification, built: false}
   mim_spacing_cut: {what: a MiM spacing cut, gate: [drc], source: specification, built: false}
   shield_removed: {what: a shield removed, gate: [layout_check], source: specification, built: false}

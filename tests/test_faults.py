@@ -24,7 +24,8 @@ def test_every_patch_belongs_to_a_fault_of_the_table():
         assert fid in TABLE["faults"] and TABLE["faults"][fid]["built"], p.name
         parts = p.name.split(".")
         if len(parts) == 3:
-            assert parts[1] in TABLE["faults"][fid]["gate"], p.name
+            sides = {faults.GATE_SIDE[g] for g in TABLE["faults"][fid]["gate"]}
+            assert parts[1] in sides, p.name
 
 
 def test_patch_without_the_header_is_refused(tmp_path):

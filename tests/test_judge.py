@@ -355,3 +355,67 @@ def test_ledger_additions_only_from_study():
         (rid, v) for rid in ("gain", "phase_margin", "output_cm", "supply_current") for v in ("sch", "pex")}
     led["met"] = add
     assert judge.ledger_additions(rep2, led) == []
+
+
+# ---------------------------------------------------------------- project check: CM at Vod = 0
+
+def _chk(rep, cid="cm_vod0"):
+    return next(c for c in rep["checks"] if c["id"] == cid)
+
+
+def test_cm_vod0_check_met_on_base_case():
+    c = _chk(judged(both()))
+    assert c["status"] == "met"
+    assert c["limit"] == {"centre": 0.9, "halfwidth": 0.04}   # the output common-mode row's window
+
+
+@pytest.mark.parametrize("name", PVT + MC)
+@pytest.mark.parametrize("value,ok", [(0.9401, False), (0.94, True), (0.8599, False), (0.86, True)])
+def test_cm_vod0_single_condition_just_past_each_side(name, value, ok):
+    v = both()
+    record(v["pex"], name)["operating"]["voc0_V"] = value
+    rep = judged(v)
+    c = _chk(rep)
+    assert (c["status"] == "met") is ok
+    assert c["views"]["sch"]["status"] == "met"
+    if not ok:
+        assert c["views"]["pex"]["worst"]["condition"] == name
+
+
+@pytest.mark.parametrize("order", ["lowfirst", "highfirst"])
+def test_cm_vod0_worst_is_farthest_both_orders(order):
+    v = both()
+    a, b = ("tt_27C_1.8V", "ff_125C_1.98V") if order == "lowfirst" else ("ff_125C_1.98V", "tt_27C_1.8V")
+    record(v["sch"], a)["operating"]["voc0_V"] = 0.87
+    record(v["sch"], b)["operating"]["voc0_V"] = 0.935
+    w = _chk(judged(v))["views"]["sch"]["worst"]
+    assert w["condition"] == b and w["value"] == 0.935
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "text"])
+def test_cm_vod0_garbled_input_fails(garble):
+    v = both()
+    op = record(v["sch"], "ss_m40C_1.62V")["operating"]
+    if garble == "missing":
+        del op["voc0_V"]
+    else:
+        op["voc0_V"] = float("nan") if garble == "nan" else "0.9"
+    with pytest.raises(judge.JudgeInputError):
+        judged(v)
+
+
+def test_partial_set_is_refused_by_the_cli(tmp_path, monkeypatch):
+    r = base("sch")
+    r["set"] = "nominal"
+    rp = tmp_path / "results.json"
+    rp.write_text(json.dumps(r))
+    import capshare.bench as bench
+    monkeypatch.setattr(bench, "results_path", lambda cell, view: rp if view == "sch" else tmp_path / "none.json")
+    assert judge.cli(["--cell", CELL, "--reports", str(tmp_path / "rep"), "--ledger", str(tmp_path / "l.json")]) == 1
+
+
+def test_cli_fails_when_the_project_check_fails(tmp_path, monkeypatch):
+    bad = base("pex")
+    record(bad, "ff_125C_1.98V")["operating"]["voc0_V"] = 0.9401
+    rep = _cli_setup(tmp_path, monkeypatch, base("sch"), bad)
+    assert judge.cli(["--cell", CELL, "--reports", str(rep), "--require", "sch,pex"]) == 1

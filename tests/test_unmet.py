@@ -13,11 +13,11 @@ def table():
 
 
 def _report(rows):
-    return {"rows": rows}
+    return {"rows": [dict(id=k, **v) for k, v in rows.items()]}
 
 
-def _view(verdict, worst=None, cond=None, margin=None, run="run-x"):
-    return {"verdict": verdict, "worst_value": worst, "worst_condition": cond, "margin": margin, "run": run}
+def _view(status, worst=None, cond=None, margin=None, run="run-x"):
+    return {"status": status, "worst": {"value": worst, "condition": cond, "margin": margin, "run_id": run}}
 
 
 def _write(tmp_path, cell, rows):
@@ -25,7 +25,7 @@ def _write(tmp_path, cell, rows):
 
 
 def _met_rows():
-    return {r: {"met": True, "views": {"sch": _view("pass", 1.0), "pex": _view("pass", 1.0)}}
+    return {r: {"status": "met", "views": {"sch": _view("met", 1.0), "pex": _view("met", 1.0)}}
             for r in ("gain", "phase_margin", "output_cm", "supply_current")}
 
 
@@ -46,8 +46,8 @@ def test_met_rows_are_absent_and_a_missed_row_is_present_with_its_best_figure(ta
     _write(tmp_path, "ota_cmfb_gatepair", rows)
     lines, _ = unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")
     assert not any(l.startswith("UNMET") for l in lines)
-    rows["output_cm"] = {"met": False, "views": {"sch": _view("pass", 0.91),
-                                                 "pex": _view("fail", 0.9415, "ss_-40C_1.62V", -0.0015, "study-1")}}
+    rows["output_cm"] = {"status": "unmet", "views": {"sch": _view("met", 0.91),
+                                                      "pex": _view("unmet", 0.9415, "ss_-40C_1.62V", -0.0015, "study-1")}}
     _write(tmp_path, "ota_cmfb_gatepair", rows)
     lines, _ = unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")
     miss = [l for l in lines if l.startswith("UNMET")]
@@ -76,6 +76,9 @@ def test_garbled_report_fails(table, tmp_path):
     (tmp_path / "ota_cmfb_gatepair.json").write_text('{"figures": {}}')
     with pytest.raises(unmet.UnmetError):
         unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")
+    (tmp_path / "ota_cmfb_gatepair.json").write_text('{"rows": [{"title": "no id"}]}')
+    with pytest.raises(unmet.UnmetError):
+        unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")
 
 
 def test_fault_marked_built_without_patch_is_listed(table, tmp_path):
@@ -91,3 +94,30 @@ def test_cli_prints_the_list(capsys):
     assert unmet.cli([]) == 0
     out = capsys.readouterr().out
     assert "The list of unmet figures" in out
+
+
+def test_ci_judgement_is_listed_too(table, tmp_path):
+    _write(tmp_path, "ota_cmfb_gatepair", _met_rows())
+    rows = _met_rows()
+    rows["gain"] = {"status": "unmet", "views": {"sch": _view("unmet", 54.99, "tt_27C_1.8V", -0.01, "ci-7"),
+                                                 "pex": _view("met", 56.0)}}
+    (tmp_path / "b" / "judge-ci").mkdir(parents=True)
+    (tmp_path / "b" / "judge-ci" / "ota_cmfb_gatepair.json").write_text(json.dumps(_report(rows)))
+    lines, _ = unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")
+    miss = [l for l in lines if l.startswith("UNMET")]
+    assert len(miss) == 1 and "this CI run" in miss[0] and "54.99" in miss[0] and "ci-7" in miss[0]
+
+
+def test_fault_results_are_listed(table, tmp_path):
+    _write(tmp_path, "ota_cmfb_gatepair", _met_rows())
+    fd = tmp_path / "b" / "faults"
+    fd.mkdir(parents=True)
+    (fd / "cmfb_sense_short.json").write_text(json.dumps(
+        {"caught": True, "not_judgeable": {"output_cm": "fails on the unpatched copy too"}}))
+    (fd / "cascode_l_cut.json").write_text(json.dumps({"caught": False, "error": "gate passed"}))
+    lines, _ = unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")
+    assert any(l.startswith("NOT JUDGEABLE planted fault cmfb_sense_short by output_cm") for l in lines)
+    assert any(l.startswith("NOT CAUGHT planted fault cascode_l_cut") for l in lines)
+    (fd / "cascode_l_cut.json").write_text("{")
+    with pytest.raises(unmet.UnmetError):
+        unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")
