@@ -227,11 +227,13 @@ def cli(argv) -> int:
     ap = argparse.ArgumentParser(prog="python -m capshare sweep")
     ap.add_argument("--corners", default=",".join(CORNERS))
     ap.add_argument("--out", default=None)
+    ap.add_argument("--jobs", type=int, default=1, help="corners run at once (one ngspice process each)")
     a = ap.parse_args(argv)
     corners = [c for c in a.corners.split(",") if c]
-    for c in corners:
-        p = run_corner(c, a.out)
-        print(f"sweep {c}: wrote {p}")
+    import concurrent.futures as cf
+    with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as pool:
+        for c, p in zip(corners, pool.map(lambda c: run_corner(c, a.out), corners)):
+            print(f"sweep {c}: wrote {p}")
     idx = write_index(a.out)
     for c, e in idx["corners"].items():
         print(f"  {c}: ref id nfet {e['ref_id_uA']['nfet']} uA, pfet {e['ref_id_uA']['pfet']} uA"
