@@ -4,8 +4,24 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("CAPSHARE_BUILD", ROOT / "build"))
-SPEC_MD = Path(os.environ.get("CAPSHARE_SPEC_MD",
-                              ROOT.parent / "shared" / "specification" / "capshare-specification.md"))
+_SPEC_REL = Path("shared") / "specification" / "capshare-specification.md"
+
+
+def _find_spec_md() -> Path:
+    """The specification's text: $CAPSHARE_SPEC_MD, else shared/ beside the project's root
+    (or beside a folder above it, for a clone made inside a temporary folder), else the
+    workplace's shared folder /work/shared. The first candidate is returned when none
+    exists, so that a check reading it fails on a missing file, never skips."""
+    if os.environ.get("CAPSHARE_SPEC_MD"):
+        return Path(os.environ["CAPSHARE_SPEC_MD"])
+    cands = [p / _SPEC_REL for p in ROOT.parents] + [Path("/work") / _SPEC_REL]
+    for c in cands:
+        if c.is_file():
+            return c
+    return cands[0]
+
+
+SPEC_MD = _find_spec_md()
 SPEC_YAML = ROOT / "spec" / "specification.yaml"
 CHOICES = ROOT / "design" / "choices.yaml"
 SIZING = ROOT / "design" / "sizing.yaml"
