@@ -1,9 +1,9 @@
 # capshare
 
 Fully differential switched-capacitor front ends for a capacitive (MEMS) sensor on SKY130
-(sky130A) 1.8 V devices: 8.192 MHz clock, 8 kHz band, OSR 512. The specification is kept
-beside the project (the specification, in the shared folder); its table is
-`spec/specification.yaml`, held against the specification's text by `tests/test_spec.py`.
+(sky130A) 1.8 V devices: 8.192 MHz clock, 8 kHz band, OSR 512. The specification is kept in
+the workplace's shared folder (the specification); its table is `spec/specification.yaml`,
+held against the specification's text by `tests/test_spec.py`.
 
 Built so far: `ota_cmfb_gatepair`, the folded-cascode fully differential OTA with CMFB
 variant (b) of the specification, Requirements item 1 (two gate-driven differential
@@ -12,27 +12,31 @@ names is on the list of unmet figures (`make unmet`), marked NOT BUILT.
 
 ## Set-up and the two commands
 
-On a fresh machine (Debian, with ngspice, xschem, Magic, netgen, KLayout and sky130A
-under `$PDK_ROOT`), from the project's root:
+On a fresh Debian machine with ngspice, xschem, Magic, netgen, KLayout and sky130A under
+`$PDK_ROOT` (default `/opt/pdk`), from the project's root:
 
     make study
 
 runs the main job: gm/ID sweeps (5 corners), sizing into `design/sizing.yaml`, the xschem
-netlists, the Magic layout, sign-off (DRC on both decks, LVS, R+C extraction, layout
-check), the benches on the full PVT grid (5 corners x 3 temperatures x 3 supplies) and the
-40-run Monte Carlo on the schematic and on the extracted netlist, the datasheets in
-`reports/`, and the list of unmet figures.
+schematic and netlists, the Magic layout, sign-off (DRC on both decks, LVS, R+C extraction,
+layout check), the benches on the full PVT grid (5 corners x 3 temperatures x 3 supplies)
+and the 40-run Monte Carlo on the schematic and on the extracted netlist, the datasheets
+in `reports/`, new rows in the ledger of rows once met, and the list of unmet figures.
 
     make test
 
-runs the CI flow (the short benches on the CI subset: TT 27 C 1.8 V, SS -40 C 1.62 V,
-FF 125 C 1.98 V and a short fixed-seed Monte Carlo, on schematic and extracted netlist;
-sign-off; the judge against the ledger of rows once met) and then every test, planted
-faults included. Both commands create `.venv` with the Python packages of
+runs the CI flow (sweeps; the short benches on the CI subset: TT 27 C 1.8 V, SS -40 C
+1.62 V, FF 125 C 1.98 V and a 4-sample fixed-seed Monte Carlo, on the schematic and on the
+extracted netlist; sign-off; the judge against the ledger) and then every test, the
+planted faults included. Both commands create `.venv` with the Python packages of
 `requirements.txt`. `.ci/run` installs what it uses (Debian packages and the venv), checks
 that each EDA tool is there, runs `make test` and prints the list of unmet figures last.
-Package note: every Python package the specification names (numpy, scipy, matplotlib,
-pytest, spicelib) is served by the registry and installed under its own name.
+Every Python package the specification names (numpy, scipy, matplotlib, pytest, spicelib)
+is served by the registry and installed under its own name.
+
+The specification's text is read from `shared/` beside the project's root (or beside a
+folder above it), else from the workplace's `/work/shared`, else from `$CAPSHARE_SPEC_MD`
+when set; a missing text fails the tests.
 
 ## The path
 
@@ -40,14 +44,64 @@ pytest, spicelib) is served by the registry and installed under its own name.
 |---|---|---|---|
 | specification table | (tests) | `capshare/spec.py` | `spec/specification.yaml` |
 | gm/ID sweeps | `make sweep` | `benches/gmid_sweep.spice`, `capshare/sweep.py` | `build/gmid/` |
-| sizing | `make size` | `capshare/size.py` | `design/sizing.yaml` from `design/choices.yaml` |
-| schematic | `make schematic` | `xschem/`, `capshare/schematic.py` | `build/<cell>/<cell>.spice`, `.sch.spice` |
-| layout | `make layout` | `layout/*.tcl`, `capshare/layout.py` | `build/<cell>/<cell>.gds` |
-| sign-off | `make signoff CELL=...` | `capshare/signoff.py`, `capshare/layoutcheck.py` | `build/<cell>/signoff.json`, `.lvs.spice`, `.pex.spice` |
-| benches | `make bench-sch bench-pex SET=ci|study` | `benches/ota_*.spice`, `capshare/bench.py` | `build/<cell>/bench/<view>/results.json` |
-| judge | `make judge` | `capshare/judge.py`, `capshare/report.py` | `reports/<cell>.md`, `.json`, `reports/ledger.json` |
-| planted faults | `make faults` | `capshare/faults.py`, `tests/faults/*.patch` | `build/faults/` |
+| sizing | `make size` | `capshare/size.py`, `capshare/netlist.py` | `design/sizing.yaml` from `design/choices.yaml` |
+| schematic | `make schematic` | `xschem/`, `capshare/schematic.py` | `build/<cell>/<cell>.spice`, `.sch.spice`, `.svg` |
+| layout | `make layout` | `layout/*.tcl`, `capshare/layout.py` | `build/<cell>/<cell>.gds`, `.layout.json` |
+| sign-off | `make signoff CELL=...` | `capshare/signoff.py`, `capshare/layoutcheck.py`, `layout/signoff_*.tcl` | `build/<cell>/signoff.json`, `.lvs.spice`, `.pex.spice` |
+| benches | `make bench-sch bench-pex SET=ci\|study` | `benches/ota_*.spice`, `capshare/bench.py` | `build/<cell>/bench/<view>/results.json` |
+| judge | `make judge` (CI), `make study` | `capshare/judge.py`, `capshare/report.py` | `build/judge-ci/` (CI); `reports/<cell>.md`, `.json`, `reports/ledger.json` (study) |
+| planted faults | `make faults`, `tests/test_faults.py` | `capshare/faults.py`, `tests/faults/*.patch` | `build/faults/` |
 | unmet list | `make unmet` | `capshare/unmet.py` | printed |
 
-Build output goes to `build/` and is never committed (GDS, waveforms and extraction
-output included).
+Build output goes to `build/` and is never committed (GDS, waveforms and extraction output
+included).
+
+## How the cell is judged
+
+- Benches: one ngspice process per condition runs all of that condition's analyses. An
+  ideal DC servo (bench only) sets the differential input for Vod = 0, +0.8 V and -0.8 V.
+  Each figure has an independent figure from another method, and a bench run fails when
+  the two disagree: gain from AC and from the slope of a DC sweep; phase margin from the
+  open-loop AC and from a loop-gain injection with the loop closed; output common mode
+  from the servo and from a DC sweep interpolated at |Vod| = 0.8 V; supply current from
+  the operating point and from a transient average. The Monte Carlo uses the `tt_mm`
+  section, `setseed` once and `mc_source` per sample.
+- Judge: a verdict per condition and per Monte Carlo sample; the worst condition per row
+  (least for a minimum limit, greatest for a maximum limit, farthest from the centre for a
+  window); the signed margin; the run id. Schematic and extracted views side by side; a
+  view without results fails its row. Besides the specification's rows, one project check
+  gates CI: the output common mode at Vod = 0, in the output common-mode row's window.
+- Sign-off: Magic `drc(full)` and KLayout `sky130A_mr.drc` (feol, beol, offgrid,
+  floating_met) with zero errors; netgen LVS with the kit's setup, read from its JSON and
+  its last "Final result", plus a check that the two `.subckt` port lines agree in order;
+  flattened R+C extraction; a KLayout check that every MOS device lies in a guard ring tied
+  to its body net. Density and fill are not checked: the cell is not a finished tile.
+  Shields on clock lines are not checked: this cell has no clock lines.
+- Planted faults (`tests/faults/`): each a patch applied to a copy of the project; a fault
+  counts as caught only where a gate that passes on the unpatched copy fails on the
+  patched one. A gate that fails on the unpatched copy too (a row that is unmet) cannot
+  judge a fault; the list of unmet figures says so.
+- The list of unmet figures (`make unmet`) prints every binding row not met with its best
+  figure and run, every row, cell, bench and fault of the specification not built yet, and
+  faults not caught or not judgeable. A row once met on the study set goes into
+  `reports/ledger.json`, and CI fails when it is missed.
+
+## Design notes
+
+- Input pair: nfet_01v8 at an input common mode of 1.0 V; the reason, with the figures of
+  the project's own sweep, is in `design/choices.yaml` and in the datasheet.
+- The output common-mode row at |Vod| = 0.8 V is not met by variant (b): at full swing one
+  output sits at 0.5 V, where a gate-driven nfet sense device is off, so both sense pairs
+  steer fully. The analysis and three recorded attempts are in
+  `reports/attempts-ota_cmfb_gatepair-output_cm.md`; the row stays on the list with its
+  best figure.
+
+## Tool facts found here
+
+- ngspice with `ngbehavior=hsa` solves every `.dc` sweep point like a new operating point
+  (gmin stepping each time, about 450 iterations a point instead of about 8), so the benches
+  keep their DC sweeps to a few points.
+- On the extracted netlist (about 9,300 resistors, 2,800 capacitors) an operating point
+  takes about 50 s with the default solver and about 10 s with `.options klu`; with KLU
+  the servo's 1e9 H / 1e9 F elements made a transient fail ("Timestep too small"), so the
+  control script shrinks them before transients.
