@@ -98,6 +98,8 @@ included).
 
 ## Tool facts found here
 
+Seen while the benches were written (those runs were not kept; the figures are rough):
+
 - ngspice with `ngbehavior=hsa` solves every `.dc` sweep point like a new operating point
   (gmin stepping each time, about 450 iterations a point instead of about 8), so the benches
   keep their DC sweeps to a few points.
