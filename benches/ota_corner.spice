@@ -109,6 +109,13 @@ tran @@TRAN_STEP@@ @@TRAN_STOP@@
 meas tran iavgn avg i(vdd) from=@@TRAN_FROM@@ to=@@TRAN_STOP@@
 let idd = -iavgn
 echo "CAPSHARE idd_neg_tran_A = $&idd"
+* --- rejection (CMRR, PSRR; benches/ota_rejection.spice), after every other analysis so
+*     that none of the figures above changes: the servo back on with its huge L and C ---
+alter ven dc=1
+alter vsw dc=0
+alter lservo = 1e9
+alter cservo = 1e9
+@@REJECTION@@
 echo "CAPSHARE bench_done = 1"
 quit
 .endc

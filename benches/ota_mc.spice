@@ -2,7 +2,8 @@
 * The library section is a *_mm one; `setseed` once, then `mc_source` at the top of each
 * sample re-reads the circuit and draws new mismatch (`.option seed` alone would repeat
 * one sample). Per sample: the servo at Vod = 0 and +-VODPK, and DC sweeps of Vid in
-* windows around the +-VODPK points (independent figure, read by capshare/bench.py).
+* windows around the +-VODPK points (independent figure, read by capshare/bench.py),
+* then the rejection block (CMRR and PSRR, benches/ota_rejection.spice).
 * Every process draws all samples in the same order (mc_source for each k) but analyses
 * only samples FIRST to LAST-1, so the samples do not depend on how the runs are split
 * over processes.
@@ -64,6 +65,8 @@ let voc = (v(outp)+v(outn))/2
 wrdata mc{$kk}_sweep_neg.dat vid vod voc
 alter ven dc=1
 alter vsw dc=0
+* rejection (CMRR, PSRR; benches/ota_rejection.spice), last in the sample
+@@REJECTION@@
 echo "CAPSHARE mc{$kk}_done = 1"
 end
 end

@@ -19,10 +19,31 @@ folder build/<cell>/bench/<view>/<condition>/ and gives, at that condition:
   idd_pos_uA,     (it includes IBIAS) at Vod = 0, +0.8, -0.8;  short transient at each of the
   idd_neg_uA,     idd_uA is the greatest                       three input points)
   idd_uA
+  cmrr_db         |Adm / Acd| at 1 Hz from three short AC     cmrr_db_servo (the servo holds Vod = 0
+                  runs at Vod = 0 (differential input, input  while the input common mode steps by
+                  common mode, VDD); Acd: input CM to Vod     +-20 mV: CMRR = dVicm / dVid)
+  psrr_db         |Adm / Avd| at 1 kHz (Avd: VDD to Vod)      psrr_db_servo (the same with VDD
+                                                              stepped by +-20 mV); psrr_db_ac_1Hz
+                                                              (the AC curve at 1 Hz: the dominant
+                                                              pole is far above 1 kHz, so DC and
+                                                              1 kHz must agree)
+  vdd_vocm_db     VDD to output common mode at 1 kHz (AC;     vdd_vocm_db_servo (change of the
+                  informational)                              output CM under the VDD step, less
+                                                              the part the servo's Vid change
+                                                              brings, from the AC Vid-to-CM gain)
+
+CMRR and PSRR (benches/ota_rejection.spice, run last in a condition and in each Monte Carlo
+sample) are finite only through asymmetry: mismatch in the Monte Carlo samples, and the
+layout's parasitics in the extracted view. A symmetric circuit (the schematic at a PVT
+condition) gives a CM- or VDD-to-differential gain at the solver's round-off; below
+REJ_FLOOR (input-referred, i.e. a rejection above 140 dB; the DC servo method's own noise
+measured on the symmetric schematic is about 2e-8) the figure is recorded as null with the
+reason, never as inf or nan; the extracted view can fall there too when its layout asymmetry
+is that small. The signs of the two methods must agree too.
 
 The mismatch Monte Carlo (the `<corner>_mm` section, `setseed` once and `mc_source` per
 sample, benches/ota_mc.spice) runs the servo points and the sweeps per sample for the
-output common-mode row. Its samples may be split over several processes (--jobs): each
+output common-mode row, and the rejection block for the CMRR and PSRR rows. Its samples may be split over several processes (--jobs): each
 process draws every sample up to its last in the same order and analyses only its own,
 so a sample does not depend on the split.
 
@@ -83,6 +104,21 @@ INDEPENDENT = {
     "idd_uA": "idd_uA_tran",
 }
 MC_FIGURES = ("vocm_pos_V", "vocm_neg_V", "vocm_V")
+
+# Rejection figures (CMRR, PSRR; in every condition and Monte Carlo sample), each checked
+# against its independent figure in dB and in sign (REJ_CHECKS: figure, independent).
+REJ_FIGURES = ("cmrr_db", "psrr_db", "vdd_vocm_db")
+REJ_CHECKS = (("cmrr_db", "cmrr_db_servo"), ("psrr_db", "psrr_db_servo"),
+              ("psrr_db", "psrr_db_ac_1Hz"), ("vdd_vocm_db", "vdd_vocm_db_servo"))
+REJ_TOL_DB = 3.0        # dB: catches a factor of 2 (6 dB); a swapped sign fails on its own
+REJ_FLOOR = 1e-7        # input-referred CM/VDD-to-differential gain the bench resolves (140 dB)
+REJ = {"REJ_PPD": "10", "REJ_FSTART": "1", "REJ_FSTOP": "1e4"}
+REJ_CM_STEP_V = 0.02    # input common-mode step, each side (central difference)
+REJ_VDD_STEP_V = 0.02   # VDD step, each side
+REJ_SYMMETRIC = ("no figure: the {what}-to-differential gain is below the bench's resolution "
+                 "({floor:g} input-referred, i.e. a rejection above {db:g} dB); without mismatch "
+                 "the circuit is symmetric (schematic) or nearly so (extracted) here, and the "
+                 "figure is not resolved")
 
 REACH_TOL_V = 1e-3      # a servo point counts as reached when |Vod - target| <= this
 SERVO_GAIN = 1e4
@@ -191,15 +227,35 @@ def circuit_subs(cell: str, cond: dict, dut: Path, op: dict, spec: dict, lib_pat
     }
 
 
+def psrr_freq_hz(spec: dict) -> float:
+    """The PSRR row's frequency (the specification's 1 kHz), in Hz."""
+    return float(_row(spec, "psrr")["freq_kHz"]) * 1e3
+
+
+def rejection_subs(subs: dict) -> dict:
+    vdd = float(subs["VDD"])
+    return {**REJ, "CM_STEP": fmt_num(REJ_CM_STEP_V), "VDD_HI": fmt_num(vdd + REJ_VDD_STEP_V),
+            "VDD_LO": fmt_num(vdd - REJ_VDD_STEP_V)}
+
+
+def _splice_rejection(text: str, prefix: str) -> str:
+    block = (BENCHES / "ota_rejection.spice").read_text().replace("@@P@@", prefix)
+    if "@@REJECTION@@" not in text:
+        raise BenchError("control script has no @@REJECTION@@ placeholder")
+    return text.replace("@@REJECTION@@", block)
+
+
 def corner_deck(subs: dict) -> str:
     text = (BENCHES / "ota_circuit.spice").read_text() + (BENCHES / "ota_corner.spice").read_text()
-    return fill(text, {**subs, **AC, **SWEEP, **TRAN})
+    text = _splice_rejection(text, "")
+    return fill(text, {**subs, **AC, **SWEEP, **TRAN, **rejection_subs(subs)})
 
 
 def mc_deck(subs: dict, seed: int, first: int, last: int) -> str:
     text = (BENCHES / "ota_circuit.spice").read_text() + (BENCHES / "ota_mc.spice").read_text()
-    return fill(text, {**subs, **SWEEP, "SEED": str(int(seed)), "FIRST": str(int(first)),
-                       "LAST": str(int(last))})
+    text = _splice_rejection(text, "mc{$kk}_")
+    return fill(text, {**subs, **SWEEP, **rejection_subs(subs), "SEED": str(int(seed)),
+                       "FIRST": str(int(first)), "LAST": str(int(last))})
 
 
 def mc_chunks(runs: int, jobs: int) -> list[tuple[int, int]]:
@@ -314,7 +370,121 @@ def compare(fig: str, a, b) -> dict:
     return rec
 
 
-def analyse_corner(vals: dict, run_dir: Path, vodpk: float, vocm_ref: float) -> dict:
+def _at_freq(freq: np.ndarray, f0: float, what: str) -> int:
+    idx = np.where(np.isclose(freq, f0, rtol=1e-6))[0]
+    if len(idx) != 1:
+        raise BenchError(f"{what}: the AC run has no single point at {f0:g} Hz")
+    return int(idx[0])
+
+
+def _ratio_db(r: float, sign: float) -> float | None:
+    """sign * 20 log10|r| (sign -1: a rejection, +1: a gain); None when r is below REJ_FLOOR."""
+    if not math.isfinite(r):
+        raise BenchError(f"rejection ratio is not finite ({r})")
+    if abs(r) < REJ_FLOOR:
+        return None
+    return sign * 20.0 * math.log10(abs(r))
+
+
+def compare_ratio(fig: str, ind_name: str, ra: float, rb: float, sign: float = -1.0) -> dict:
+    """Check a rejection figure (signed input-referred ratio ra) against its independent
+    figure (signed ratio rb): same sign and within REJ_TOL_DB. Ratios below REJ_FLOOR on
+    both sides agree as 'symmetric'; below it on one side only, the other must lie within
+    REJ_TOL_DB of the floor (then the sign is not judged)."""
+    a, b = _ratio_db(ra, sign), _ratio_db(rb, sign)
+    rec = {"figure": fig, "value": a, "independent": ind_name, "independent_value": b,
+           "ratio": ra, "independent_ratio": rb, "tolerance": REJ_TOL_DB,
+           "tolerance_kind": "dB and sign"}
+    fl = sign * 20.0 * math.log10(REJ_FLOOR)
+    if a is None and b is None:
+        rec.update(ok=True, note="both below the resolution floor (symmetric)")
+        return rec
+    if a is None or b is None:
+        diff = abs((b if a is None else a) - fl)
+        rec.update(diff=diff, ok=bool(diff <= REJ_TOL_DB), note="one side below the resolution floor")
+        return rec
+    diff = abs(a - b)
+    same_sign = (ra > 0) == (rb > 0)
+    rec.update(diff=diff, same_sign=same_sign, ok=bool(diff <= REJ_TOL_DB and same_sign))
+    if not same_sign:
+        rec["note"] = "signs differ"
+    return rec
+
+
+def analyse_rejection(vals: dict, run_dir: Path, prefix: str = "", psrr_hz: float = 1e3) -> dict:
+    """CMRR, PSRR and VDD-to-output-CM figures of one condition or sample from the rejection
+    block's AC data files and DC servo steps."""
+    p = prefix
+    ngspice.require(vals, [p + n for n in ("rej_cmp_vod_V", "rej_cmm_vod_V", "rej_cm_dvid_V",
+                                           "rej_vddp_vod_V", "rej_vddm_vod_V", "rej_vdd_dvid_V",
+                                           "rej_vdd_dvoc_V", "rej_ok")])
+    dm = read_dat(run_dir / f"{p}rej_dm.dat")
+    cm = read_dat(run_dir / f"{p}rej_cm.dat")
+    dd = read_dat(run_dir / f"{p}rej_dd.dat")
+    for name, d, cols in (("rej_dm", dm, ("vdr", "vdi", "vcr", "vci")), ("rej_cm", cm, ("vdr", "vdi")),
+                          ("rej_dd", dd, ("vdr", "vdi", "vcr", "vci"))):
+        missing = [c for c in ("frequency",) + cols if c not in d]
+        if missing:
+            raise BenchError(f"{p}{name}.dat lacks {missing}")
+    f = dm["frequency"]
+    if not (np.array_equal(f, cm["frequency"]) and np.array_equal(f, dd["frequency"])):
+        raise BenchError("rejection AC runs do not share one frequency grid")
+    i_lf = _at_freq(f, float(REJ["REJ_FSTART"]), "rejection")
+    i_ps = _at_freq(f, psrr_hz, "rejection")
+    adm = dm["vdr"] + 1j * dm["vdi"]
+    acd = cm["vdr"] + 1j * cm["vdi"]
+    avd = dd["vdr"] + 1j * dd["vdi"]
+    avc = dd["vcr"] + 1j * dd["vci"]
+    if abs(adm[i_lf]) <= 1.0 or abs(adm[i_ps]) <= 1.0:
+        raise BenchError(f"differential gain in the rejection run is not above 1 ({abs(adm[i_lf]):.3g})")
+    # signed input-referred ratios: what the servo's input must do per volt of the disturbance
+    h_cm = -(acd[i_lf] / adm[i_lf])
+    h_ps = -(avd[i_ps] / adm[i_ps])
+    h_ps1 = -(avd[i_lf] / adm[i_lf])
+    two_cm, two_vdd = 2 * REJ_CM_STEP_V, 2 * REJ_VDD_STEP_V
+    for what, a, b, dvid, two in (("input common-mode", "rej_cmp_vod_V", "rej_cmm_vod_V", "rej_cm_dvid_V", two_cm),
+                                  ("VDD", "rej_vddp_vod_V", "rej_vddm_vod_V", "rej_vdd_dvid_V", two_vdd)):
+        resid = abs(_f(vals, p + a) - _f(vals, p + b)) / abs(adm[i_lf])
+        if resid > 0.05 * max(abs(_f(vals, p + dvid)), REJ_FLOOR * two):
+            raise BenchError(f"{p}servo residual under the {what} step ({resid:.3g} V input-referred) "
+                             "is too large to resolve the rejection")
+    r_cm = _f(vals, p + "rej_cm_dvid_V") / two_cm
+    r_ps = _f(vals, p + "rej_vdd_dvid_V") / two_vdd
+    # The servo moves Vid to hold Vod = 0 under the VDD step, and Vid reaches the output
+    # common mode too (negligible in a nearly symmetric circuit, not in a grossly asymmetric
+    # one): take that part out with the differential-to-CM gain at the lowest frequency.
+    adc = complex(dm["vcr"][i_lf], dm["vci"][i_lf])
+    r_vc = (_f(vals, p + "rej_vdd_dvoc_V") - adc.real * _f(vals, p + "rej_vdd_dvid_V")) / two_vdd
+    ratios = {"cm_ratio_ac": float(h_cm.real), "cm_ratio_servo": r_cm,
+              "ps_ratio_ac": float(h_ps.real), "ps_ratio_ac_1Hz": float(h_ps1.real),
+              "ps_ratio_servo": r_ps, "vc_ratio_ac": float(avc[i_ps].real), "vc_ratio_servo": r_vc}
+    checks = [compare_ratio("cmrr_db", "cmrr_db_servo", ratios["cm_ratio_ac"], r_cm),
+              compare_ratio("psrr_db", "psrr_db_servo", ratios["ps_ratio_ac"], r_ps),
+              compare_ratio("psrr_db", "psrr_db_ac_1Hz", ratios["ps_ratio_ac"], ratios["ps_ratio_ac_1Hz"]),
+              compare_ratio("vdd_vocm_db", "vdd_vocm_db_servo", ratios["vc_ratio_ac"], r_vc, sign=1.0)]
+    fig, unreached = {}, {}
+    # the figures from the complex magnitudes (the signed ratios above use the real parts)
+    fig["cmrr_db"] = _ratio_db(abs(h_cm), -1.0)
+    fig["psrr_db"] = _ratio_db(abs(h_ps), -1.0)
+    vc = abs(avc[i_ps])
+    if vc == 0.0:
+        raise BenchError("VDD to output common-mode gain is exactly zero")
+    fig["vdd_vocm_db"] = 20.0 * math.log10(vc)
+    for k, what in (("cmrr_db", "input common-mode"), ("psrr_db", "VDD")):
+        if fig[k] is None:
+            unreached[k] = REJ_SYMMETRIC.format(what=what, floor=REJ_FLOOR,
+                                                db=-20 * math.log10(REJ_FLOOR))
+    ind = {"cmrr_db_servo": _ratio_db(r_cm, -1.0), "psrr_db_servo": _ratio_db(r_ps, -1.0),
+           "psrr_db_ac_1Hz": _ratio_db(abs(h_ps1), -1.0),
+           "vdd_vocm_db_servo": None if r_vc == 0.0 else 20.0 * math.log10(abs(r_vc)),
+           "gain_db_ac_1Hz": 20.0 * math.log10(abs(adm[i_lf])),
+           "gain_db_ac_psrr_freq": 20.0 * math.log10(abs(adm[i_ps])),
+           "psrr_freq_Hz": float(f[i_ps]), "cmrr_freq_Hz": float(f[i_lf]), **ratios}
+    return {"figures": fig, "independent": ind, "unreached": unreached, "checks": checks}
+
+
+def analyse_corner(vals: dict, run_dir: Path, vodpk: float, vocm_ref: float,
+                   psrr_hz: float = 1e3) -> dict:
     """Figures, independent figures and their checks from one condition's run."""
     ngspice.require(vals, ["vid0_V", "vod0_V", "voc0_V", "idd0_A", "vid_pos_V", "vod_pos_V",
                            "vocm_pos_V", "idd_pos_A", "vid_neg_V", "vod_neg_V", "vocm_neg_V",
@@ -357,13 +527,18 @@ def analyse_corner(vals: dict, run_dir: Path, vodpk: float, vocm_ref: float) -> 
     loop = read_dat(run_dir / "loop.dat")
     ind["ugf_Hz_loop"], ind["pm_deg_loop"] = loop_crossing(loop["frequency"], loop["t_re"], loop["t_im"])
     checks = [compare(k, fig[k], ind[INDEPENDENT[k]]) for k in CHECK_TOL]
+    rej = analyse_rejection(vals, run_dir, "", psrr_hz)
+    fig.update(rej["figures"])
+    ind.update(rej["independent"])
+    unreached.update(rej["unreached"])
+    checks += rej["checks"]
     return {"figures": fig, "independent": ind, "unreached": unreached, "checks": checks,
             "operating": {"vid0_V": vals["vid0_V"], "voc0_V": vals["voc0_V"],
                           "vid_pos_V": vals["vid_pos_V"], "vid_neg_V": vals["vid_neg_V"]}}
 
 
 def analyse_mc(vals: dict, run_dir: Path, first: int, last: int, vodpk: float,
-               vocm_ref: float) -> list[dict]:
+               vocm_ref: float, psrr_hz: float = 1e3) -> list[dict]:
     ngspice.require(vals, ["mc_runs", "bench_done"])
     if int(vals["mc_runs"]) != last:
         raise BenchError(f"Monte Carlo loop ended at sample {vals['mc_runs']:g}, asked for {last}")
@@ -392,6 +567,11 @@ def analyse_mc(vals: dict, run_dir: Path, first: int, last: int, vodpk: float,
             unreached["vocm_V"] = "; ".join(sorted(set(unreached.values())))
         ind["vocm_V_sweep"] = farther(ind["vocm_pos_V_sweep"], ind["vocm_neg_V_sweep"], vocm_ref)
         checks = [compare(f, fig[f], ind[INDEPENDENT[f]]) for f in MC_FIGURES]
+        rej = analyse_rejection(vals, run_dir, p, psrr_hz)
+        fig.update(rej["figures"])
+        ind.update(rej["independent"])
+        unreached.update(rej["unreached"])
+        checks += rej["checks"]
         samples.append({"index": k, "figures": fig, "independent": ind, "unreached": unreached,
                         "checks": checks, "vid0_V": vals[p + "vid0_V"],
                         "operating": {"vid0_V": vals[p + "vid0_V"], "voc0_V": vals[p + "voc0_V"]}})
@@ -425,7 +605,7 @@ def run_condition(cell: str, view: str, cond: dict, netlist: Path, op: dict, spe
         out = ngspice.run(corner_deck(subs), run_dir, "bench", timeout=TIMEOUT_S)
         vals = ngspice.read_values(out)
         vodpk = _row(spec, "output_cm")["vod_V"]
-        rec.update(analyse_corner(vals, run_dir, vodpk, op["vocm_V"]))
+        rec.update(analyse_corner(vals, run_dir, vodpk, op["vocm_V"], psrr_freq_hz(spec)))
         rec["ok"] = all(c["ok"] for c in rec["checks"])
         if not rec["ok"]:
             bad = [c["figure"] for c in rec["checks"] if not c["ok"]]
@@ -451,7 +631,8 @@ def run_mc_chunk(cell: str, mc: dict, first: int, last: int, netlist: Path, op: 
         vals = ngspice.read_values(out)
         vodpk = _row(spec, "output_cm")["vod_V"]
         return {"ok": True, "run_dir": str(run_dir),
-                "samples": analyse_mc(vals, run_dir, first, last, vodpk, op["vocm_V"])}
+                "samples": analyse_mc(vals, run_dir, first, last, vodpk, op["vocm_V"],
+                                      psrr_freq_hz(spec))}
     except (ngspice.NgspiceError, BenchError, OSError, ValueError, KeyError) as exc:
         return {"ok": False, "run_dir": str(run_dir),
                 "error": f"samples {first}..{last - 1}: {type(exc).__name__}: {exc}"}
@@ -461,7 +642,7 @@ def merge_mc(mc: dict, chunks: list[dict], run_id: str, vocm_ref: float) -> dict
     rec = {"name": mc["name"], "section": mc["section"], "temp_C": mc["temp_C"],
            "vdd_V": mc["vdd_V"], "runs": int(mc["runs"]), "seed": int(mc["seed"]),
            "run_id": run_id, "run_dirs": [c["run_dir"] for c in chunks],
-           "figures_covered": list(MC_FIGURES)}
+           "figures_covered": list(MC_FIGURES) + list(REJ_FIGURES)}
     errors = [c["error"] for c in chunks if not c["ok"]]
     if errors:
         rec.update(ok=False, error="; ".join(errors))
@@ -534,12 +715,22 @@ def _fmt(v, unit=""):
     return "unreached" if v is None else f"{v:.6g}{unit}"
 
 
+def _fmt_rej(v):
+    return "null" if v is None else f"{v:.6g}"
+
+
 def summary(res: dict) -> str:
     lines = [f"bench {res['cell']} view {res['view']} set {res['set']} ({res['stamp']})",
              f"  DUT netlist {res['netlist']['path']} sha256 {res['netlist']['sha256'][:16]}"]
     for c in res["conditions"]:
         lines.append(f"  {c['name']}: " + ("ok" if c["ok"] else "FAILED: " + c.get("error", "")))
         for chk in c.get("checks", []):
+            if chk["figure"] in REJ_FIGURES:
+                lines.append(f"    {chk['figure']:12s} {_fmt_rej(chk['value']):>12s}   "
+                             f"{chk['independent']:18s} {_fmt_rej(chk['independent_value']):>12s}   "
+                             + ("agree" if chk["ok"] else "DISAGREE")
+                             + (f" ({chk['note']})" if chk.get("note") else ""))
+                continue
             lines.append(f"    {chk['figure']:12s} {_fmt(chk['value']):>12s}   "
                          f"{chk['independent']:18s} {_fmt(chk['independent_value']):>12s}   "
                          + ("agree" if chk["ok"] else "DISAGREE"))
@@ -551,6 +742,10 @@ def summary(res: dict) -> str:
             f, i = s["figures"], s["independent"]
             lines.append(f"    {s['name']}: vocm_pos {_fmt(f['vocm_pos_V'])} ({_fmt(i['vocm_pos_V_sweep'])}) "
                          f"vocm_neg {_fmt(f['vocm_neg_V'])} ({_fmt(i['vocm_neg_V_sweep'])}) V")
+            lines.append(f"      cmrr {_fmt_rej(f.get('cmrr_db'))} ({_fmt_rej(i.get('cmrr_db_servo'))}) dB, "
+                         f"psrr {_fmt_rej(f.get('psrr_db'))} ({_fmt_rej(i.get('psrr_db_servo'))}) dB, "
+                         f"vdd->vocm {_fmt_rej(f.get('vdd_vocm_db'))} ({_fmt_rej(i.get('vdd_vocm_db_servo'))}) dB"
+                         + ("" if all(c["ok"] for c in s["checks"]) else "  DISAGREE"))
         if "worst" in m:
             lines.append(f"    worst: {m['worst']['sample']} vocm {_fmt(m['worst']['vocm_V'])} V")
     lines.append("bench " + ("passed its figure checks" if res["ok"] else "FAILED"))

@@ -15,12 +15,23 @@ exits non-zero when a ledger row is missed, when a results file is missing a sec
 a non-finite or missing figure or condition, or records a failed bench run, or when a view
 named in --require has no results. A binding row that is simply unmet does not change the
 exit code: it is printed in the list of unmet rows.
+
+Stretch rows (the specification, Requirements item 2: CMRR, PSRR at 1 kHz, area) are
+measured and printed and gate nothing: they never change the exit code and never enter the
+ledger. A stretch row whose input is missing or garbled is 'not run' with the reason (never
+met). CMRR and PSRR are judged on the Monte Carlo samples only: they are finite only through
+mismatch, and the PVT conditions (symmetric in the schematic; only the layout's asymmetry in
+the extracted view) are printed beside them as information. The area is Magic's bounding box
+from the layout step (<cell>.layout.json), held against the GDS's top-cell bounding box read
+with KLayout (AREA_TOL); it is one figure of the layout, not of a view.
 """
 from __future__ import annotations
 
 import argparse
 import json
 import math
+import os
+import subprocess
 from pathlib import Path
 
 import yaml
@@ -35,9 +46,16 @@ TERMS = {
     "phase_margin": ["pm_deg"],
     "output_cm": ["vocm_pos_V", "vocm_neg_V"],
     "supply_current": ["idd0_uA", "idd_pos_uA", "idd_neg_uA"],
+    "cmrr": ["cmrr_db"],
+    "psrr": ["psrr_db"],
 }
 # Rows the Monte Carlo covers (its samples are judged as conditions of these rows).
 MC_ROWS = ("output_cm",)
+# Rows judged on the Monte Carlo samples alone; the PVT conditions are shown as information.
+MC_ONLY_ROWS = ("cmrr", "psrr")
+# Rows read from the layout, not from a bench view.
+LAYOUT_ROWS = ("area",)
+AREA_TOL = 0.01          # layout.json area and the GDS bounding box agree within 1 %
 EPS = 1e-9   # relative slack for float round-off at the limit (0.86 against 0.9 +- 0.04)
 
 
@@ -226,7 +244,23 @@ def judge_row_view(row: dict, res, view: str, spec: dict) -> dict:
     names, _ = expected_conditions(spec, res["set"])
     by_name = {c["name"]: c for c in res["conditions"]}
     recs = [(by_name[n], by_name[n]["run_id"]) for n in names]
-    if row["id"] in MC_ROWS and res["monte_carlo"] is not None:
+    info = []
+    if row["id"] in MC_ONLY_ROWS:
+        # PVT conditions: information only (no mismatch there)
+        for rec, run_id in recs:
+            where = f"{view}/{rec['name']}"
+            v, why = _term_value(rec, terms[0], where)
+            info.append({"name": rec["name"], "value": v, "run_id": run_id, "note": why or ""})
+        recs = []
+        m = res.get("monte_carlo")
+        if m is None:
+            return {"status": "not run", "conditions": [], "worst": None, "informational": info,
+                    "reason": f"set {res['set']} has no Monte Carlo; this row is judged on its samples"}
+        for s in m["samples"]:
+            if not isinstance(s, dict) or "name" not in s:
+                raise JudgeInputError(f"{view}: a Monte Carlo sample without a name")
+            recs.append((s, m["run_id"]))
+    elif row["id"] in MC_ROWS and res["monte_carlo"] is not None:
         m = res["monte_carlo"]
         for s in m["samples"]:
             if not isinstance(s, dict) or "name" not in s:
@@ -262,14 +296,19 @@ def judge_row_view(row: dict, res, view: str, spec: dict) -> dict:
     wname, wval = worst(kind, [(c["name"], c["value"]) for c in out], row["limit"])
     wc = next(c for c in out if c["name"] == wname)
     status = "met" if all(c["verdict"] == "pass" for c in out) else "unmet"
-    return {"status": status, "set": res["set"], "conditions": out,
-            "worst": {"condition": wname, "value": wval, "term": wc["term"],
-                      "margin": wc["margin"], "run_id": wc["run_id"], "note": wc["note"]}}
+    rv = {"status": status, "set": res["set"], "conditions": out,
+          "worst": {"condition": wname, "value": wval, "term": wc["term"],
+                    "margin": wc["margin"], "run_id": wc["run_id"], "note": wc["note"]}}
+    if row["id"] in MC_ONLY_ROWS:
+        rv["informational"] = info
+    return rv
 
 
-def judge_cell(cell: str, results_by_view: dict, spec: dict) -> dict:
+def judge_cell(cell: str, results_by_view: dict, spec: dict, area: dict | None = None) -> dict:
     """The judged report of one cell. results_by_view maps 'sch'/'pex' to a parsed results
-    set or None (not run). Garbled results raise JudgeInputError."""
+    set or None (not run). Garbled results raise JudgeInputError (for a binding row; a
+    stretch row's garbled figure makes that row 'not run'). area: the layout reading of
+    read_area(), or None (the area row is then 'not run')."""
     views = {}
     for v in VIEWS:
         res = results_by_view.get(v)
@@ -285,10 +324,22 @@ def judge_cell(cell: str, results_by_view: dict, spec: dict) -> dict:
         if cell not in row["applies_to"]:
             others.append({**base, "cells": row["applies_to"], "status": "not built"})
             continue
+        if row["id"] in LAYOUT_ROWS:
+            rows.append({**base, **judge_area(row, area)})
+            continue
         if row["id"] not in TERMS:
             rows.append({**base, "status": "not built", "views": {}})
             continue
-        per_view = {v: judge_row_view(row, results_by_view.get(v), v, spec) for v in VIEWS}
+        per_view = {}
+        for v in VIEWS:
+            try:
+                per_view[v] = judge_row_view(row, results_by_view.get(v), v, spec)
+            except JudgeInputError as exc:
+                if row["kind"] != "stretch":
+                    raise
+                # a stretch row gates nothing: its garbled input makes it 'not run', never met
+                per_view[v] = {"status": "not run", "conditions": [], "worst": None,
+                               "reason": f"input cannot be judged: {exc}"}
         status = "met" if all(per_view[v]["status"] == "met" for v in VIEWS) else "unmet"
         rows.append({**base, "status": status, "views": per_view})
     checks = []
@@ -299,6 +350,117 @@ def judge_cell(cell: str, results_by_view: dict, spec: dict) -> dict:
         checks.append({"id": cid, "title": c["title"], "unit": c["unit"], "limit": check_limit(cid, spec),
                        "status": status, "views": per_view})
     return {"cell": cell, "views": views, "rows": rows, "checks": checks, "other_cells_rows": others}
+
+
+# --------------------------------------------------------------------------- area
+
+GDS_BBOX_SCRIPT = r"""
+import json, sys
+import klayout.db as db
+ly = db.Layout()
+ly.read(sys.argv[1])
+tops = ly.top_cells()
+if len(tops) != 1:
+    raise SystemExit(f"GDS has {len(tops)} top cells, expected 1")
+top = tops[0]
+b = top.dbbox()
+if b.empty():
+    raise SystemExit("top cell is empty")
+print(json.dumps({"top": top.name, "bbox_um": [b.left, b.bottom, b.right, b.top],
+                  "dbu_um": ly.dbu}))
+"""
+
+
+def gds_bbox(gds: Path, timeout: float = 120.0) -> dict:
+    """The top cell's bounding box of a GDS, read with KLayout's Python module (klayout.db,
+    in $PYTHON_EXE's interpreter, run as a subprocess)."""
+    exe = os.environ.get("PYTHON_EXE")
+    if not exe:
+        raise JudgeInputError("PYTHON_EXE is not set (the interpreter with klayout.db)")
+    try:
+        p = subprocess.run([exe, "-c", GDS_BBOX_SCRIPT, str(gds)], capture_output=True, text=True,
+                           timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as exc:
+        raise JudgeInputError(f"KLayout reading of {gds} did not run: {exc}") from exc
+    if p.returncode != 0:
+        raise JudgeInputError(f"KLayout reading of {gds} failed: {(p.stderr or p.stdout).strip()[-500:]}")
+    try:
+        out = json.loads(p.stdout.strip().splitlines()[-1])
+        bb = [_number(x, "GDS bbox") for x in out["bbox_um"]]
+    except (json.JSONDecodeError, IndexError, KeyError, TypeError) as exc:
+        raise JudgeInputError(f"KLayout reading of {gds}: unparsed output {p.stdout[-300:]!r}") from exc
+    return {"top": out["top"], "bbox_um": bb}
+
+
+def read_area(cell: str, layout_json: Path | None = None, gds: Path | None = None) -> dict:
+    """The area reading of a cell's layout: {'ok': True, 'area_mm2', 'area_mm2_gds', 'diff',
+    ...} or {'ok': False, 'reason'}. Never raises: a missing or garbled input is a reason."""
+    from . import paths as _p
+    b = _p.cell_build(cell)
+    layout_json = Path(layout_json) if layout_json else b / f"{cell}.layout.json"
+    gds = Path(gds) if gds else b / f"{cell}.gds"
+    rec = {"layout_json": str(layout_json), "gds": str(gds)}
+    try:
+        if not layout_json.exists():
+            raise JudgeInputError(f"{layout_json} not found (the layout step has not run)")
+        try:
+            lj = json.loads(layout_json.read_text())
+        except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+            raise JudgeInputError(f"{layout_json}: not readable JSON ({exc})") from exc
+        if not isinstance(lj, dict) or not isinstance(lj.get("bbox_um"), list) or len(lj["bbox_um"]) != 4:
+            raise JudgeInputError(f"{layout_json}: no bbox_um of four numbers")
+        x0, y0, x1, y1 = [_number(v, f"{layout_json}: bbox_um") for v in lj["bbox_um"]]
+        w, h = x1 - x0, y1 - y0
+        if not (w > 0 and h > 0):
+            raise JudgeInputError(f"{layout_json}: empty bounding box {lj['bbox_um']}")
+        area_um2 = w * h
+        if "area_um2" in lj:
+            a2 = _number(lj["area_um2"], f"{layout_json}: area_um2")
+            if abs(a2 - area_um2) > 1e-3 * area_um2:
+                raise JudgeInputError(f"{layout_json}: area_um2 {a2} is not width x height {area_um2:.6g}")
+        if not gds.exists():
+            raise JudgeInputError(f"{gds} not found")
+        g = gds_bbox(gds)
+        gx0, gy0, gx1, gy1 = g["bbox_um"]
+        garea = (gx1 - gx0) * (gy1 - gy0)
+        if lj.get("cell") and g["top"] != lj["cell"]:
+            raise JudgeInputError(f"GDS top cell {g['top']} is not the layout's cell {lj['cell']}")
+        diff = abs(area_um2 - garea) / max(area_um2, garea)
+        rec.update(ok=True, area_mm2=area_um2 * 1e-6, area_mm2_gds=garea * 1e-6, diff=diff,
+                   tolerance=AREA_TOL, bbox_um=[x0, y0, x1, y1], bbox_um_gds=[gx0, gy0, gx1, gy1],
+                   top=g["top"], agree=bool(diff <= AREA_TOL))
+    except JudgeInputError as exc:
+        rec.update(ok=False, reason=str(exc))
+    return rec
+
+
+def judge_area(row: dict, area: dict | None) -> dict:
+    """The area row from a read_area() reading: met / unmet, or 'not run' with the reason
+    (no reading, a missing or garbled input, or the two figures disagreeing). The row's one
+    'view' is the layout."""
+    def not_run(reason):
+        return {"status": "not run", "reason": reason, "layout": area,
+                "views": {"layout": {"status": "not run", "reason": reason, "conditions": [],
+                                     "worst": None}}}
+    if area is None:
+        return not_run("no layout reading")
+    if not area.get("ok"):
+        return not_run(area.get("reason", "layout reading failed"))
+    if not area.get("agree"):
+        return not_run(f"layout.json ({area['area_mm2']:.6g} mm2) and the GDS "
+                       f"({area['area_mm2_gds']:.6g} mm2) disagree by {100 * area['diff']:.3g} % "
+                       f"(more than {100 * AREA_TOL:g} %)")
+    kind = limit_kind(row["limit"])
+    v = area["area_mm2"]
+    ok = passes(kind, v, row["limit"])
+    cond = {"name": "layout", "value": v, "term": row["figure"], "verdict": "pass" if ok else "fail",
+            "margin": margin(kind, v, row["limit"]), "run_id": area["layout_json"],
+            "note": f"GDS (KLayout) {area['area_mm2_gds']:.6g} mm2, {100 * area['diff']:.3g} % apart"}
+    worst = {"condition": "layout", "value": v, "term": row["figure"], "margin": cond["margin"],
+             "run_id": cond["run_id"], "note": cond["note"]}
+    status = "met" if ok else "unmet"
+    return {"status": status, "layout": area, "worst": worst,
+            "views": {"layout": {"status": status, "conditions": [cond], "worst": worst}}}
 
 
 # Project checks: not rows of the specification. They gate CI like the sign-off checks and
@@ -400,6 +562,8 @@ def ledger_misses(report: dict, ledger: dict) -> list[dict]:
         if e["cell"] != report["cell"]:
             continue
         r = rows.get(e["row"])
+        if r is not None and r.get("kind") == "stretch":
+            continue        # a stretch row gates nothing
         st = r["views"].get(e["view"], {}).get("status") if r and r.get("views") else None
         if st != "met":
             misses.append({**e, "now": st or "not built"})
@@ -411,6 +575,8 @@ def ledger_additions(report: dict, ledger: dict) -> list[dict]:
     have = {(e["row"], e["cell"], e["view"]) for e in ledger["met"]}
     add = []
     for r in report["rows"]:
+        if r.get("kind") == "stretch":
+            continue        # a stretch row gates nothing: never in the ledger
         for v, rv in (r.get("views") or {}).items():
             if rv["status"] == "met" and rv.get("set") == "study" and (r["id"], report["cell"], v) not in have:
                 add.append({"row": r["id"], "cell": report["cell"], "view": v,
@@ -428,11 +594,19 @@ def unmet_lines(report: dict) -> list[str]:
         if r["status"] == "not built":
             lines.append(f"  {r['kind']:8s} {r['id']}: not built")
             continue
+        if r["id"] in LAYOUT_ROWS:
+            if r["status"] == "not run":
+                lines.append(f"  {r['kind']:8s} {r['id']}: not run: {r.get('reason')}")
+            else:
+                w = r["worst"]
+                lines.append(f"  {r['kind']:8s} {r['id']}: {r['status']}, {w['value']:.4g} {r['unit']} "
+                             f"(layout, {w['run_id']})")
+            continue
         parts = []
         for v in VIEWS:
             rv = r["views"][v]
             if rv["status"] == "not run":
-                parts.append(f"{v} not run")
+                parts.append(f"{v} not run" + (f" ({rv['reason']})" if rv.get("reason") else ""))
             else:
                 w = rv["worst"]
                 val = "unreached" if w["value"] is None else f"{w['value']:.4g} {r['unit']}"
@@ -475,7 +649,7 @@ def cli(argv) -> int:
                 if isinstance(r, dict) and r.get("set") not in ("ci", "study"):
                     raise JudgeInputError(f"{v}: results of set {r.get('set')!r}; a datasheet is "
                                           "judged on the ci or the study set only")
-            rep = judge_cell(cell, res, spec)
+            rep = judge_cell(cell, res, spec, read_area(cell))
         except JudgeInputError as exc:
             print(f"judge {cell}: FAILED, results cannot be judged: {exc}")
             rc = 1

@@ -56,17 +56,54 @@ def _md(*cells) -> str:
     return "| " + " | ".join(str(c).replace("|", "\\|") for c in cells) + " |"
 
 
+REJECTION_TEXT = (
+    "CMRR is the differential gain over the gain from the input common mode to the "
+    "differential output, at 1 Hz (AC at Vod = 0, a DC servo holding the operating point); "
+    "PSRR is the differential gain over the gain from VDD to the differential output at the "
+    "specification's 1 kHz. Both are finite only through asymmetry, so these rows are judged "
+    "on the Monte Carlo samples (mismatch); the PVT conditions are printed as information: "
+    "in the schematic the circuit is symmetric there and the CM- or VDD-to-differential gain "
+    "lies below the bench's resolution (input-referred 1e-7, i.e. above 140 dB), which is "
+    "written as 'null' with that note, never as a number; in the extracted view the layout's "
+    "parasitic asymmetry alone sets them. Each figure is held against an independent one in dB "
+    "(3 dB) and in sign: the DC servo holding Vod = 0 while the input common mode, or VDD, "
+    "steps by +-20 mV (input-referred: CMRR = dVicm / dVid, PSRR = dVDD / dVid); PSRR at "
+    "1 kHz is also held against the same AC curve at 1 Hz, which checks that the dominant "
+    "pole lies far enough above 1 kHz for the DC and 1 kHz figures to agree. The VDD to "
+    "output common-mode gain at 1 kHz is printed as information (checked against the same "
+    "VDD step's change of the output common mode). VCM and IBIAS come from ideal bench "
+    "sources that do not move with VDD, so PSRR here is the OTA's own, without its references'. "
+    "Stretch rows are measured and printed; they gate nothing.")
+
+AREA_TEXT = (
+    "The area is the bounding box of the layout drawn by Magic, as the layout step records "
+    "it, held against the bounding box of the GDS's top cell read with KLayout; the two must "
+    "agree within 1 %, or the row is not run. A missing or garbled layout record or GDS makes "
+    "the row not run, with the reason.")
+
+
+def _area_text(r) -> str:
+    if r["status"] == "not run":
+        return f"not run: {r.get('reason')}"
+    w, a = r["worst"], r["layout"]
+    return (f"{r['status']}: {_v(w['value'])} mm2 (GDS {_v(a['area_mm2_gds'])} mm2), "
+            f"margin {w['margin']:+.4g}")
+
+
 def summary_lines(rep: dict) -> list[str]:
     out = []
     for r in rep["rows"]:
         if r["status"] == "not built":
             out.append(f"  {r['id']:15s} not built")
             continue
+        if r.get("id") == "area":
+            out.append(f"  {r['id']:15s} {r['status']:6s} layout: {_area_text(r)}")
+            continue
         parts = []
         for v in VIEWS:
             rv = r["views"][v]
             if rv["status"] == "not run":
-                parts.append(f"{v}: not run")
+                parts.append(f"{v}: not run" + (f" ({rv['reason']})" if rv.get("reason") else ""))
             else:
                 w = rv["worst"]
                 m = "n/a" if w["margin"] is None else f"{w['margin']:+.4g}"
@@ -94,12 +131,14 @@ def datasheet(rep: dict, spec: dict) -> str:
     L += ["| row | kind | limit | sch | pex | status |", "|---|---|---|---|---|---|"]
     for r in rep["rows"]:
         cols = []
-        for v in VIEWS:
+        if r.get("id") == "area" and r["status"] != "not built":
+            cols = ["layout " + _area_text(r), "(one layout)"]
+        for v in VIEWS if not cols else ():
             rv = (r.get("views") or {}).get(v)
             if r["status"] == "not built":
                 cols.append("not built")
             elif rv["status"] == "not run":
-                cols.append("not run")
+                cols.append("not run" + (f" ({rv['reason']})" if rv.get("reason") else ""))
             else:
                 w = rv["worst"]
                 m = "n/a" if w["margin"] is None else f"{w['margin']:+.4g}"
@@ -110,8 +149,26 @@ def datasheet(rep: dict, spec: dict) -> str:
     for r in rep["rows"]:
         if r["status"] == "not built":
             continue
-        L += ["", f"### {r['title']} ({r['unit']}), limit {_lim(r['limit'], r['unit'])}", ""]
-        L.append(f"Judged figure per condition: the worst of {', '.join(_terms(r))}.")
+        L += ["", f"### {r['title']} ({r['unit']}), limit {_lim(r['limit'], r['unit'])}"
+              + (" (stretch: gates nothing)" if r.get("kind") == "stretch" else ""), ""]
+        if r.get("id") == "area":
+            L += [AREA_TEXT, ""]
+            a = r.get("layout") or {}
+            L.append(f"- layout record `{a.get('layout_json')}`, GDS `{a.get('gds')}`")
+            if a.get("ok"):
+                L.append(f"- Magic bounding box {a['bbox_um']} um: {_v(a['area_mm2'])} mm2; KLayout top cell "
+                         f"{a['top']} bounding box {a['bbox_um_gds']} um: {_v(a['area_mm2_gds'])} mm2; "
+                         f"{100 * a['diff']:.3g} % apart (tolerance {100 * a['tolerance']:g} %)")
+            L.append(f"- {_area_text(r)}")
+            continue
+        if r.get("id") in ("cmrr", "psrr"):
+            L += [REJECTION_TEXT, ""]
+            n = {v: len(r["views"][v].get("conditions", [])) for v in VIEWS}
+            L.append("Judged per Monte Carlo sample (samples: " + ", ".join(f"{v} {n[v]}" for v in VIEWS)
+                     + "; the worst of a short Monte Carlo is no yield figure); the PVT conditions "
+                     "below the samples are information.")
+        else:
+            L.append(f"Judged figure per condition: the worst of {', '.join(_terms(r))}.")
         L += ["", "| condition | schematic | extracted |", "|---|---|---|"]
         names = []
         for v in VIEWS:
@@ -121,11 +178,22 @@ def datasheet(rep: dict, spec: dict) -> str:
         byv = {v: {c["name"]: c for c in r["views"][v]["conditions"]} for v in VIEWS}
         for n in names:
             L.append(_md(n, _cell(byv["sch"].get(n)), _cell(byv["pex"].get(n))))
+        info = {v: {c["name"]: c for c in r["views"][v].get("informational", [])} for v in VIEWS}
+        inames = []
+        for v in VIEWS:
+            for n in info[v]:
+                if n not in inames:
+                    inames.append(n)
+        for n in inames:
+            L.append(_md(f"{n} (information, no mismatch)", _info(info["sch"].get(n)),
+                         _info(info["pex"].get(n))))
         L.append("")
         for v in VIEWS:
             rv = r["views"][v]
             if rv["status"] == "not run":
-                L.append(f"- {VIEW_TITLE[v]}: not run (the row fails)")
+                why = f": {rv['reason']}" if rv.get("reason") else ""
+                L.append(f"- {VIEW_TITLE[v]}: not run{why} (the row "
+                         + ("is not met; stretch, gates nothing)" if r.get("kind") == "stretch" else "fails)"))
                 continue
             w = rv["worst"]
             m = "n/a" if w["margin"] is None else f"{w['margin']:+.4g} {r['unit']}"
@@ -155,6 +223,17 @@ def datasheet(rep: dict, spec: dict) -> str:
         for m in rep["ledger_missed"]:
             L.append(f"- {m['row']} ({m['view']}): met in run {m['run']}, now {m['now']}")
     return "\n".join(L) + "\n"
+
+
+def _info(c) -> str:
+    if c is None:
+        return "not run"
+    if c["value"] is None:
+        note = c.get("note") or "no reason"
+        if "resolution" in note:        # the bench's symmetric-circuit note, told in full above
+            note = "below the bench's resolution: no figure without mismatch"
+        return "null (" + note + ")"
+    return _v(c["value"]) + (f" ({c['note']})" if c.get("note") else "")
 
 
 def _terms(r) -> list[str]:

@@ -71,7 +71,7 @@ def describe_miss(row: dict, status: dict | None, where: str) -> str | None:
             continue
         w = v.get("worst")
         if not w:
-            parts.append(f"{view}: {v.get('status', 'not run')}")
+            parts.append(f"{view}: {v.get('status', 'not run')}" + (f" ({v['reason']})" if v.get("reason") else ""))
         elif w.get("value") is None:
             parts.append(f"{view}: unreached at {w.get('condition')} (run {w.get('run_id')})")
         else:

@@ -157,8 +157,8 @@ benches:
   ota_phase_margin: {what: phase margin with 1 pF load, row: phase_margin, built: true}
   ota_output_cm: {what: "output common mode at |Vod| = 0.8 V, both signs, over corners and Monte Carlo", row: output_cm, built: true}
   ota_supply_current: {what: OTA plus CMFB current, row: supply_current, built: true}
-  ota_cmrr: {what: CMRR, row: cmrr, built: false}
-  ota_psrr: {what: PSRR at 1 kHz, row: psrr, built: false}
+  ota_cmrr: {what: CMRR, row: cmrr, built: true}
+  ota_psrr: {what: PSRR at 1 kHz, row: psrr, built: true}
   ota_bulk_junction_current: {what: "bulk junction current of the bulk-driven CMFB (variant c)", row: null, built: false}
   int_settling: {what: settling of a 0.5 V differential step to 0.1%, row: settling, built: false}
   mod_sndr_behavioural: {what: "numpy behavioural modulator fed by post-extraction capacitor ratios, gain and settling; CV-C driven with 42 fF sine on a 60 fF range at the coherent bin nearest 869 Hz", row: sndr, built: false}

@@ -196,3 +196,116 @@ def test_monte_carlo_split_draws_the_same_samples(ci_run, tmp_path):
     for s in chunk["samples"]:
         assert s["vid0_V"] == ref[s["index"]]["vid0_V"]
         assert s["figures"]["vocm_V"] == ref[s["index"]]["figures"]["vocm_V"]
+
+
+# ---- rejection (CMRR, PSRR, VDD to output CM): on the module-scoped run ------------------
+
+def _rej_records(run):
+    return list(run["conditions"]) + list(run["monte_carlo"]["samples"])
+
+
+def test_rejection_figures_present_finite_or_null_with_reason(ci_run):
+    for rec in _rej_records(ci_run):
+        f = rec["figures"]
+        for k in bench.REJ_FIGURES:
+            assert k in f, (rec["name"], k)
+            if f[k] is None:
+                assert k in ("cmrr_db", "psrr_db") and "symmetric" in rec["unreached"][k]
+            else:
+                assert isinstance(f[k], float) and math.isfinite(f[k]), (rec["name"], k, f[k])
+        assert f["vdd_vocm_db"] < 0        # the output CM moves less than VDD
+
+
+def test_rejection_agrees_with_the_servo_method(ci_run):
+    want = set(bench.REJ_CHECKS)
+    for rec in _rej_records(ci_run):
+        have = {(c["figure"], c["independent"]): c for c in rec["checks"] if c["figure"] in bench.REJ_FIGURES}
+        assert set(have) == want, rec["name"]
+        for key, c in have.items():
+            assert c["ok"], (rec["name"], key, c)
+            if c["value"] is not None and c["independent_value"] is not None:
+                assert abs(c["value"] - c["independent_value"]) <= bench.REJ_TOL_DB
+                assert (c["ratio"] > 0) == (c["independent_ratio"] > 0), (rec["name"], key)
+
+
+def test_rejection_finite_under_mismatch(ci_run):
+    # the Monte Carlo samples carry mismatch: CMRR and PSRR are numbers there, and PSRR at
+    # 1 kHz matches the AC curve at 1 Hz (the dominant pole lies far above 1 kHz)
+    for s in ci_run["monte_carlo"]["samples"]:
+        f, i = s["figures"], s["independent"]
+        assert f["cmrr_db"] is not None and f["psrr_db"] is not None, s["name"]
+        assert 20 < f["cmrr_db"] < 140 and 20 < f["psrr_db"] < 140
+        assert abs(f["psrr_db"] - i["psrr_db_ac_1Hz"]) <= bench.REJ_TOL_DB
+        assert i["psrr_freq_Hz"] == pytest.approx(1e3) and i["cmrr_freq_Hz"] == pytest.approx(1.0)
+
+
+def test_compare_ratio_catches_gross_errors():
+    r = 1e-4                                                        # 80 dB
+    assert bench.compare_ratio("cmrr_db", "x", r, r * 1.2)["ok"]
+    assert not bench.compare_ratio("cmrr_db", "x", r, 2 * r)["ok"]           # factor 2: 6 dB
+    assert not bench.compare_ratio("cmrr_db", "x", r, r / 2)["ok"]
+    assert not bench.compare_ratio("cmrr_db", "x", r, -r)["ok"]              # swapped sign
+    assert not bench.compare_ratio("psrr_db", "x", -r, r)["ok"]
+    assert bench.compare_ratio("cmrr_db", "x", 1e-12, -3e-11)["ok"]          # both below the floor
+    assert not bench.compare_ratio("cmrr_db", "x", 1e-12, 1e-5)["ok"]        # one resolved, one not
+    assert bench.compare_ratio("cmrr_db", "x", 1e-12, 1.2e-7)["ok"]          # at the floor
+    c = bench.compare_ratio("cmrr_db", "x", 1e-4, 1e-4)
+    assert c["value"] == pytest.approx(80.0) and c["independent_value"] == pytest.approx(80.0)
+    g = bench.compare_ratio("vdd_vocm_db", "x", 0.01, 0.01, sign=1.0)
+    assert g["value"] == pytest.approx(-40.0)
+    with pytest.raises(bench.BenchError):
+        bench.compare_ratio("cmrr_db", "x", math.nan, 1e-4)
+
+
+def _write_rej(tmp_path, prefix="", adm=3000.0, acd=0.3, avd=-0.003, avc=0.004, drop=None):
+    f = np.logspace(0, 4, 41)
+    cols = {"rej_dm": {"vdr": adm * np.ones(41), "vdi": np.zeros(41), "vcr": np.zeros(41),
+                       "vci": np.zeros(41)},
+            "rej_cm": {"vdr": acd * np.ones(41), "vdi": np.zeros(41)},
+            "rej_dd": {"vdr": avd * np.ones(41), "vdi": np.zeros(41), "vcr": avc * np.ones(41),
+                       "vci": np.zeros(41)}}
+    for name, c in cols.items():
+        if name == drop:
+            continue
+        names = ["frequency"] + list(c)
+        rows = np.column_stack([f] + [c[k] for k in c])
+        (tmp_path / f"{prefix}{name}.dat").write_text(
+            " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in r) for r in rows) + "\n")
+    step = 2 * bench.REJ_CM_STEP_V
+    return {prefix + "rej_cmp_vod_V": 1e-7, prefix + "rej_cmm_vod_V": 1e-7,
+            prefix + "rej_cm_dvid_V": -acd / adm * step,
+            prefix + "rej_vddp_vod_V": 0.0, prefix + "rej_vddm_vod_V": 0.0,
+            prefix + "rej_vdd_dvid_V": -avd / adm * 2 * bench.REJ_VDD_STEP_V,
+            prefix + "rej_vdd_dvoc_V": avc * 2 * bench.REJ_VDD_STEP_V, prefix + "rej_ok": 1.0}
+
+
+def test_analyse_rejection_on_known_data(tmp_path):
+    vals = _write_rej(tmp_path, "mc3_")
+    r = bench.analyse_rejection(vals, tmp_path, "mc3_")
+    assert r["figures"]["cmrr_db"] == pytest.approx(80.0)          # 3000 / 0.3
+    assert r["figures"]["psrr_db"] == pytest.approx(120.0)         # 3000 / 0.003
+    assert r["figures"]["vdd_vocm_db"] == pytest.approx(20 * math.log10(0.004))
+    assert all(c["ok"] for c in r["checks"])
+    # a symmetric circuit: null with the reason, never inf
+    vals = _write_rej(tmp_path, acd=0.0, avd=1e-12)
+    r = bench.analyse_rejection(vals, tmp_path)
+    assert r["figures"]["cmrr_db"] is None and r["figures"]["psrr_db"] is None
+    assert "symmetric" in r["unreached"]["cmrr_db"] and "symmetric" in r["unreached"]["psrr_db"]
+    # the servo's sign swapped: the check fails
+    vals = _write_rej(tmp_path)
+    vals["rej_cm_dvid_V"] = -vals["rej_cm_dvid_V"]
+    r = bench.analyse_rejection(vals, tmp_path)
+    assert not next(c for c in r["checks"] if c["independent"] == "cmrr_db_servo")["ok"]
+
+
+@pytest.mark.parametrize("damage", ["file", "value", "nan", "residual"])
+def test_analyse_rejection_garbled_fails(tmp_path, damage):
+    vals = _write_rej(tmp_path, drop="rej_cm" if damage == "file" else None)
+    if damage == "value":
+        del vals["rej_vdd_dvid_V"]
+    if damage == "nan":
+        vals["rej_cm_dvid_V"] = math.nan
+    if damage == "residual":
+        vals["rej_cmp_vod_V"] = 1e-3          # the servo did not hold Vod during the step
+    with pytest.raises((bench.BenchError, ngspice.NgspiceError)):
+        bench.analyse_rejection(vals, tmp_path)

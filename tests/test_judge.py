@@ -1,5 +1,7 @@
 """The judge: limits just past each side, one failing condition among passing ones, worst /
-least / greatest on unequal inputs in both orders, garbled inputs, the ledger.
+least / greatest on unequal inputs in both orders, garbled inputs, the ledger; the stretch
+rows (CMRR, PSRR on the Monte Carlo samples; area from a layout record and a GDS written
+here) measured and printed, gating nothing.
 
 Works on the hand-written results set tests/cases/judge_ci/results.json (made-up values,
 every binding row met with margin); each test changes a copy.
@@ -78,6 +80,9 @@ CASES = [
     ("output_cm", "vocm_pos_V", PVT + MC, 0.8599, 0.86),
     ("output_cm", "vocm_neg_V", PVT + MC, 0.9401, 0.94),
     ("output_cm", "vocm_neg_V", PVT + MC, 0.8599, 0.86),
+    # stretch rows judged on the Monte Carlo samples (the PVT conditions are information)
+    ("cmrr", "cmrr_db", MC, 69.99, 70.00),
+    ("psrr", "psrr_db", MC, 59.99, 60.00),
 ]
 
 
@@ -187,8 +192,9 @@ def test_view_not_run_fails_row():
 
 def test_unmeasured_rows_not_built():
     rep = judged(both())
-    for rid in ("cmrr", "psrr", "area"):
-        assert row(rep, rid)["status"] == "not built"
+    for rid in ("cmrr", "psrr"):
+        assert row(rep, rid)["status"] == "met"
+    assert row(rep, "area")["status"] == "not run"          # no layout reading given
     others = {r["id"] for r in rep["other_cells_rows"]}
     assert {"settling", "sndr", "temp_inaccuracy"} <= others
 
@@ -419,3 +425,185 @@ def test_cli_fails_when_the_project_check_fails(tmp_path, monkeypatch):
     record(bad, "ff_125C_1.98V")["operating"]["voc0_V"] = 0.9401
     rep = _cli_setup(tmp_path, monkeypatch, base("sch"), bad)
     assert judge.cli(["--cell", CELL, "--reports", str(rep), "--require", "sch,pex"]) == 1
+
+
+# ---------------------------------------------------------------- stretch rows: CMRR, PSRR
+
+STRETCH = [("cmrr", "cmrr_db", 70.0), ("psrr", "psrr_db", 60.0)]
+
+
+@pytest.mark.parametrize("rid,term,lim", STRETCH)
+def test_rejection_pvt_conditions_are_information_only(rid, term, lim):
+    # a PVT figure far below the limit does not fail the row: no mismatch there
+    views = both()
+    for name in PVT:
+        put(views["pex"], name, term, lim - 30.0)
+    r = row(judged(views), rid)
+    assert r["status"] == "met"
+    info = r["views"]["pex"]["informational"]
+    assert [c["name"] for c in info] == PVT
+    assert all(c["value"] == lim - 30.0 for c in info)
+    assert [c["name"] for c in r["views"]["pex"]["conditions"]] == MC
+
+
+def test_rejection_symmetric_null_is_information_with_its_reason():
+    r = row(judged(both()), "cmrr")
+    tt = next(c for c in r["views"]["sch"]["informational"] if c["name"] == "tt_27C_1.8V")
+    assert tt["value"] is None and "symmetric" in tt["note"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("rid,term", [("cmrr", "cmrr_db"), ("psrr", "psrr_db")])
+def test_rejection_worst_is_least_both_orders(order, rid, term):
+    views = both()
+    a, b = MC[1], MC[3]
+    va, vb = (71.0, 150.0)[::order]
+    for name in MC:
+        put(views["sch"], name, term, 100.0)
+    put(views["sch"], a, term, va)
+    put(views["sch"], b, term, vb)
+    w = row(judged(views), rid)["views"]["sch"]["worst"]
+    assert w["value"] == 71.0
+    assert w["condition"] == (a if va == 71.0 else b)
+
+
+@pytest.mark.parametrize("rid,term", [("cmrr", "cmrr_db"), ("psrr", "psrr_db")])
+@pytest.mark.parametrize("damage", ["missing", "nan", "text", "null_no_reason", "pvt_missing"])
+def test_rejection_garbled_is_not_run_never_met(rid, term, damage):
+    views = both()
+    rec = record(views["sch"], PVT[1] if damage == "pvt_missing" else MC[2])
+    if damage in ("missing", "pvt_missing"):
+        del rec["figures"][term]
+    elif damage == "nan":
+        rec["figures"][term] = math.nan
+    elif damage == "text":
+        rec["figures"][term] = "80"
+    else:
+        rec["figures"][term] = None
+        rec["unreached"].pop(term, None)
+    rep = judged(views)                       # a stretch row's garbled input raises nothing
+    r = row(rep, rid)
+    assert r["views"]["sch"]["status"] == "not run" and r["status"] != "met"
+    assert "cannot be judged" in r["views"]["sch"]["reason"]
+    assert r["views"]["pex"]["status"] == "met"
+    assert row(rep, "gain")["status"] == "met"
+
+
+def test_rejection_without_monte_carlo_is_not_run():
+    rv = judge.judge_row_view(next(r for r in SPEC["rows"] if r["id"] == "cmrr"),
+                              {**base("sch"), "set": "nominal", "monte_carlo": None,
+                               "conditions": [record(base("sch"), "tt_27C_1.8V")]}, "sch", SPEC)
+    assert rv["status"] == "not run" and "Monte Carlo" in rv["reason"]
+
+
+def test_binding_row_garbled_still_raises():
+    _garble(lambda r: record(r, MC[1])["figures"].pop("vocm_pos_V"))
+
+
+def test_cli_stretch_rows_gate_nothing(tmp_path, monkeypatch):
+    sch, pex = base("sch"), base("pex")
+    put(sch, MC[0], "cmrr_db", 69.99)          # unmet
+    del record(pex, MC[1])["figures"]["psrr_db"]  # garbled
+    rep = _cli_setup(tmp_path, monkeypatch, sch, pex)
+    _ledger(rep, [{"row": "cmrr", "cell": CELL, "view": "sch", "run": "study/sch/x/old"}])
+    assert judge.cli(["--cell", CELL, "--reports", str(rep), "--require", "sch,pex"]) == 0
+    data = json.loads((rep / f"{CELL}.json").read_text())
+    assert row(data, "cmrr")["status"] == "unmet"
+    assert row(data, "psrr")["views"]["pex"]["status"] == "not run"
+    assert row(data, "area")["status"] == "not run"           # no layout in the temporary build
+    assert data["ledger_missed"] == []
+    md = (rep / f"{CELL}.md").read_text()
+    assert "### CMRR" in md and "### PSRR" in md and "### area" in md and "gates nothing" in md
+
+
+def test_stretch_rows_never_enter_the_ledger():
+    rep = judged(both(), )
+    for r in rep["rows"]:
+        for rv in (r.get("views") or {}).values():
+            rv["set"] = "study"
+    add = judge.ledger_additions(rep, {"met": []})
+    assert not {a["row"] for a in add} & {"cmrr", "psrr", "area"}
+
+
+# ---------------------------------------------------------------- stretch row: area
+
+GDS_WRITER = r"""
+import sys
+import klayout.db as db
+ly = db.Layout()
+ly.dbu = 0.001
+top = ly.create_cell(sys.argv[2])
+top.shapes(ly.layer(68, 20)).insert(db.DBox(0, 0, float(sys.argv[3]), float(sys.argv[4])))
+ly.write(sys.argv[1])
+"""
+
+
+def _layout(tmp_path, w, h, gw=None, gh=None, cell=CELL):
+    import os
+    import subprocess
+    gds = tmp_path / f"{cell}.gds"
+    subprocess.run([os.environ["PYTHON_EXE"], "-c", GDS_WRITER, str(gds), cell,
+                    str(gw if gw is not None else w), str(gh if gh is not None else h)], check=True)
+    lj = tmp_path / f"{cell}.layout.json"
+    lj.write_text(json.dumps({"cell": cell, "bbox_um": [0.0, 0.0, w, h], "area_um2": w * h}))
+    return lj, gds
+
+
+def _area_row(reading):
+    return row(judge.judge_cell(CELL, both(), SPEC, reading), "area")
+
+
+@pytest.mark.parametrize("h,status", [(200.0, "met"), (200.1, "unmet")])    # 0.02 and 0.02001 mm2
+def test_area_just_past_the_limit(tmp_path, h, status):
+    lj, gds = _layout(tmp_path, 100.0, h)
+    a = judge.read_area(CELL, lj, gds)
+    assert a["ok"] and a["agree"], a
+    assert a["area_mm2_gds"] == pytest.approx(100.0 * h * 1e-6, rel=1e-9)
+    r = _area_row(a)
+    assert r["status"] == status
+    assert r["worst"]["value"] == pytest.approx(100.0 * h * 1e-6)
+    assert (r["worst"]["margin"] >= -1e-12) == (status == "met")
+
+
+def test_area_layout_and_gds_disagree_is_not_run(tmp_path):
+    lj, gds = _layout(tmp_path, 100.0, 100.0, gh=101.5)         # 1.5 % apart
+    r = _area_row(judge.read_area(CELL, lj, gds))
+    assert r["status"] == "not run" and "disagree" in r["reason"]
+    lj, gds = _layout(tmp_path, 100.0, 100.0, gh=100.9)         # 0.9 % apart: agree
+    assert _area_row(judge.read_area(CELL, lj, gds))["status"] == "met"
+
+
+@pytest.mark.parametrize("damage", ["no_json", "json_text", "json_bbox", "json_area", "no_gds",
+                                    "gds_garbled", "gds_other_top", "no_python_exe"])
+def test_area_missing_or_garbled_input_is_not_run(tmp_path, monkeypatch, damage):
+    lj, gds = _layout(tmp_path, 50.0, 100.0, cell="other_cell" if damage == "gds_other_top" else CELL)
+    if damage == "gds_other_top":
+        lj.write_text(json.dumps({"cell": CELL, "bbox_um": [0, 0, 50.0, 100.0]}))
+    if damage == "no_json":
+        lj.unlink()
+    elif damage == "json_text":
+        lj.write_text(lj.read_text()[:20])
+    elif damage == "json_bbox":
+        lj.write_text(json.dumps({"cell": CELL, "bbox_um": [0, 0, "50", 100]}))
+    elif damage == "json_area":
+        lj.write_text(json.dumps({"cell": CELL, "bbox_um": [0, 0, 50.0, 100.0], "area_um2": 2500.0}))
+    elif damage == "no_gds":
+        gds.unlink()
+    elif damage == "gds_garbled":
+        gds.write_bytes(b"not a GDS stream\n")
+    elif damage == "no_python_exe":
+        monkeypatch.delenv("PYTHON_EXE")
+    a = judge.read_area(CELL, lj, gds)
+    assert a["ok"] is False and a["reason"]
+    r = _area_row(a)
+    assert r["status"] == "not run" and r["reason"] == a["reason"]
+    assert r["views"]["layout"]["status"] == "not run"
+
+
+def test_area_reads_the_build_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "BUILD", tmp_path)
+    d = tmp_path / CELL
+    d.mkdir()
+    _layout(d, 60.0, 90.0)
+    a = judge.read_area(CELL)
+    assert a["ok"] and a["area_mm2"] == pytest.approx(0.0054)
