@@ -586,35 +586,6 @@ def ledger_additions(report: dict, ledger: dict) -> list[dict]:
 
 # --------------------------------------------------------------------------- cli
 
-def unmet_lines(report: dict) -> list[str]:
-    lines = []
-    for r in report["rows"]:
-        if r["status"] == "met":
-            continue
-        if r["status"] == "not built":
-            lines.append(f"  {r['kind']:8s} {r['id']}: not built")
-            continue
-        if r["id"] in LAYOUT_ROWS:
-            if r["status"] == "not run":
-                lines.append(f"  {r['kind']:8s} {r['id']}: not run: {r.get('reason')}")
-            else:
-                w = r["worst"]
-                lines.append(f"  {r['kind']:8s} {r['id']}: {r['status']}, {w['value']:.4g} {r['unit']} "
-                             f"(layout, {w['run_id']})")
-            continue
-        parts = []
-        for v in VIEWS:
-            rv = r["views"][v]
-            if rv["status"] == "not run":
-                parts.append(f"{v} not run" + (f" ({rv['reason']})" if rv.get("reason") else ""))
-            else:
-                w = rv["worst"]
-                val = "unreached" if w["value"] is None else f"{w['value']:.4g} {r['unit']}"
-                parts.append(f"{v} {rv['status']}, worst {val} at {w['condition']} ({w['run_id']})")
-        lines.append(f"  {r['kind']:8s} {r['id']}: " + "; ".join(parts))
-    return lines
-
-
 def cli(argv) -> int:
     from . import report as _report
     ap = argparse.ArgumentParser(prog="python -m capshare judge")
@@ -677,10 +648,7 @@ def cli(argv) -> int:
             rc = 1
             for m in rep["ledger_missed"]:
                 print(f"  LEDGER MISS: {m['row']} ({m['view']}) met in run {m['run']}, now {m['now']}")
-        ul = unmet_lines(rep)
-        print(f"  rows not met ({len(ul)}):")
-        for line in ul:
-            print(line)
+        # the rows not met are printed above per view, and by `make unmet` in its list
         if a.update_ledger:
             additions += ledger_additions(rep, ledger)
     if a.update_ledger:

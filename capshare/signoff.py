@@ -88,10 +88,11 @@ def _run(cmd, cwd: Path, log: Path, timeout: int = TIMEOUT_S, env=None) -> str:
 
 
 def magicrc() -> Path:
-    rc = paths.pdk_dir() / "libs.tech" / "magic" / f"{paths.PDK}.magicrc"
-    if not rc.is_file():
-        raise SignoffError(f"Magic rc file of the kit not found: {rc}")
-    return rc
+    from .layout import LayoutError, magicrc as _rc   # one place that finds the kit's rc file
+    try:
+        return _rc()
+    except LayoutError as e:
+        raise SignoffError(str(e)) from e
 
 
 def netgen_setup() -> Path:

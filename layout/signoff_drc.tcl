@@ -11,26 +11,8 @@
 # A Tcl error exits with status 1; the report then lacks its END line.
 
 if {[catch {
-    drc off
-    if {[string match -nocase *.gds $so_input]} {
-        gds read $so_input
-        if {[lsearch -exact [cellname list allcells] $so_top] < 0} {
-            error "cell $so_top is not in $so_input"
-        }
-        load $so_top
-    } else {
-        addpath [file dirname $so_input]
-        load [file rootname [file tail $so_input]]
-        if {[cellname list self] ne $so_top} {
-            error "loaded cell [cellname list self] is not $so_top"
-        }
-    }
-    select top cell
-    expand
-    set bb [box values]
-    if {[lindex $bb 0] >= [lindex $bb 2] || [lindex $bb 1] >= [lindex $bb 3]} {
-        error "cell $so_top is empty"
-    }
+    source [file join [file dirname [info script]] signoff_load.tcl]
+    so_load $so_input $so_top
     drc style drc(full)
     set style [drc list style]
     drc check
