@@ -170,6 +170,16 @@ def patch_for(fid: str, gate: str) -> Path:
     return side if side.is_file() else FAULT_DIR / f"{fid}.patch"
 
 
+def _brief(detail: str) -> str:
+    """A gate's detail in a few words (a judge verdict's worst condition when it is one)."""
+    try:
+        d = json.loads(detail)
+        w = d["worst"]
+        return f"{d['status']}, worst {w['value']:.4g} at {w['condition']} (run {w['run_id']})"
+    except (ValueError, KeyError, TypeError):
+        return detail[:300]
+
+
 def run_fault(fid: str, work: Path, baseline: dict) -> dict:
     """Plant one fault and run its gates. `baseline` caches the unpatched copy and its
     gates' verdicts across faults (the same dict should be passed for every fault).
@@ -190,7 +200,7 @@ def run_fault(fid: str, work: Path, baseline: dict) -> dict:
         if base["pass"] is None:
             raise FaultError(f"gate {gate} could not run on the unpatched copy: {base['detail']}")
         if base["pass"] is False:
-            result["not_judgeable"][gate] = f"fails on the unpatched copy too: {base['detail'][:300]}"
+            result["not_judgeable"][gate] = "fails on the unpatched copy too: " + _brief(base["detail"])
             continue
         patch = patch_for(fid, gate)
         if patch not in copies:

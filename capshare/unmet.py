@@ -82,6 +82,32 @@ def describe_miss(row: dict, status: dict | None, where: str) -> str | None:
     return f"{row['id']} ({row['title']}; the specification's limit {lim_txt} {row['unit']}): " + "; ".join(parts or ["not met"])
 
 
+def describe_stretch(row: dict, status: dict) -> str:
+    """A stretch row as measured: its status and, per view, the worst figure and run."""
+    lim = ", ".join(f"{k} {v}" for k, v in (row["limit"] or {}).items()) or "no limit given"
+    head = f"{status['status']} (the specification's limit {lim} {row['unit']})"
+    if status.get("worst"):                       # a layout row: one figure, no views
+        w = status["worst"]
+        return f"{head}: {_fmt(w.get('value'))} {row['unit']} (run {w.get('run_id')})"
+    parts = []
+    for view, v in sorted((status.get("views") or {}).items()):
+        w = v.get("worst") or {}
+        if w.get("value") is None:
+            parts.append(f"{view} {v.get('status')}" + (f" ({v['reason']})" if v.get("reason") else ""))
+        else:
+            parts.append(f"{view} {v.get('status')}, worst {_fmt(w['value'])} {row['unit']} at "
+                         f"{w.get('condition')} (run {w.get('run_id')})")
+    return head + ": " + "; ".join(parts)
+
+
+def _set_of(report: dict | None) -> str:
+    """The bench set a judge report was made from ('study', 'ci', or 'none')."""
+    if report is None:
+        return "none"
+    sets = sorted({v.get("set") for v in (report.get("views") or {}).values() if v.get("set")})
+    return "/".join(sets) or "none"
+
+
 def attempts_note(reports_dir: Path, cell: str, row_id: str) -> str:
     """The record of attempts at a row, when there is one: its count and best figure."""
     rec = reports_dir / f"attempts-{cell}-{row_id}.md"
@@ -110,15 +136,18 @@ def build_list(spec: dict | None = None, reports_dir: Path | None = None,
             continue
         study = _load_json(reports_dir / f"{cell}.json")
         ci = _load_json(build_dir / "judge-ci" / f"{cell}.json")
+        study_label = f"reports/{cell}.json, set {_set_of(study)}"
         for r in rows:
             if r["kind"] == "stretch":
-                st = row_status(study, r["id"])
-                if st is None or st["status"] == "not built":
+                for label, rep in ((study_label, study), ("this CI run", ci)):
+                    st = row_status(rep, r["id"])
+                    if st is not None and st["status"] != "not built":
+                        stretch.append(f"{cell} {r['id']} [{label}]: " + describe_stretch(r, st))
+                if not any(row_status(rep, r["id"]) not in (None,) and row_status(rep, r["id"])["status"] != "not built"
+                           for rep in (study, ci)):
                     unmet.append(f"NOT BUILT row {r['id']} ({r['title']}, stretch) of {cell}: no bench measures it yet")
-                else:
-                    stretch.append(f"{cell} {r['id']}: " + (describe_miss(r, st, 'the study') or "met"))
                 continue
-            for label, rep in (("the study (reports)", study), ("this CI run", ci)):
+            for label, rep in ((study_label, study), ("this CI run", ci)):
                 if label == "this CI run" and rep is None:
                     continue
                 line = describe_miss(r, row_status(rep, r["id"]), label)

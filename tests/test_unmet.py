@@ -121,3 +121,18 @@ def test_fault_results_are_listed(table, tmp_path):
     (fd / "cascode_l_cut.json").write_text("{")
     with pytest.raises(unmet.UnmetError):
         unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")
+
+
+def test_stretch_rows_are_printed_not_listed(table, tmp_path):
+    rows = _met_rows()
+    rows["cmrr"] = {"status": "unmet", "views": {"sch": _view("met", 78.9, "mc02", 8.9, "s-1"),
+                                                 "pex": _view("unmet", 69.99, "mc00", -0.01, "s-2")}}
+    rows["area"] = {"status": "met", "worst": {"value": 0.0053, "run_id": "layout-1"}}
+    _write(tmp_path, "ota_cmfb_gatepair", rows)
+    lines, stretch = unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")
+    assert not any("cmrr" in l or " area " in l for l in lines if l.startswith("UNMET"))
+    assert any("NOT BUILT row psrr" in l for l in lines)
+    assert not any("NOT BUILT row cmrr" in l or "NOT BUILT row area" in l for l in lines)
+    cm = [l for l in stretch if " cmrr " in l]
+    assert cm and "69.99" in cm[0] and "s-2" in cm[0]
+    assert any(" area " in l and "0.0053" in l and "layout-1" in l for l in stretch)
