@@ -13,6 +13,11 @@ set wr_vecnames
 setseed @@SEED@@
 let k = 0
 dowhile k < @@LAST@@
+* free the previous sample's circuit before mc_source reads a new one (ngspice keeps every
+* circuit it sources; on the extracted netlist a 5-sample process otherwise grew past 4 GB)
+if k > 0
+remcirc
+end
 mc_source
 set kk = "$&k"
 if k >= @@FIRST@@
@@ -68,6 +73,8 @@ alter vsw dc=0
 * rejection (CMRR, PSRR; benches/ota_rejection.spice), last in the sample
 @@REJECTION@@
 echo "CAPSHARE mc{$kk}_done = 1"
+* free the sample's plots (its figures are printed and its data files written)
+destroy all
 end
 end
 let k = k + 1
