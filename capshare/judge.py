@@ -315,7 +315,9 @@ def judge_cell(cell: str, results_by_view: dict, spec: dict, area: dict | None =
         if res is not None:
             check_results(res, cell, v, spec)
             views[v] = {"status": "run", "set": res["set"], "stamp": res.get("stamp"),
-                        "netlist": res["netlist"]}
+                        "netlist": res["netlist"],
+                        "mc_run_id": (res.get("monte_carlo") or {}).get("run_id"),
+                        "note": res.get("monte_carlo_rerun")}
         else:
             views[v] = {"status": "not run"}
     rows, others = [], []

@@ -124,7 +124,9 @@ def datasheet(rep: dict, spec: dict) -> str:
         vv = rep["views"][v]
         if vv["status"] == "run":
             L.append(f"- {VIEW_TITLE[v]} ({v}): set `{vv['set']}`, invocation {vv.get('stamp')}, "
-                     f"DUT netlist `{vv['netlist']['path']}` (sha256 {vv['netlist']['sha256'][:16]}...)")
+                     f"DUT netlist `{vv['netlist']['path']}` (sha256 {vv['netlist']['sha256'][:16]}...)"
+                     + (f"; Monte Carlo run `{vv['mc_run_id']}`" if vv.get("mc_run_id") else "")
+                     + (f". {vv['note']}" if vv.get("note") else ""))
         else:
             L.append(f"- {VIEW_TITLE[v]} ({v}): not run")
     L += ["", "## Input pair", "", input_pair_text(cell), "", "## Rows", ""]
