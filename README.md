@@ -86,6 +86,29 @@ included).
   faults not caught or not judgeable. A row once met on the study set goes into
   `reports/ledger.json`, and CI fails when it is missed.
 
+## Results of the study
+
+From `make study` run on 2026-12-17 (schematic benches invocation 20261217T090344Z;
+extracted-netlist benches 20261217T090521Z, whose 40-run Monte Carlo was rerun as
+20261217T101446Z after the first one was killed for memory; datasheet
+`reports/ota_cmfb_gatepair.md`, each figure with its run id). Worst over the 45 PVT
+conditions (and the 40 Monte Carlo samples where the row says so), schematic / extracted:
+
+| row | the specification's limit | schematic | extracted | verdict |
+|---|---|---|---|---|
+| differential DC gain | >= 55 dB | 66.27 dB (ff 125 C 1.62 V) | 65.86 dB (ff 125 C 1.62 V) | met |
+| phase margin, 1 pF load | >= 60 deg | 76.68 deg (sf -40 C 1.62 V) | 71.0 deg (sf -40 C 1.8 V) | met |
+| output common mode at \|Vod\| = 0.8 V | 0.9 V +- 40 mV | 0.548 V (fs -40 C 1.62 V) | 0.549 V (fs -40 C 1.62 V) | not met |
+| OTA plus CMFB current | <= 400 uA | 260.1 uA (ss 125 C 1.98 V) | 260.3 uA (ss 125 C 1.98 V) | met |
+| CMRR (stretch, Monte Carlo) | >= 70 dB | 67.6 dB (sample 14) | 67.1 dB (sample 35) | not met |
+| PSRR at 1 kHz (stretch, Monte Carlo) | >= 60 dB | 87.9 dB | 87.4 dB | met |
+| area (stretch) | <= 0.02 mm2 | 0.0053 mm2 (one layout) | | met |
+
+The section names `sf` and `fs` are the combined library's: `sf` measures nfet fast and
+pfet slow, `fs` the reverse (the sweep records this per corner). Sign-off of the same
+layout: zero errors on Magic's `drc(full)` and on KLayout's deck, LVS clean with the port
+order checked, every one of the 41 drawn devices inside a guard ring tied to its body net.
+
 ## Design notes
 
 - Input pair: nfet_01v8 at an input common mode of 1.0 V; the reason, with the figures of
