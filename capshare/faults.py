@@ -78,7 +78,7 @@ def _gate_cmds(gate: str) -> list[list[str]]:
     """Commands that prepare and run one gate in a copy; each must exit 0 for the gate to
     have run (the gate's verdict is then read from what it wrote, see _verdict)."""
     m = [PY, "-m", "capshare"]
-    if gate in ("gain", "output_cm", "cm_vod0"):
+    if gate in ("gain", "output_cm"):
         return [m + ["schematic", "--cell", CELL, "--netlist-only"],
                 m + ["bench", "--cell", CELL, "--view", "sch", "--set", "nominal",
                      "--netlist", f"build/{CELL}/{CELL}.spice", "--jobs", "1"]]
@@ -107,10 +107,9 @@ def _verdict(copy_dir: Path, gate: str, last: subprocess.CompletedProcess) -> tu
         keys = ("errors", "by_rule", "properties", "badnets", "badelements", "pins", "port_order_match",
                 "final_result", "devices_failed")
         return step["pass"], json.dumps({k: step[k] for k in keys if k in step})[:600]
-    if gate in ("gain", "output_cm", "cm_vod0"):
-        fn = "check_verdict" if gate in ("cm_vod0",) else "row_verdict"
+    if gate in ("gain", "output_cm"):
         r = _run(copy_dir, [PY, "-c", "import json,sys; from capshare import judge; "
-                            f"print(json.dumps(judge.{fn}({CELL!r}, 'sch', {gate!r})))"])
+                            f"print(json.dumps(judge.row_verdict({CELL!r}, 'sch', {gate!r})))"])
         if r.returncode != 0:
             return None, f"judge could not decide: {(r.stdout + r.stderr)[-400:]}"
         v = json.loads(r.stdout.strip().splitlines()[-1])
@@ -160,7 +159,7 @@ def run_gate(copy: Copy, gate: str) -> dict:
 # Where each gate looks: a fault that must be planted differently for different gates (a
 # short drawn in the layout for LVS, in the schematic for the benches) has one patch per
 # side, tests/faults/<id>.<side>.patch; otherwise one patch, tests/faults/<id>.patch.
-GATE_SIDE = {"gain": "schematic", "output_cm": "schematic", "cm_vod0": "schematic",
+GATE_SIDE = {"gain": "schematic", "output_cm": "schematic",
              "lvs": "layout", "layout_check": "layout", "drc_magic": "layout", "drc_klayout": "layout",
              "judge_tests": "code"}
 

@@ -526,18 +526,6 @@ def row_verdict(cell: str, view: str, row_id: str) -> dict:
     return {"pass": rv["status"] == "met", "status": rv["status"], "worst": rv["worst"]}
 
 
-def check_verdict(cell: str, view: str, check_id: str) -> dict:
-    """A project check of one cell in one view, as row_verdict does for a row."""
-    from .bench import results_path
-    spec = load_spec()
-    res = load_results(results_path(cell, view))
-    if res is None:
-        raise JudgeInputError(f"{view}: no results for {cell}")
-    check_results(res, cell, view, spec)
-    cv = judge_check_view(check_id, res, view, spec)
-    return {"pass": cv["status"] == "met", "status": cv["status"], "worst": cv["worst"]}
-
-
 # --------------------------------------------------------------------------- ledger
 
 def load_ledger(path: Path) -> dict:
