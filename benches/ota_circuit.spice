@@ -48,3 +48,6 @@ Binl innl 0 v = @@VICM@@ + v(fb)/2
 X2 vddl vss inpl innl outpl outnl vcm ibiasl @@CELL@@
 CLPL outpl 0 @@CLOAD@@
 CLNL outnl 0 @@CLOAD@@
+* starting point of the operating points (the extracted view: the schematic's solution at
+* this condition, mapped onto the extracted nets by capshare/bench.py; empty for the schematic)
+@@NODESETS@@

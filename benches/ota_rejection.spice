@@ -1,6 +1,6 @@
-* capshare OTA rejection block (CMRR and PSRR), spliced by capshare/bench.py into
-* ota_corner.spice (once, after every other analysis) and ota_mc.spice (once per sample).
-* Needs the servo on (Ven = 1, Vsw = 0, its huge L and C) and the target Vod = 0.
+* capshare OTA rejection block (CMRR and PSRR), spliced by capshare/bench.py after
+* ota_point_zero.spice (and ota_point_ac.spice) into a condition's control script and into
+* each Monte Carlo sample. Needs the servo on (Ven = 1, Vsw = 0) and the target Vod = 0.
 * @@P@@ prefixes result names and data files (empty for a PVT condition, mc<k>_ for a
 * Monte Carlo sample).
 * 1. Three short AC runs at Vod = 0 (the servo holds the DC point, vs is an AC ground):

@@ -15,10 +15,11 @@ folder build/<cell>/bench/<view>/<condition>/ and gives, at that condition:
   vocm_pos_V,     output CM with the servo forcing             *_sweep (DC sweeps of Vid around the
   vocm_neg_V,     Vod = +0.8 / -0.8 V; vocm_V is the one       two points, interpolated at
   vocm_V          farther from the reference                   Vod = +-0.8 V)
-  idd0_uA,        current delivered by the VDD source          *_tran (average of I(VDD) over a
-  idd_pos_uA,     (it includes IBIAS) at Vod = 0, +0.8, -0.8;  short transient at each of the
-  idd_neg_uA,     idd_uA is the greatest                       three input points)
-  idd_uA
+  idd0_uA,        current delivered by the VDD source          *_dev (the bench's IBIAS plus the
+  idd_pos_uA,     (it includes IBIAS) at Vod = 0, +0.8, -0.8;  drain currents of every MOS device
+  idd_neg_uA,     idd_uA is the greatest                       whose source or drain sits on the
+  idd_uA                                                       VDD net, from the same solution;
+                                                               no source's current is read)
   cmrr_db         |Adm / Acd| at 1 Hz from three short AC     cmrr_db_servo (the servo holds Vod = 0
                   runs at Vod = 0 (differential input, input  while the input common mode steps by
                   common mode, VDD); Acd: input CM to Vod     +-20 mV: CMRR = dVicm / dVid)
@@ -47,9 +48,16 @@ output common-mode row, and the rejection block for the CMRR and PSRR rows. Its 
 process draws every sample up to its last in the same order and analyses only its own,
 so a sample does not depend on the split.
 
-ngspice runs in HSPICE compatibility mode here (capshare/ngspice.py's .spiceinit); in that
-mode a DC sweep solves each point like a fresh operating point (gmin stepping every time),
-so the sweeps use few points: a cubic fit for the slope, linear interpolation for vocm.
+Convergence: an operating point solved from nothing needs gmin stepping (some 600 to 1,400
+Newton iterations); one that starts near its solution needs a handful. So the servo points
+at +-0.8 V are reached by continuation (a DC sweep of the servo's target from the Vod = 0
+point), the window sweeps run outwards from the Vod = 0 point, and on the extracted view
+every operating point starts from the schematic's solution at the same condition
+(`.nodeset` of every extracted node from build/<cell>/bench/sch/<condition>/op0.txt, mapped
+by net name; the extracted nets keep the schematic's names through the layout's labels).
+Each run's record says which methods ngspice needed (`convergence`: counts of dynamic gmin,
+true gmin, spice3 gmin and source stepping, and the total Newton iterations); a fallback is
+reported there and in the bench's summary, not hidden.
 
 Each figure is held against its independent figure (CHECK_TOL); a disagreement, a failed
 ngspice run, a missing or unparsed result fails the run (non-zero exit), and results.json
@@ -86,10 +94,10 @@ CHECK_TOL = {
     "vocm_pos_V": ("abs", 5e-3),    # V
     "vocm_neg_V": ("abs", 5e-3),
     "vocm_V": ("abs", 5e-3),
-    "idd0_uA": ("rel", 0.02),
-    "idd_pos_uA": ("rel", 0.02),
-    "idd_neg_uA": ("rel", 0.02),
-    "idd_uA": ("rel", 0.02),
+    "idd0_uA": ("rel", 0.01),       # a missing 10 uA bias branch is 4 %
+    "idd_pos_uA": ("rel", 0.01),
+    "idd_neg_uA": ("rel", 0.01),
+    "idd_uA": ("rel", 0.01),
 }
 INDEPENDENT = {
     "gain_db": "gain_db_dc",
@@ -98,10 +106,10 @@ INDEPENDENT = {
     "vocm_pos_V": "vocm_pos_V_sweep",
     "vocm_neg_V": "vocm_neg_V_sweep",
     "vocm_V": "vocm_V_sweep",
-    "idd0_uA": "idd0_uA_tran",
-    "idd_pos_uA": "idd_pos_uA_tran",
-    "idd_neg_uA": "idd_neg_uA_tran",
-    "idd_uA": "idd_uA_tran",
+    "idd0_uA": "idd0_uA_dev",
+    "idd_pos_uA": "idd_pos_uA_dev",
+    "idd_neg_uA": "idd_neg_uA_dev",
+    "idd_uA": "idd_uA_dev",
 }
 MC_FIGURES = ("vocm_pos_V", "vocm_neg_V", "vocm_V")
 
@@ -124,8 +132,14 @@ REACH_TOL_V = 1e-3      # a servo point counts as reached when |Vod - target| <=
 SERVO_GAIN = 1e4
 SERVO_LIMIT_V = 0.3     # the servo's differential input stays within +-0.3 V
 AC = {"AC_PPD": "50", "AC_FSTART": "1", "AC_FSTOP": "10e9"}
-SWEEP = {"FINE_VOD": "0.1", "FINE_HALFSTEPS": "3", "WIN_FRAC": "0.2", "WIN_HALFSTEPS": "1"}
-TRAN = {"TRAN_STEP": "0.5e-9", "TRAN_STOP": "100e-9", "TRAN_FROM": "20e-9"}
+SWEEP = {"FINE_VOD": "0.1", "FINE_HALFSTEPS": "3", "WIN_FRAC": "0.2", "TGT_STEP": "0.1"}
+# ngspice's words for the ways it found an operating point after direct Newton failed
+CONVERGENCE_NOTES = {
+    "dynamic_gmin": re.compile(r"Starting dynamic gmin stepping"),
+    "true_gmin": re.compile(r"Starting true gmin stepping"),
+    "spice3_gmin": re.compile(r"Starting spice3 gmin stepping"),
+    "source_stepping": re.compile(r"Starting source stepping"),
+}
 TIMEOUT_S = 900.0
 
 
@@ -215,6 +229,173 @@ def prepare_dut(netlist: Path, cell: str, run_dir: Path) -> Path:
     return dut
 
 
+# --------------------------------------------------------------------------- the DUT's devices
+
+MOS_MODEL = re.compile(r"^sky130_fd_pr__([np])fet_\w+$", re.I)
+
+
+def dut_devices(dut: Path, cell: str) -> tuple[list[str], list[dict]]:
+    """Ports of `.subckt cell` and its device lines (X or M) in a DUT netlist: name, the
+    first four nodes, model (the first token without '=' after them is not needed: for a
+    MOS call the model follows the four nodes)."""
+    from .signoff import _logical_lines
+    ports, devs, inside = None, [], False
+    for line in _logical_lines(Path(dut).read_text()):
+        f = line.split()
+        key = f[0].lower()
+        if key == ".subckt":
+            inside = len(f) > 1 and f[1].lower() == cell.lower()
+            if inside:
+                ports = [x for x in f[2:] if "=" not in x]
+            continue
+        if key.startswith(".ends"):
+            inside = False
+            continue
+        if inside and key[0] in "xm" and len(f) >= 6:
+            devs.append({"name": f[0], "nodes": f[1:5], "model": f[5]})
+    if ports is None:
+        raise BenchError(f"{dut} defines no .subckt {cell}")
+    return ports, devs
+
+
+def _base(node: str) -> str:
+    """The net an extracted node belongs to (Magic names them NET, NET.tN, NET.nN)."""
+    return node.split(".")[0].lower()
+
+
+def vdd_devices(ports: list[str], devs: list[dict]) -> list[dict]:
+    """The MOS devices whose drain or source sits on the VDD port's net. VDD is the highest
+    node of the cell, so a device with one of its two channel terminals there draws the
+    magnitude of its drain current from VDD, whichever way the extraction named its drain
+    and source (Magic may swap them, and BSIM reports [id] in the device's own sense);
+    a device with both on VDD (a dummy) draws none and is counted with weight 0. A device
+    of another kind on VDD raises: its share could not be counted."""
+    vdd = [p for p in ports if p.lower() == "vdd"]
+    if len(vdd) != 1:
+        raise BenchError(f"the DUT has {len(vdd)} ports named VDD")
+    out = []
+    for d in devs:
+        on = [_base(n) == "vdd" for n in d["nodes"][:3:2]]     # drain, source
+        if not any(on):
+            continue
+        if not MOS_MODEL.match(d["model"]):
+            raise BenchError(f"device {d['name']} ({d['model']}) on VDD: no method to count its current")
+        out.append({**d, "weight": 0.0 if all(on) else 1.0,
+                    "vector": f"@m.x1.{d['name'].lower()}.m{d['model'].lower()}[id]"})
+    if not out:
+        raise BenchError("no MOS device sits on the VDD net")
+    return out
+
+
+def device_current_blocks(vdevs: list[dict]) -> dict:
+    """Per operating point (zero, pos, neg), control-script lines that print each VDD-net
+    device's drain current there (result names idev_<point>_<i>_A)."""
+    blocks = {}
+    for pt in POINTS:
+        lines = []
+        for i, d in enumerate(vdevs):
+            lines.append(f"let idv = {d['vector']}")
+            lines.append(f'echo "CAPSHARE idev_{pt}_{i}_A = $&idv"')
+        blocks[pt] = "\n".join(lines)
+    return blocks
+
+
+def idd_from_devices(vals: dict, vdevs: list[dict], tag: str, ibias_A: float) -> float:
+    """The current drawn from VDD at one servo point, from the devices' drain currents and
+    the bench's IBIAS (pushed from the VDD node), in A."""
+    total = ibias_A
+    for i, d in enumerate(vdevs):
+        total += d["weight"] * abs(_f(vals, f"idev_{tag}_{i}_A"))
+    return total
+
+
+# --------------------------------------------------------------------------- starting points
+
+def read_op_dump(path: Path) -> dict[str, float]:
+    """Node voltages written by `print all > op0.txt` (lines `name = value`); device
+    quantities (m.*, names with #) are left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no schematic operating point to start from: {path} missing "
+                         "(run the schematic view's benches of the same set first)")
+    op = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        k, eq, v = line.partition("=")
+        if not eq:
+            raise BenchError(f"unparsed line in {path}: {line!r}")
+        k = k.strip().lower()
+        if k.startswith("m.") or "#" in k:
+            continue
+        try:
+            op[k] = float(v)
+        except ValueError as exc:
+            raise BenchError(f"unparsed value in {path}: {line!r}") from exc
+    if not op:
+        raise BenchError(f"{path} holds no node voltage")
+    return op
+
+
+def _instance_ports(deck: str, inst: str) -> list[str]:
+    for line in deck.splitlines():
+        f = line.split()
+        if f and f[0].lower() == inst:
+            return [x.lower() for x in f[1:-1]]
+    raise BenchError(f"the bench deck has no instance {inst}")
+
+
+def nodeset_lines(deck: str, ports: list[str], nodes: set[str], op: dict[str, float]) -> str:
+    """`.nodeset` lines for every node of the DUT instances X1 and X2 (and the outer nets
+    that carry a capacitance: the outputs, IBIAS and the servo's node vs), from the
+    schematic's solution `op`, mapped by net name. A net of the extracted view that the
+    schematic lacks raises: the two views would not be the same circuit."""
+    nodes = sorted(nodes)
+    lines = []
+    for inst in ("x1", "x2"):
+        outer = dict(zip([p.lower() for p in ports], _instance_ports(deck, inst)))
+        for n in nodes:
+            b = _base(n)
+            if n.lower() in outer:
+                continue                      # a port: the outer net, set below
+            key = outer[b] if b in outer else f"{inst}.{b}"
+            if key not in op:
+                raise BenchError(f"net {b} of the extracted view has no voltage in the schematic's solution")
+            lines.append(f".nodeset v({inst}.{n.lower()})={op[key]:.9g}")
+        for p in ("outp", "outn", "ibias"):
+            key = outer[p]
+            lines.append(f".nodeset v({key})={op[key]:.9g}")
+    lines.append(f".nodeset v(vs)={op['vs']:.9g}")
+    return "\n".join(lines)
+
+
+def _parasitic_nodes(dut: Path, cell: str) -> set[str]:
+    """Nodes of R and C elements inside .subckt cell (the extracted view's internal nodes
+    that no device touches)."""
+    from .signoff import _logical_lines
+    out, inside = set(), False
+    for line in _logical_lines(Path(dut).read_text()):
+        f = line.split()
+        key = f[0].lower()
+        if key == ".subckt":
+            inside = len(f) > 1 and f[1].lower() == cell.lower()
+        elif key.startswith(".ends"):
+            inside = False
+        elif inside and key[0] in "rc" and len(f) >= 4:
+            out.update(f[1:3])
+    return out
+
+
+def convergence(out: str) -> dict:
+    """How ngspice reached its operating points: counts of each fallback it started, and the
+    total Newton iterations when the deck printed them (`rusage totiter`)."""
+    rec = {k: len(p.findall(out)) for k, p in CONVERGENCE_NOTES.items()}
+    its = re.findall(r"Total iterations\s*=\s*(\d+)", out)
+    rec["iterations"] = int(its[-1]) if its else None
+    rec["fallback"] = any(rec[k] for k in CONVERGENCE_NOTES)
+    return rec
+
+
 def circuit_subs(cell: str, cond: dict, dut: Path, op: dict, spec: dict, lib_path=None) -> dict:
     lib = ngspice.lib_line(cond["section"]) if lib_path is None else f".lib {lib_path} {cond['section']}"
     return {
@@ -223,7 +404,7 @@ def circuit_subs(cell: str, cond: dict, dut: Path, op: dict, spec: dict, lib_pat
         "IBIAS_A": fmt_num(op["ibias_uA"] * 1e-6), "VICM": fmt_num(op["vicm_V"]),
         "CLOAD": fmt_num(_row(spec, "phase_margin")["load_pF"] * 1e-12),
         "SERVO_GAIN": fmt_num(SERVO_GAIN), "SERVO_LIMIT": fmt_num(SERVO_LIMIT_V),
-        "VODPK": fmt_num(_row(spec, "output_cm")["vod_V"]),
+        "VODPK": fmt_num(_row(spec, "output_cm")["vod_V"]), "NODESETS": "",
     }
 
 
@@ -238,22 +419,63 @@ def rejection_subs(subs: dict) -> dict:
             "VDD_LO": fmt_num(vdd - REJ_VDD_STEP_V)}
 
 
-def _splice_rejection(text: str, prefix: str) -> str:
-    block = (BENCHES / "ota_rejection.spice").read_text().replace("@@P@@", prefix)
-    if "@@REJECTION@@" not in text:
-        raise BenchError("control script has no @@REJECTION@@ placeholder")
-    return text.replace("@@REJECTION@@", block)
+POINTS = ("zero", "pos", "neg")       # the servo's three operating points
+SIDE_SIGN = {"pos": "", "neg": "-"}
 
 
-def corner_deck(subs: dict) -> str:
+def _block(name: str, prefix: str) -> str:
+    return (BENCHES / name).read_text().replace("@@P@@", prefix)
+
+
+def point_blocks(point: str, prefix: str = "", dev_lines: str = "", opdump: bool = False,
+                 vs0: str = "{$op0}.vs0", with_ac: bool = True) -> str:
+    """Control-script text for one operating point of the servo. zero: the Vod = 0 point
+    (ota_point_zero), its AC, loop-gain and fine sweep (ota_point_ac, a condition only) and
+    the rejection block; pos / neg: ota_point_side at +-VODPK. dev_lines: the lines that
+    print the VDD-net devices' drain currents there; opdump: write every node voltage of
+    the point to op_<point>.txt; vs0: the servo's input at Vod = 0 (an expression, or a
+    number from an earlier process) for the side window's width."""
+    dump = f"print all > op_{point}.txt" if opdump else ""
+    if point == "zero":
+        text = _block("ota_point_zero.spice", prefix)
+        if with_ac:
+            text += _block("ota_point_ac.spice", prefix)
+        text += _block("ota_rejection.spice", prefix)
+        return text.replace("@@OPDUMP@@", dump).replace("@@IDEV@@", dev_lines)
+    if point in SIDE_SIGN:
+        return (_block("ota_point_side.spice", prefix).replace("@@OPDUMP@@", dump)
+                .replace("@@IDEV@@", dev_lines).replace("@@SIDE@@", point)
+                .replace("@@SGN@@", SIDE_SIGN[point]).replace("@@VS0@@", vs0))
+    raise BenchError(f"unknown operating point {point!r}")
+
+
+def corner_deck(subs: dict, points=POINTS, dev_blocks: dict | None = None, opdump: bool = False,
+                vs0: str = "{$op0}.vs0") -> str:
+    """The deck of one PVT condition solving the servo's operating points `points` (all
+    three on the schematic; one on the extracted netlist). dev_blocks: per point, the lines
+    that print the VDD-net devices' drain currents (device_current_blocks)."""
+    body = "\n".join(point_blocks(pt, "", (dev_blocks or {}).get(pt, ""), opdump, vs0)
+                      for pt in points)
     text = (BENCHES / "ota_circuit.spice").read_text() + (BENCHES / "ota_corner.spice").read_text()
-    text = _splice_rejection(text, "")
-    return fill(text, {**subs, **AC, **SWEEP, **TRAN, **rejection_subs(subs)})
+    return fill(text.replace("@@POINTS@@", body), {**subs, **AC, **SWEEP, **rejection_subs(subs)})
 
 
-def mc_deck(subs: dict, seed: int, first: int, last: int) -> str:
+def mc_deck(subs: dict, seed: int, first: int, last: int, points=POINTS,
+            vs0: dict | None = None) -> str:
+    """The Monte Carlo deck for samples first..last-1 solving the operating points `points`
+    of each sample. vs0: per sample, the servo's input at Vod = 0 from an earlier process
+    (the side points of the extracted view); else the sample's own Vod = 0 point."""
+    body = []
+    if vs0 is not None and "zero" not in points:
+        # the sample's Vod = 0 input, found by the process that solved it
+        for k in range(first, last):
+            body.append(f"if k = {k}\nlet vs0k = {vs0[k]:.12g}\nend")
+        vsx = "vs0k"
+    else:
+        vsx = "{$op0}.vs0"
+    body += [point_blocks(pt, "mc{$kk}_", "", False, vsx, with_ac=False) for pt in points]
     text = (BENCHES / "ota_circuit.spice").read_text() + (BENCHES / "ota_mc.spice").read_text()
-    text = _splice_rejection(text, "mc{$kk}_")
+    text = text.replace("@@SAMPLE@@", "\n".join(body))
     return fill(text, {**subs, **SWEEP, **rejection_subs(subs), "SEED": str(int(seed)),
                        "FIRST": str(int(first)), "LAST": str(int(last))})
 
@@ -350,6 +572,8 @@ def greatest(*vals):
 
 
 def _f(vals: dict, key: str) -> float:
+    if key not in vals:
+        raise BenchError(f"missing result {key}")
     v = vals[key]
     if not math.isfinite(v):
         raise BenchError(f"{key} is not finite ({v})")
@@ -484,12 +708,14 @@ def analyse_rejection(vals: dict, run_dir: Path, prefix: str = "", psrr_hz: floa
 
 
 def analyse_corner(vals: dict, run_dir: Path, vodpk: float, vocm_ref: float,
-                   psrr_hz: float = 1e3) -> dict:
+                   psrr_hz: float = 1e3, vdevs: list[dict] | None = None,
+                   ibias_A: float | None = None) -> dict:
     """Figures, independent figures and their checks from one condition's run."""
     ngspice.require(vals, ["vid0_V", "vod0_V", "voc0_V", "idd0_A", "vid_pos_V", "vod_pos_V",
                            "vocm_pos_V", "idd_pos_A", "vid_neg_V", "vod_neg_V", "vocm_neg_V",
-                           "idd_neg_A", "gain_db", "ugf_Hz", "pm_deg", "idd0_tran_A",
-                           "idd_pos_tran_A", "idd_neg_tran_A", "bench_done"])
+                           "idd_neg_A", "gain_db", "ugf_Hz", "pm_deg", "bench_done"])
+    if vdevs is None or ibias_A is None:
+        raise BenchError("analyse_corner needs the VDD-net devices and IBIAS for the independent current")
     fig, ind, unreached = {}, {}, {}
     if abs(_f(vals, "vod0_V")) > REACH_TOL_V:
         raise BenchError(f"servo did not reach Vod = 0 (Vod = {vals['vod0_V']:g} V)")
@@ -497,20 +723,20 @@ def analyse_corner(vals: dict, run_dir: Path, vodpk: float, vocm_ref: float,
     fig["ugf_Hz"] = _f(vals, "ugf_Hz")
     fig["pm_deg"] = _f(vals, "pm_deg")
     fig["idd0_uA"] = _f(vals, "idd0_A") * 1e6
-    ind["idd0_uA_tran"] = _f(vals, "idd0_tran_A") * 1e6
+    ind["idd0_uA_dev"] = idd_from_devices(vals, vdevs, "zero", ibias_A) * 1e6
     for side, sign in (("pos", 1.0), ("neg", -1.0)):
         reached = abs(_f(vals, f"vod_{side}_V") - sign * vodpk) <= REACH_TOL_V
         if reached:
             fig[f"vocm_{side}_V"] = _f(vals, f"vocm_{side}_V")
             fig[f"idd_{side}_uA"] = _f(vals, f"idd_{side}_A") * 1e6
-            ind[f"idd_{side}_uA_tran"] = _f(vals, f"idd_{side}_tran_A") * 1e6
+            ind[f"idd_{side}_uA_dev"] = idd_from_devices(vals, vdevs, side, ibias_A) * 1e6
         else:
             why = (f"servo could not reach Vod = {sign * vodpk:+g} V "
                    f"(Vod = {vals[f'vod_{side}_V']:g} V)")
             for k in (f"vocm_{side}_V", f"idd_{side}_uA"):
                 fig[k] = None
                 unreached[k] = why
-            ind[f"idd_{side}_uA_tran"] = None
+            ind[f"idd_{side}_uA_dev"] = None
         sw = read_dat(run_dir / f"sweep_{side}.dat")
         v = interp_at(sw["vod"], sw["voc"], sign * vodpk)
         ind[f"vocm_{side}_V_sweep"] = v
@@ -521,7 +747,7 @@ def analyse_corner(vals: dict, run_dir: Path, vodpk: float, vocm_ref: float,
     fig["idd_uA"] = greatest(fig["idd0_uA"], fig["idd_pos_uA"], fig["idd_neg_uA"])
     if fig["idd_uA"] is None:
         unreached["idd_uA"] = "; ".join(sorted(set(unreached.values())))
-    ind["idd_uA_tran"] = greatest(ind["idd0_uA_tran"], ind["idd_pos_uA_tran"], ind["idd_neg_uA_tran"])
+    ind["idd_uA_dev"] = greatest(ind["idd0_uA_dev"], ind["idd_pos_uA_dev"], ind["idd_neg_uA_dev"])
     fine = read_dat(run_dir / "sweep_fine.dat")
     ind["gain_db_dc"] = 20.0 * math.log10(abs(slope_at_zero(fine["vid"], fine["vod"])))
     loop = read_dat(run_dir / "loop.dat")
@@ -591,21 +817,94 @@ def invocation_stamp() -> str:
     return _dt.datetime.now(_dt.timezone.utc).strftime("%Y%m%dT%H%M%SZ")
 
 
+def start_dir(cell: str) -> Path:
+    """Where the extracted view's benches find the schematic's solutions
+    (op_zero.txt, op_pos.txt, op_neg.txt per condition)."""
+    return paths.cell_build(cell) / "bench" / "sch"
+
+
+def start_nodesets(deck_subs: dict, cell: str, dut: Path, op_file: Path) -> str:
+    """The `.nodeset` block of an extracted-view deck: every node of the DUT from the
+    schematic's solution at the same condition and operating point (op_file)."""
+    ports, devs = dut_devices(dut, cell)
+    nodes = {n for d in devs for n in d["nodes"]} | _parasitic_nodes(dut, cell)
+    deck = fill((BENCHES / "ota_circuit.spice").read_text(), {**deck_subs, "NODESETS": ""})
+    return nodeset_lines(deck, ports, nodes, read_op_dump(op_file))
+
+
+def _merge_runs(parts: list[tuple[dict, dict, str]]) -> tuple[dict, dict, dict]:
+    """Values, usage and convergence of the processes of one condition or chunk, merged; a
+    result printed by two processes is an error."""
+    vals, cpu, rss = {}, 0.0, 0.0
+    conv = {k: 0 for k in CONVERGENCE_NOTES}
+    conv["iterations"] = 0
+    for v, usage, out in parts:
+        dup = {k for k in set(v) & set(vals) if not k.endswith("_done") and k != "mc_runs"}
+        if dup:
+            raise BenchError(f"results printed by two processes: {sorted(dup)[:5]}")
+        vals.update(v)
+        cpu += usage["cpu_s"]
+        rss = max(rss, usage["maxrss_MB"])
+        c = convergence(out)
+        for k in CONVERGENCE_NOTES:
+            conv[k] += c[k]
+        conv["iterations"] = None if (c["iterations"] is None or conv["iterations"] is None) \
+            else conv["iterations"] + c["iterations"]
+    conv["fallback"] = any(conv[k] for k in CONVERGENCE_NOTES)
+    conv["processes"] = len(parts)
+    return vals, {"cpu_s": round(cpu, 3), "maxrss_MB": rss}, conv
+
+
 def run_condition(cell: str, view: str, cond: dict, netlist: Path, op: dict, spec: dict,
-                  out_root: Path, run_id: str, lib_path=None) -> dict:
+                  out_root: Path, run_id: str, lib_path=None, start_from: Path | None = None,
+                  parallel: bool = False) -> dict:
+    """One PVT condition. The schematic view solves the servo's three operating points in
+    one ngspice process and writes each point's solution (op_<point>.txt). The extracted
+    view runs one process per point, each starting from the schematic's solution at the same
+    condition and point, found in start_from/<condition>/ (default start_dir(cell)); one
+    after the other, or side by side with parallel=True."""
     run_dir = out_root / cond["name"]
     rec = {"name": cond["name"], "corner": cond["corner"], "section": cond["section"],
            "temp_C": cond["temp_C"], "vdd_V": cond["vdd_V"], "run_id": run_id,
-           "run_dir": str(run_dir)}
+           "run_dir": paths.rel(run_dir)}
     try:
-        for old in run_dir.glob("*.dat"):
+        for old in list(run_dir.glob("*.dat")) + list(run_dir.glob("op_*.txt")):
             old.unlink()
         dut = prepare_dut(netlist, cell, run_dir)
         subs = circuit_subs(cell, cond, dut, op, spec, lib_path)
-        out = ngspice.run(corner_deck(subs), run_dir, "bench", timeout=TIMEOUT_S)
-        vals = ngspice.read_values(out)
+        ports, devs = dut_devices(dut, cell)
+        vdevs = vdd_devices(ports, devs)
+        blocks = device_current_blocks(vdevs)
+        parts = []
+        if view == "sch":
+            usage = {}
+            out = ngspice.run(corner_deck(subs, POINTS, blocks, opdump=True), run_dir, "bench",
+                              timeout=TIMEOUT_S, usage=usage)
+            parts.append((ngspice.read_values(out), usage, out))
+        else:
+            src = Path(start_from or start_dir(cell)) / cond["name"]
+            rec["started_from"] = paths.rel(src)
+            # the side windows' width takes the schematic's servo input at Vod = 0 (any
+            # width brackets the servo's point, which is the window's centre)
+            vs0 = f"{read_op_dump(src / 'op_zero.txt')['vs']:.12g}"
+
+            def one(pt):
+                s = dict(subs, NODESETS=start_nodesets(subs, cell, dut, src / f"op_{pt}.txt"))
+                usage = {}
+                out = ngspice.run(corner_deck(s, (pt,), blocks, vs0=vs0), run_dir,
+                                  f"bench_{pt}", timeout=TIMEOUT_S, usage=usage)
+                return ngspice.read_values(out), usage, out
+
+            if parallel:
+                with cf.ThreadPoolExecutor(max_workers=len(POINTS)) as pool:
+                    parts = list(pool.map(one, POINTS))
+            else:
+                parts = [one(pt) for pt in POINTS]
+        vals, usage, rec["convergence"] = _merge_runs(parts)
+        rec["cpu_s"], rec["maxrss_MB"] = usage["cpu_s"], usage["maxrss_MB"]
         vodpk = _row(spec, "output_cm")["vod_V"]
-        rec.update(analyse_corner(vals, run_dir, vodpk, op["vocm_V"], psrr_freq_hz(spec)))
+        rec.update(analyse_corner(vals, run_dir, vodpk, op["vocm_V"], psrr_freq_hz(spec),
+                                  vdevs, op["ibias_uA"] * 1e-6))
         rec["ok"] = all(c["ok"] for c in rec["checks"])
         if not rec["ok"]:
             bad = [c["figure"] for c in rec["checks"] if not c["ok"]]
@@ -615,33 +914,64 @@ def run_condition(cell: str, view: str, cond: dict, netlist: Path, op: dict, spe
     return rec
 
 
+def mc_start_condition(mc: dict) -> str:
+    """The PVT condition whose schematic solutions start the extracted view's Monte Carlo:
+    the Monte Carlo's own corner (its mismatch section without _mm), temperature and supply."""
+    corner = mc["section"][:-3] if mc["section"].endswith("_mm") else mc["section"]
+    return cond_name(corner, mc["temp_C"], mc["vdd_V"])
+
+
 def run_mc_chunk(cell: str, mc: dict, first: int, last: int, netlist: Path, op: dict,
-                 spec: dict, out_root: Path, lib_path=None) -> dict:
-    """Samples first..last-1 of the Monte Carlo in one ngspice process and run folder."""
+                 spec: dict, out_root: Path, lib_path=None, view: str = "sch",
+                 start_from: Path | None = None) -> dict:
+    """Samples first..last-1 of the Monte Carlo in one run folder: one ngspice process on
+    the schematic; on the extracted netlist one per operating point, each starting from the
+    schematic's solution at that point (nominal devices: the Monte Carlo's own condition)."""
     run_dir = out_root / f"{mc['name']}_{first:02d}_{last - 1:02d}"
     cond = {"name": mc["name"], "corner": mc["section"], "section": mc["section"],
             "temp_C": mc["temp_C"], "vdd_V": mc["vdd_V"]}
+    rec = {"ok": False, "run_dir": paths.rel(run_dir)}
     try:
         for old in run_dir.glob("*.dat"):
             old.unlink()
         dut = prepare_dut(netlist, cell, run_dir)
         subs = circuit_subs(cell, cond, dut, op, spec, lib_path)
-        out = ngspice.run(mc_deck(subs, mc["seed"], first, last), run_dir, "mc",
-                          timeout=TIMEOUT_S * (last - first + 1))
-        vals = ngspice.read_values(out)
+        timeout = TIMEOUT_S * (last - first + 1)
+        parts = []
+        if view == "sch":
+            usage = {}
+            out = ngspice.run(mc_deck(subs, mc["seed"], first, last), run_dir, "mc",
+                              timeout=timeout, usage=usage)
+            parts.append((ngspice.read_values(out), usage, out))
+        else:
+            src = Path(start_from or start_dir(cell)) / mc_start_condition(mc)
+            rec["started_from"] = paths.rel(src)
+            vs0 = None
+            for pt in POINTS:
+                s = dict(subs, NODESETS=start_nodesets(subs, cell, dut, src / f"op_{pt}.txt"))
+                usage = {}
+                out = ngspice.run(mc_deck(s, mc["seed"], first, last, (pt,), vs0), run_dir,
+                                  f"mc_{pt}", timeout=timeout, usage=usage)
+                v = ngspice.read_values(out)
+                if pt == "zero":
+                    vs0 = {k: _f(v, f"mc{k}_vid0_V") for k in range(first, last)}
+                parts.append((v, usage, out))
+        vals, usage, rec["convergence"] = _merge_runs(parts)
+        rec.update(cpu_s=usage["cpu_s"], maxrss_MB=usage["maxrss_MB"])
         vodpk = _row(spec, "output_cm")["vod_V"]
-        return {"ok": True, "run_dir": str(run_dir),
-                "samples": analyse_mc(vals, run_dir, first, last, vodpk, op["vocm_V"],
-                                      psrr_freq_hz(spec))}
+        rec.update(ok=True, samples=analyse_mc(vals, run_dir, first, last, vodpk, op["vocm_V"],
+                                               psrr_freq_hz(spec)))
     except (ngspice.NgspiceError, BenchError, OSError, ValueError, KeyError) as exc:
-        return {"ok": False, "run_dir": str(run_dir),
-                "error": f"samples {first}..{last - 1}: {type(exc).__name__}: {exc}"}
+        rec["error"] = f"samples {first}..{last - 1}: {type(exc).__name__}: {exc}"
+    return rec
 
 
 def merge_mc(mc: dict, chunks: list[dict], run_id: str, vocm_ref: float) -> dict:
     rec = {"name": mc["name"], "section": mc["section"], "temp_C": mc["temp_C"],
            "vdd_V": mc["vdd_V"], "runs": int(mc["runs"]), "seed": int(mc["seed"]),
            "run_id": run_id, "run_dirs": [c["run_dir"] for c in chunks],
+           "cpu_s": round(sum(c.get("cpu_s") or 0.0 for c in chunks), 3),
+           "convergence": [dict(c.get("convergence") or {}, run_dir=c["run_dir"]) for c in chunks],
            "figures_covered": list(MC_FIGURES) + list(REJ_FIGURES)}
     errors = [c["error"] for c in chunks if not c["ok"]]
     if errors:
@@ -676,7 +1006,8 @@ def sha256(path: Path) -> str:
 
 
 def run_bench(cell: str, view: str, set_name: str, netlist: Path, jobs: int = 1,
-              out_root: Path | None = None, lib_path=None, with_mc: bool = True) -> dict:
+              out_root: Path | None = None, lib_path=None, with_mc: bool = True,
+              start_from: Path | None = None, progress=print) -> dict:
     if view not in VIEWS:
         raise BenchError(f"unknown view {view!r} (sch or pex)")
     netlist = Path(netlist).resolve()
@@ -689,11 +1020,29 @@ def run_bench(cell: str, view: str, set_name: str, netlist: Path, jobs: int = 1,
     out_root = Path(out_root) if out_root else paths.cell_build(cell) / "bench" / view
     out_root.mkdir(parents=True, exist_ok=True)
     stamp = invocation_stamp()
+    chunks = mc_chunks(mc["runs"], jobs) if with_mc else []
+    total = len(conds) + len(chunks)
+    done = 0
+
+    def _tick(what: str, r: dict) -> None:
+        nonlocal done
+        done += 1
+        if progress:
+            conv = r.get("convergence")
+            fb = ""
+            if isinstance(conv, dict) and conv.get("fallback"):
+                fb = " (fallback: " + ", ".join(f"{k} x{conv[k]}" for k in CONVERGENCE_NOTES if conv.get(k)) + ")"
+            progress(f"bench {cell} {view} [{done}/{total}] {what}: "
+                     + ("ok" if r.get("ok") else "FAILED") + f", {r.get('cpu_s', '?')} s CPU{fb}", flush=True)
+
     with cf.ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
-        futs = [pool.submit(run_condition, cell, view, c, netlist, op, spec, out_root,
-                            run_id_for(set_name, view, c["name"], stamp), lib_path) for c in conds]
-        fut_mc = ([pool.submit(run_mc_chunk, cell, mc, a, b, netlist, op, spec, out_root, lib_path)
-                   for a, b in mc_chunks(mc["runs"], jobs)] if with_mc else [])
+        futs = {pool.submit(run_condition, cell, view, c, netlist, op, spec, out_root,
+                            run_id_for(set_name, view, c["name"], stamp), lib_path, start_from): c["name"]
+                for c in conds}
+        fut_mc = {pool.submit(run_mc_chunk, cell, mc, a, b, netlist, op, spec, out_root, lib_path,
+                              view, start_from): f"{mc['name']} samples {a}..{b - 1}" for a, b in chunks}
+        for f in cf.as_completed(list(futs) + list(fut_mc)):
+            _tick(futs.get(f) or fut_mc.get(f), f.result())
         cond_recs = [f.result() for f in futs]
         mc_rec = (merge_mc(mc, [f.result() for f in fut_mc],
                            run_id_for(set_name, view, mc["name"], stamp), op["vocm_V"])
@@ -701,7 +1050,7 @@ def run_bench(cell: str, view: str, set_name: str, netlist: Path, jobs: int = 1,
     ok = all(r["ok"] for r in cond_recs) and (mc_rec is None or mc_rec["ok"])
     return {
         "cell": cell, "view": view, "set": set_name, "stamp": stamp,
-        "netlist": {"path": str(netlist), "sha256": sha256(netlist)},
+        "netlist": {"path": paths.rel(netlist), "sha256": sha256(netlist)},
         "operating": op, "check_tolerances": {k: list(v) for k, v in CHECK_TOL.items()},
         "conditions": cond_recs, "monte_carlo": mc_rec, "ok": ok,
     }

@@ -1,11 +1,17 @@
-"""Planted faults: each a patch in tests/faults/<id>.patch that is applied to a copy of the
-project, never a switch in the product. A fault counts as caught only where a gate that
-the unpatched copy passes fails on the patched copy; both are run here, on copies, with
-the copies' own code.
+"""Planted faults: each a patch applied to a copy of the project, never a switch in the
+product. A fault counts as caught only where a gate that the unpatched copy passes fails on
+the patched copy; both are run here, on copies, with the copies' own code.
 
-`python -m capshare faults --all` runs every built fault of the specification's table;
-`--fault ID` runs one. Results go to build/faults/<id>.json and the run's summary to
-build/faults/summary.json. Exit non-zero when a fault is not caught or a gate can't run.
+Every built cell of the specification's table gets every built fault of the table. A patch
+that touches one cell's files is tests/faults/<cell>/<id>[.<side>].patch; one that does not
+(the judge's code, a layout generator every cell shares) is tests/faults/<id>[.<side>].patch
+and is used for every cell that has no patch of its own (see patch_for). A cell without a
+patch for a fault fails that fault.
+
+`python -m capshare faults --cell C --all` runs every built fault on cell C; `--fault ID`
+runs one. Results go to build/faults/<cell>/<id>.json, the run's summary to
+build/faults/<cell>/summary.json, the copies to build/faults/<cell>/. Exit non-zero when a
+fault is not caught or a gate can't run.
 """
 from __future__ import annotations
 
@@ -36,11 +42,18 @@ def tracked_files(root: Path = paths.ROOT) -> list[str]:
     return [f for f in out.stdout.split("\0") if f and (root / f).is_file()]
 
 
-def make_copy(dest: Path, root: Path = paths.ROOT) -> Path:
+def make_copy(dest: Path, root: Path = paths.ROOT, exclude: list[Path] | None = None) -> Path:
+    """Copy the project's files (tracked, and untracked but not ignored) to dest, leaving out
+    the build folder ($CAPSHARE_BUILD may name one that git does not ignore), dest itself
+    and any folder in `exclude`."""
     dest = Path(dest).resolve()
     if dest.exists():
         shutil.rmtree(dest)
+    skip = [Path(x).resolve() for x in ([paths.BUILD] if exclude is None else exclude)] + [dest]
     for f in tracked_files(root):
+        src = (Path(root) / f).resolve()
+        if any(src == x or x in src.parents for x in skip):
+            continue
         d = dest / f
         d.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(root / f, d)
@@ -71,30 +84,29 @@ def _run(copy_dir: Path, args: list[str], timeout: float = 1200) -> subprocess.C
 
 
 PY = sys.executable
-CELL = "ota_cmfb_gatepair"
 
 
-def _gate_cmds(gate: str) -> list[list[str]]:
-    """Commands that prepare and run one gate in a copy; each must exit 0 for the gate to
-    have run (the gate's verdict is then read from what it wrote, see _verdict)."""
+def _gate_cmds(gate: str, cell: str) -> list[list[str]]:
+    """Commands that prepare and run one gate on one cell in a copy; each must exit 0 for
+    the gate to have run (the gate's verdict is then read from what it wrote, see _verdict)."""
     m = [PY, "-m", "capshare"]
     if gate in ("gain", "output_cm"):
-        return [m + ["schematic", "--cell", CELL, "--netlist-only"],
-                m + ["bench", "--cell", CELL, "--view", "sch", "--set", "nominal",
-                     "--netlist", f"build/{CELL}/{CELL}.spice", "--jobs", "1"]]
+        return [m + ["schematic", "--cell", cell, "--netlist-only"],
+                m + ["bench", "--cell", cell, "--view", "sch", "--set", "nominal",
+                     "--netlist", f"build/{cell}/{cell}.spice", "--jobs", "1"]]
     if gate in ("lvs", "layout_check"):
-        return [m + ["schematic", "--cell", CELL, "--netlist-only"], m + ["layout", "--cell", CELL],
-                m + ["signoff", "--cell", CELL, "--steps", gate]]
+        return [m + ["schematic", "--cell", cell, "--netlist-only"], m + ["layout", "--cell", cell],
+                m + ["signoff", "--cell", cell, "--steps", gate]]
     if gate in ("drc_magic", "drc_klayout"):
-        return [m + ["layout", "--cell", CELL], m + ["signoff", "--cell", CELL, "--steps", gate]]
+        return [m + ["layout", "--cell", cell], m + ["signoff", "--cell", cell, "--steps", gate]]
     if gate == "judge_tests":
         return [[PY, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_judge.py"]]
     raise FaultError(f"no gate named {gate}")
 
 
-def _verdict(copy_dir: Path, gate: str, last: subprocess.CompletedProcess) -> tuple[bool | None, str]:
+def _verdict(copy_dir: Path, gate: str, last: subprocess.CompletedProcess, cell: str) -> tuple[bool | None, str]:
     """The gate's own verdict: True (passes), False (fails), None (could not be decided)."""
-    b = copy_dir / "build" / CELL
+    b = copy_dir / "build" / cell
     if gate in ("lvs", "layout_check", "drc_magic", "drc_klayout"):
         f = b / "signoff.json"
         if not f.is_file():
@@ -109,7 +121,7 @@ def _verdict(copy_dir: Path, gate: str, last: subprocess.CompletedProcess) -> tu
         return step["pass"], json.dumps({k: step[k] for k in keys if k in step})[:600]
     if gate in ("gain", "output_cm"):
         r = _run(copy_dir, [PY, "-c", "import json,sys; from capshare import judge; "
-                            f"print(json.dumps(judge.row_verdict({CELL!r}, 'sch', {gate!r})))"])
+                            f"print(json.dumps(judge.row_verdict({cell!r}, 'sch', {gate!r})))"])
         if r.returncode != 0:
             return None, f"judge could not decide: {(r.stdout + r.stderr)[-400:]}"
         v = json.loads(r.stdout.strip().splitlines()[-1])
@@ -142,31 +154,57 @@ class Copy:
         return self.done[key]
 
 
-def run_gate(copy: Copy, gate: str) -> dict:
-    """Run one gate in a copy: {'pass': True|False|None, ...}; None means it could not run."""
+def run_gate(copy: Copy, gate: str, cell: str) -> dict:
+    """Run one gate on one cell in a copy: {'pass': True|False|None, ...}; None means it
+    could not run."""
     t0 = time.time()
-    cmds = _gate_cmds(gate)
+    cmds = _gate_cmds(gate, cell)
     last = None
     for i, cmd in enumerate(cmds):
         last = copy.run(cmd)
         if last.returncode != 0 and i < len(cmds) - 1:
             return {"gate": gate, "pass": None, "detail": f"could not run: {' '.join(cmd[1:])}",
                     "tail": (last.stdout + last.stderr)[-1500:], "seconds": round(time.time() - t0, 1)}
-    verdict, detail = _verdict(copy.path, gate, last)
+    verdict, detail = _verdict(copy.path, gate, last, cell)
     return {"gate": gate, "pass": verdict, "detail": detail, "seconds": round(time.time() - t0, 1)}
 
 
 # Where each gate looks: a fault that must be planted differently for different gates (a
 # short drawn in the layout for LVS, in the schematic for the benches) has one patch per
-# side, tests/faults/<id>.<side>.patch; otherwise one patch, tests/faults/<id>.patch.
+# side, <id>.<side>.patch; otherwise one patch, <id>.patch.
 GATE_SIDE = {"gain": "schematic", "output_cm": "schematic",
              "lvs": "layout", "layout_check": "layout", "drc_magic": "layout", "drc_klayout": "layout",
              "judge_tests": "code"}
 
 
-def patch_for(fid: str, gate: str) -> Path:
-    side = FAULT_DIR / f"{fid}.{GATE_SIDE[gate]}.patch"
-    return side if side.is_file() else FAULT_DIR / f"{fid}.patch"
+def patch_candidates(fid: str, gate: str, cell: str, fault_dir: Path | None = None) -> list[Path]:
+    """Where the patch of fault `fid` for `gate` on `cell` is looked for, in order: the
+    cell's folder (side-specific, then plain), then the shared folder (side-specific, then
+    plain)."""
+    if gate not in GATE_SIDE:
+        raise FaultError(f"no gate named {gate}")
+    d = Path(fault_dir or FAULT_DIR)
+    side = GATE_SIDE[gate]
+    return [d / cell / f"{fid}.{side}.patch", d / cell / f"{fid}.patch",
+            d / f"{fid}.{side}.patch", d / f"{fid}.patch"]
+
+
+def patch_for(fid: str, gate: str, cell: str, fault_dir: Path | None = None) -> Path:
+    """The first patch of patch_candidates that exists; none is a FaultError."""
+    cands = patch_candidates(fid, gate, cell, fault_dir)
+    for p in cands:
+        if p.is_file():
+            return p
+    raise FaultError(f"no patch of fault {fid} for gate {gate} on cell {cell}: none of "
+                     + ", ".join(_rel(p) for p in cands))
+
+
+def _rel(p: Path) -> str:
+    """A path relative to the project's root when it lies under it."""
+    try:
+        return str(Path(p).resolve().relative_to(paths.ROOT))
+    except ValueError:
+        return str(p)
 
 
 def _brief(detail: str) -> str:
@@ -179,65 +217,83 @@ def _brief(detail: str) -> str:
         return detail[:300]
 
 
-def run_fault(fid: str, work: Path, baseline: dict) -> dict:
-    """Plant one fault and run its gates. `baseline` caches the unpatched copy and its
-    gates' verdicts across faults (the same dict should be passed for every fault).
+def run_fault(fid: str, work: Path, baseline: dict, cell: str, fault_dir: Path | None = None) -> dict:
+    """Plant one fault on one cell and run its gates in copies under `work`. `baseline`
+    caches the unpatched copy and its gates' verdicts across faults (the same dict should be
+    passed for every fault of one cell, a new one for another cell).
 
     A gate that does not pass on the unpatched copy cannot judge the fault (a row that is
     unmet anyway); it is recorded as not judgeable. The fault is caught when every gate that
-    can judge it fails on the patched copy, and at least one can."""
+    can judge it fails on the patched copy, and at least one can. A gate without a patch
+    for the cell is a FaultError, raised before any copy is made."""
     spec = specmod.load()
+    if fid not in spec["faults"]:
+        raise FaultError(f"no fault named {fid} in the specification's table")
     f = spec["faults"][fid]
+    patches = {gate: patch_for(fid, gate, cell, fault_dir) for gate in f["gate"]}
+    if baseline.setdefault("_cell", cell) != cell:
+        raise FaultError(f"baseline of cell {baseline['_cell']} passed for cell {cell}")
     if "_copy" not in baseline:
         baseline["_copy"] = Copy(work / "_baseline")
-    result = {"fault": fid, "what": f["what"], "gates": {}, "not_judgeable": {}}
+    result = {"fault": fid, "cell": cell, "what": f["what"], "gates": {}, "not_judgeable": {}}
     copies: dict[Path, Copy] = {}
     for gate in f["gate"]:
         base = baseline.get(gate)
         if base is None:
-            base = baseline[gate] = run_gate(baseline["_copy"], gate)
+            base = baseline[gate] = run_gate(baseline["_copy"], gate, cell)
         if base["pass"] is None:
             raise FaultError(f"gate {gate} could not run on the unpatched copy: {base['detail']}")
         if base["pass"] is False:
             result["not_judgeable"][gate] = "fails on the unpatched copy too: " + _brief(base["detail"])
             continue
-        patch = patch_for(fid, gate)
+        patch = patches[gate]
         if patch not in copies:
             copies[patch] = Copy(work / patch.name.removesuffix(".patch"), patch)
-        result["gates"][gate] = dict(run_gate(copies[patch], gate), patch=patch.name,
+        result["gates"][gate] = dict(run_gate(copies[patch], gate, cell), patch=_rel(patch),
                                      baseline=base["detail"])
     undecided = [g for g, v in result["gates"].items() if v["pass"] is None]
     if undecided:
-        raise FaultError(f"fault {fid}: gate(s) {undecided} could not run on the patched copy: "
+        raise FaultError(f"fault {fid} on {cell}: gate(s) {undecided} could not run on the patched copy: "
                          + "; ".join(result["gates"][g]["detail"] for g in undecided))
     result["caught"] = bool(result["gates"]) and all(v["pass"] is False for v in result["gates"].values())
     return result
 
 
+def result_path(cell: str, fid: str, build: Path | None = None) -> Path:
+    return Path(build or paths.BUILD) / "faults" / cell / f"{fid}.json"
+
+
 def cli(argv) -> int:
     ap = argparse.ArgumentParser(prog="capshare faults")
-    ap.add_argument("--all", action="store_true")
+    ap.add_argument("--cell", required=True, help="a built cell of the specification's table")
+    ap.add_argument("--all", action="store_true", help="every built fault of the table")
     ap.add_argument("--fault", action="append", default=[])
     a = ap.parse_args(argv)
     spec = specmod.load()
+    built_cells = [c for c, d in spec["cells"].items() if d.get("built")]
+    if a.cell not in built_cells:
+        print(f"faults: {a.cell} is not a built cell of the specification's table "
+              f"(built: {' '.join(built_cells) or 'none'})", file=sys.stderr)
+        return 2
     ids = [k for k, v in spec["faults"].items() if v.get("built")] if a.all else a.fault
     if not ids:
         print("faults: nothing to run", file=sys.stderr)
         return 2
-    work = paths.BUILD / "faults"
+    work = paths.BUILD / "faults" / a.cell
     work.mkdir(parents=True, exist_ok=True)
     baseline: dict = {}
     summary, rc = {}, 0
     for fid in ids:
         try:
-            res = run_fault(fid, work, baseline)
+            res = run_fault(fid, work, baseline, a.cell)
         except FaultError as exc:
-            res = {"fault": fid, "caught": False, "error": str(exc)}
-        (work / f"{fid}.json").write_text(json.dumps(res, indent=1))
+            res = {"fault": fid, "cell": a.cell, "caught": False, "error": str(exc)}
+        result_path(a.cell, fid).write_text(json.dumps(res, indent=1))
         summary[fid] = res.get("caught")
-        print(f"fault {fid}: {'caught' if res.get('caught') else 'NOT CAUGHT'}"
+        print(f"fault {fid} on {a.cell}: {'caught' if res.get('caught') else 'NOT CAUGHT'}"
               + (f" ({res['error'][:300]})" if "error" in res else ""))
         rc |= 0 if res.get("caught") else 1
-    base = {k: v for k, v in baseline.items() if k != "_copy"}
-    (work / "summary.json").write_text(json.dumps({"faults": summary, "baseline": base}, indent=1))
+    base = {k: v for k, v in baseline.items() if k not in ("_copy", "_cell")}
+    (work / "summary.json").write_text(json.dumps({"cell": a.cell, "faults": summary, "baseline": base},
+                                                  indent=1))
     return rc

@@ -304,7 +304,50 @@ def judge_row_view(row: dict, res, view: str, spec: dict) -> dict:
     return rv
 
 
-def judge_cell(cell: str, results_by_view: dict, spec: dict, area: dict | None = None) -> dict:
+def runtime_summary(res: dict) -> dict:
+    """How a view's benches ran: CPU seconds per PVT condition (mean and greatest), the
+    Monte Carlo's CPU seconds, and every condition or sample chunk whose operating points
+    needed a fallback (gmin or source stepping), with the counts."""
+    conds = res.get("conditions") or []
+    cpu = [c.get("cpu_s") for c in conds]
+    known = [x for x in cpu if isinstance(x, (int, float))]
+    fallbacks = []
+    for c in conds:
+        conv = c.get("convergence") or {}
+        if conv.get("fallback"):
+            fallbacks.append({"where": c["name"], **{k: v for k, v in conv.items() if k != "fallback"}})
+    mc = res.get("monte_carlo") or {}
+    for conv in mc.get("convergence") or []:
+        if conv.get("fallback"):
+            fallbacks.append({"where": conv.get("run_dir"), **{k: v for k, v in conv.items()
+                                                               if k not in ("fallback", "run_dir")}})
+    return {"conditions": len(conds), "cpu_s_known": len(known),
+            "cpu_s_per_condition": (sum(known) / len(known)) if known else None,
+            "cpu_s_greatest": max(known) if known else None,
+            "mc_cpu_s": mc.get("cpu_s"), "mc_samples": mc.get("runs"),
+            "fallbacks": fallbacks}
+
+
+def load_pexcheck(path: Path) -> dict:
+    """build/<cell>/pexcheck.json (capshare/pexcheck.py); a missing or garbled file raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise JudgeInputError(f"{paths.rel(path)} missing: the reduced extracted netlist was not "
+                              "checked against the full one (make pexcheck)")
+    try:
+        d = json.loads(path.read_text())
+    except ValueError as exc:
+        raise JudgeInputError(f"{paths.rel(path)} garbled: {exc}") from exc
+    if not isinstance(d.get("pass"), bool):
+        raise JudgeInputError(f"{paths.rel(path)} holds no verdict")
+    if d["pass"] and not (isinstance(d.get("figures"), list) and d["figures"]
+                          and all(isinstance(x, dict) and x.get("ok") is True for x in d["figures"])):
+        raise JudgeInputError(f"{paths.rel(path)} says pass but its figures do not")
+    return d
+
+
+def judge_cell(cell: str, results_by_view: dict, spec: dict, area: dict | None = None,
+               extraction: dict | None = None) -> dict:
     """The judged report of one cell. results_by_view maps 'sch'/'pex' to a parsed results
     set or None (not run). Garbled results raise JudgeInputError (for a binding row; a
     stretch row's garbled figure makes that row 'not run'). area: the layout reading of
@@ -317,7 +360,7 @@ def judge_cell(cell: str, results_by_view: dict, spec: dict, area: dict | None =
             views[v] = {"status": "run", "set": res["set"], "stamp": res.get("stamp"),
                         "netlist": res["netlist"],
                         "mc_run_id": (res.get("monte_carlo") or {}).get("run_id"),
-                        "note": res.get("monte_carlo_rerun")}
+                        "runtime": runtime_summary(res)}
         else:
             views[v] = {"status": "not run"}
     rows, others = [], []
@@ -351,7 +394,8 @@ def judge_cell(cell: str, results_by_view: dict, spec: dict, area: dict | None =
         status = "met" if per_view and all(x["status"] == "met" for x in per_view.values()) else "unmet"
         checks.append({"id": cid, "title": c["title"], "unit": c["unit"], "limit": check_limit(cid, spec),
                        "status": status, "views": per_view})
-    return {"cell": cell, "views": views, "rows": rows, "checks": checks, "other_cells_rows": others}
+    return {"cell": cell, "views": views, "rows": rows, "checks": checks, "other_cells_rows": others,
+            "extraction": extraction}
 
 
 # --------------------------------------------------------------------------- area
@@ -610,7 +654,13 @@ def cli(argv) -> int:
                 if isinstance(r, dict) and r.get("set") not in ("ci", "study"):
                     raise JudgeInputError(f"{v}: results of set {r.get('set')!r}; a datasheet is "
                                           "judged on the ci or the study set only")
-            rep = judge_cell(cell, res, spec, read_area(cell))
+            extraction = None
+            if "pex" in required:
+                try:
+                    extraction = load_pexcheck(paths.cell_build(cell) / "pexcheck.json")
+                except JudgeInputError as exc:
+                    extraction = {"pass": False, "error": str(exc)}
+            rep = judge_cell(cell, res, spec, read_area(cell), extraction)
         except JudgeInputError as exc:
             print(f"judge {cell}: FAILED, results cannot be judged: {exc}")
             rc = 1
@@ -619,6 +669,11 @@ def cli(argv) -> int:
             if res[v] is None:
                 print(f"judge {cell}: FAILED, view {v} has no results ({results_path(cell, v)})")
                 rc = 1
+        ext = rep.get("extraction")
+        if ext is not None and not ext.get("pass"):
+            rc = 1
+            print(f"judge {cell}: FAILED, the reduced extracted netlist against the full one: "
+                  + (ext.get("error") or ", ".join(x["figure"] for x in ext.get("figures", []) if not x["ok"])))
         rep["ledger_missed"] = ledger_misses(rep, ledger)
         a.reports.mkdir(parents=True, exist_ok=True)
         (a.reports / f"{cell}.json").write_text(json.dumps(rep, indent=1))

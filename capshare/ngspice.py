@@ -11,6 +11,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 from . import paths
@@ -30,6 +31,9 @@ _ERROR_PATTERNS = [
     re.compile(r"doAnalyses: TRAN: Timestep too small", re.I),
     re.compile(r"singular matrix", re.I),
     re.compile(r"measure .* failed", re.I),
+    # a .nodeset that KLU could not place: the starting point was not applied
+    re.compile(r"needed element doesn't exist in the matrix", re.I),
+    re.compile(r"warning from checkvalid", re.I),
 ]
 
 
@@ -50,10 +54,12 @@ def lib_line(section: str) -> str:
 
 
 def run(deck: str, run_dir: Path, name: str = "deck", timeout: float = 600.0,
-        allow: tuple[str, ...] = ()) -> str:
+        allow: tuple[str, ...] = (), usage: dict | None = None) -> str:
     """Write `deck` to run_dir/name.spice, run `ngspice -b`, return stdout+stderr.
 
     `allow` lists regexes of error-looking lines the caller expects and handles itself.
+    `usage`, when given, receives the process's own CPU seconds (user + system) and peak
+    resident memory (MB), read from the kernel when the process is reaped (os.wait4).
     """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -63,12 +69,36 @@ def run(deck: str, run_dir: Path, name: str = "deck", timeout: float = 600.0,
     env = dict(os.environ)
     env["OMP_NUM_THREADS"] = "1"
     try:
-        proc = subprocess.run([ngspice_bin(), "-b", deck_path.name], cwd=run_dir,
-                              capture_output=True, text=True, timeout=timeout, env=env)
-    except subprocess.TimeoutExpired as exc:
-        raise NgspiceError(f"ngspice timed out after {timeout} s on {deck_path}") from exc
-    out = proc.stdout + "\n" + proc.stderr
+        proc = subprocess.Popen([ngspice_bin(), "-b", deck_path.name], cwd=run_dir,
+                                stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, env=env)
+    except OSError as exc:
+        raise NgspiceError(f"ngspice could not be started: {exc}") from exc
+    chunks: list[bytes] = []
+    reader = threading.Thread(target=lambda: chunks.append(proc.stdout.read()), daemon=True)
+    reader.start()
+    timed_out = threading.Event()
+
+    def _kill():
+        timed_out.set()
+        proc.kill()
+
+    timer = threading.Timer(timeout, _kill)
+    timer.start()
+    try:
+        _, status, ru = os.wait4(proc.pid, 0)
+    finally:
+        timer.cancel()
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    reader.join()
+    proc.stdout.close()
+    out = b"".join(chunks).decode(errors="replace")
     (run_dir / f"{name}.out").write_text(out)
+    if usage is not None:
+        usage["cpu_s"] = round(ru.ru_utime + ru.ru_stime, 3)
+        usage["maxrss_MB"] = round(ru.ru_maxrss / 1024.0, 1)
+    if timed_out.is_set():
+        raise NgspiceError(f"ngspice timed out after {timeout} s on {deck_path}")
     if proc.returncode != 0:
         raise NgspiceError(f"ngspice exit {proc.returncode} on {deck_path}:\n{out[-3000:]}")
     allow_re = [re.compile(a, re.I) for a in allow]

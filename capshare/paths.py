@@ -41,3 +41,13 @@ def model_lib() -> Path:
 
 def cell_build(cell: str) -> Path:
     return BUILD / cell
+
+
+def rel(p) -> str:
+    """A path as written into results and reports: relative to the project's root when it
+    lies inside it (as every build output does), else as given."""
+    p = Path(p)
+    try:
+        return str(p.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(p)

@@ -126,9 +126,11 @@ def datasheet(rep: dict, spec: dict) -> str:
             L.append(f"- {VIEW_TITLE[v]} ({v}): set `{vv['set']}`, invocation {vv.get('stamp')}, "
                      f"DUT netlist `{vv['netlist']['path']}` (sha256 {vv['netlist']['sha256'][:16]}...)"
                      + (f"; Monte Carlo run `{vv['mc_run_id']}`" if vv.get("mc_run_id") else "")
-                     + (f". {vv['note']}" if vv.get("note") else ""))
+                     )
         else:
             L.append(f"- {VIEW_TITLE[v]} ({v}): not run")
+    L += extraction_lines(rep.get("extraction"))
+    L += runtime_lines(rep)
     L += ["", "## Input pair", "", input_pair_text(cell), "", "## Rows", ""]
     L += ["| row | kind | limit | sch | pex | status |", "|---|---|---|---|---|---|"]
     for r in rep["rows"]:
@@ -225,6 +227,74 @@ def datasheet(rep: dict, spec: dict) -> str:
         for m in rep["ledger_missed"]:
             L.append(f"- {m['row']} ({m['view']}): met in run {m['run']}, now {m['now']}")
     return "\n".join(L) + "\n"
+
+
+REDUCTION_TEXT = (
+    "The extracted view's benches simulate Magic's flattened R+C extraction reduced by "
+    "`capshare/pexreduce.py`: resistors below {r:g} ohm shorted (at the cell's largest branch "
+    "current, about 0.3 mA, such a resistor drops a few millivolts at most); then every internal "
+    "node (no device terminal, no port) of at most {d} resistors whose RC time constant is below "
+    "{tau:g} s eliminated by a star-mesh transform, exact at DC, its capacitance shared among its "
+    "neighbours in proportion to their conductances (a pole at 160 GHz, far above the unity-gain "
+    "frequency); parallel elements merged. The full extraction stays the reference: at the "
+    "nominal condition the same bench runs on it and every figure is compared with the reduced "
+    "netlist's (`capshare/pexcheck.py`); the bounds are the project's own.")
+
+
+def extraction_lines(ext) -> list[str]:
+    L = ["", "## Extracted netlist: the reduction and its check", ""]
+    if ext is None:
+        return L + ["Not part of this datasheet: the extracted view was not required."]
+    if ext.get("error"):
+        return L + [f"NOT CHECKED, so the extracted view's figures are not vouched for: {ext['error']}"]
+    red = ext.get("reduction") or {}
+    if red:
+        L += [REDUCTION_TEXT.format(r=red["r_short_ohm"], d=red["max_degree"], tau=red["tau_s"]), "",
+              f"Counts: resistors {red['resistors_full']} full, {red['resistors']} reduced; capacitors "
+              f"{red['capacitors_full']} full, {red['capacitors']} reduced; {red['devices']} device "
+              f"fingers; {red['nodes']} nodes left after {red['nodes_eliminated']} eliminated.", ""]
+    else:
+        L += ["The reduction's counts were not found in sign-off's record.", ""]
+    L += [f"Comparison at {ext['condition']} (set {ext['set']}): reduced `{ext['reduced']['netlist']}` "
+          f"(run `{ext['reduced']['run_id']}`, {_v(ext['reduced']['cpu_s'])} s CPU) against full "
+          f"`{ext['full']['netlist']}` (run `{ext['full']['run_id']}`, {_v(ext['full']['cpu_s'])} s CPU): "
+          + ("every figure within its bound." if ext["pass"] else "FAILED."), "",
+          "| figure | reduced | full | difference | bound | verdict |", "|---|---|---|---|---|---|"]
+    for x in ext["figures"]:
+        d = "n/a" if "diff" not in x else (f"{100 * x['diff']:.3g} %" if x["kind"] == "rel" else f"{x['diff']:.3g}")
+        b = f"{100 * x['bound']:g} %" if x["kind"] == "rel" else f"{x['bound']:g}"
+        L.append(_md(x["figure"], _v(x["reduced"]), _v(x["full"]), d, b, "ok" if x["ok"] else "FAILED"))
+    return L
+
+
+def runtime_lines(rep: dict) -> list[str]:
+    L = ["", "## How the benches converged and what they cost", "",
+         "Each operating point of the extracted view starts from the schematic's solution at the "
+         "same condition and servo point (`.nodeset` of every extracted node, mapped by net name); "
+         "ngspice's fallbacks (dynamic, true or spice3 gmin stepping, source stepping) are counted "
+         "from its own notes. The schematic's operating points start from nothing and are listed "
+         "as information. CPU seconds are each ngspice process's own, from the kernel.", ""]
+    for v in VIEWS:
+        vv = rep["views"][v]
+        rt = vv.get("runtime")
+        if vv["status"] != "run" or not rt:
+            L.append(f"- {VIEW_TITLE[v]}: not run")
+            continue
+        fb = rt["fallbacks"]
+        L.append(f"- {VIEW_TITLE[v]}: {rt['conditions']} conditions, {_v(rt['cpu_s_per_condition'])} s CPU per "
+                 f"condition on average (greatest {_v(rt['cpu_s_greatest'])} s); Monte Carlo "
+                 f"{rt['mc_samples']} samples in {_v(rt['mc_cpu_s'])} s CPU; operating points that needed "
+                 f"a fallback: {len(fb)}" + (":" if fb else "."))
+        for f in fb:
+            L.append("  - " + str(f["where"]) + ": " + ", ".join(
+                f"{k} x{f[k]}" for k in ("dynamic_gmin", "true_gmin", "spice3_gmin", "source_stepping")
+                if f.get(k)))
+    s, x = (rep["views"][v].get("runtime") or {} for v in VIEWS)
+    if s.get("cpu_s_per_condition") and x.get("cpu_s_per_condition"):
+        L.append(f"- extracted over schematic, CPU per condition: "
+                 f"{x['cpu_s_per_condition'] / s['cpu_s_per_condition']:.2f} (the project's budget: at "
+                 "most 4; information, not a gate: gates count runs and steps, never seconds)")
+    return L
 
 
 def _info(c) -> str:

@@ -3,7 +3,10 @@
 `python -m capshare signoff --cell CELL` reads build/CELL/CELL.gds and the xschem LVS
 netlist build/CELL/CELL.sch.spice, and writes into build/CELL/:
   CELL.lvs.spice   Magic extraction for LVS (extract all; ext2spice lvs)
-  CELL.pex.spice   Magic R+C extraction after flattening, subckt renamed back to CELL
+  CELL.pex.spice   Magic R+C extraction after flattening, subckt renamed back to CELL (the
+                   full extraction: the reference)
+  CELL.pexr.spice  the same reduced by capshare/pexreduce.py: what the extracted view's
+                   benches simulate
   signoff.json     each step's verdict and counts, tool versions, what was not checked
 Scratch files of each step go to build/CELL/signoff/<step>/.
 
@@ -197,7 +200,7 @@ def drc_magic(gds_or_mag, top: str, run_dir) -> dict:
     if r["style_reported"] != "drc(full)":
         raise SignoffError(f"Magic DRC ran style {r['style_reported']!r}, not drc(full)")
     return {"tool": "magic", "style": "drc(full)", "errors": r["errors"],
-            "by_rule": r["by_rule"], "pass": r["errors"] == 0, "report": str(rpt)}
+            "by_rule": r["by_rule"], "pass": r["errors"] == 0, "report": paths.rel(rpt)}
 
 
 def parse_lyrdb(path, top: str, witnesses=None) -> dict:
@@ -255,7 +258,7 @@ def drc_klayout(gds, top: str, run_dir) -> dict:
     return {"tool": "klayout", "deck": klayout_deck().name,
             "groups": {k: v for k, v in KLAYOUT_GROUPS.items()},
             "errors": r["errors"], "by_rule": r["by_rule"], "rule_categories": r["categories"],
-            "pass": r["errors"] == 0, "report": str(rpt)}
+            "pass": r["errors"] == 0, "report": paths.rel(rpt)}
 
 
 # --------------------------------------------------------------------------- netlists
@@ -432,7 +435,7 @@ def lvs(layout_spice, schematic_spice, top: str, run_dir) -> dict:
         raise SignoffError(f"netgen wrote no log or no JSON in {rd}")
     r = parse_netgen(log.read_text(errors="replace"), js.read_text(errors="replace"), top)
     r.update({"tool": "netgen", "port_order_layout": pl, "port_order_schematic": ps,
-              "port_order_match": pl == ps, "log": str(log)})
+              "port_order_match": pl == ps, "log": paths.rel(log)})
     r["netgen_pass"], r["pass"] = lvs_verdict(r)
     return r
 
@@ -517,9 +520,19 @@ def signoff(cell: str, gds=None, schematic=None, out_dir=None, clock_nets=(),
         return r
 
     def _pex():
+        from .pexreduce import ReduceError, write_reduced
         ports = subckt_ports(sch, cell)
         p = pex(gds, cell, work / "pex", out=cdir / f"{cell}.pex.spice", expected_ports=ports)
-        return {"pass": True, "netlist": str(p), "ports": ports, **pex_counts(p)}
+        r = cdir / f"{cell}.pexr.spice"
+        r.unlink(missing_ok=True)
+        try:
+            reduced = write_reduced(p, r)
+        except ReduceError as e:
+            raise SignoffError(f"pex: reduction failed: {e}") from e
+        if subckt_ports(r, cell) != ports:
+            raise SignoffError(f"pex: the reduced netlist's ports differ from {ports}")
+        return {"pass": True, "netlist": paths.rel(p), "reduced_netlist": paths.rel(r),
+                "reduction": reduced, "ports": ports, **pex_counts(p)}
 
     def _lc():
         return layoutcheck.run(gds, cell, work / "layoutcheck.json", schematic=sch,
@@ -535,7 +548,7 @@ def signoff(cell: str, gds=None, schematic=None, out_dir=None, clock_nets=(),
     results = {name: _step(runners[name]) for name in STEPS if name in want}
     verdict = bool(results) and all(s["pass"] for s in results.values())
     not_run = [x for x in STEPS if x not in results]
-    result = {"cell": cell, "gds": str(gds), "schematic": str(sch), "pass": verdict,
+    result = {"cell": cell, "gds": paths.rel(gds), "schematic": paths.rel(sch), "pass": verdict,
               "complete": not not_run, "steps": results,
               "failed_steps": [k for k, s in results.items() if not s["pass"]],
               "steps_not_run": not_run, "not_checked": NOT_CHECKED,
@@ -691,7 +704,8 @@ def read_signoff(path) -> dict:
             elif name == "layout_check":
                 again = int(s["devices_checked"]) > 0 and int(s["devices_failed"]) == 0
             elif name == "pex":
-                again = Path(s["netlist"]).is_file()
+                again = ((paths.ROOT / s["netlist"]).is_file()
+                         and (paths.ROOT / s["reduced_netlist"]).is_file())
             else:
                 raise SignoffError(f"{path}: unknown step {name}")
         except (KeyError, TypeError, ValueError) as e:

@@ -4,8 +4,11 @@ One list, printed at the end of every CI run. It holds
   - every binding row of a built cell that is not met, with the best figure reached, the
     condition and the run that made it (from the study's datasheet, reports/<cell>.json,
     and this run's CI-set judgement, build/judge-ci/<cell>.json, when there is one);
-  - planted faults not built, not caught in this run (build/faults/<id>.json), or with a
-    gate that cannot judge them (a row unmet on the unpatched design);
+  - for every built cell: a CI judgement not made in this run (build/judge-ci/<cell>.json
+    missing), and every built planted fault that has no patch for the cell, was not run on
+    it (build/faults/<cell>/<id>.json missing), was not caught, or has a gate that cannot
+    judge it (a row unmet on the unpatched design);
+  - planted faults not built;
   - every row, cell, bench and planted fault of the specification not built yet;
   - open findings recorded in reports/findings.yaml (things seen that could not be mended).
 Stretch rows are printed below the list, measured or not, and gate nothing.
@@ -34,7 +37,7 @@ def _load_json(path: Path) -> dict | None:
     try:
         return json.loads(path.read_text())
     except json.JSONDecodeError as exc:
-        raise UnmetError(f"garbled report {path}: {exc}") from exc
+        raise UnmetError(f"garbled report {_rel(path)}: {exc}") from exc
 
 
 def _fmt(v) -> str:
@@ -119,6 +122,14 @@ def attempts_note(reports_dir: Path, cell: str, row_id: str) -> str:
     raise UnmetError(f"{rec} has no 'Attempts recorded:' line")
 
 
+def _rel(p: Path) -> str:
+    """A path as printed: relative to the project's root when it lies under it."""
+    try:
+        return str(Path(p).resolve().relative_to(paths.ROOT))
+    except ValueError:
+        return str(p)
+
+
 def build_list(spec: dict | None = None, reports_dir: Path | None = None,
                build_dir: Path | None = None, faults_dir: Path | None = None) -> tuple[list[str], list[str]]:
     """Return (unmet lines, stretch lines)."""
@@ -135,7 +146,11 @@ def build_list(spec: dict | None = None, reports_dir: Path | None = None,
             unmet.append(f"NOT BUILT cell {cell}: {c['title']} (rows: {', '.join(r['id'] for r in rows) or 'none'})")
             continue
         study = _load_json(reports_dir / f"{cell}.json")
-        ci = _load_json(build_dir / "judge-ci" / f"{cell}.json")
+        ci_path = build_dir / "judge-ci" / f"{cell}.json"
+        ci = _load_json(ci_path)
+        if ci is None:
+            unmet.append(f"NOT RUN {cell}: the CI judge report {_rel(ci_path)} is missing "
+                         "(no CI judgement of the cell in this build folder)")
         study_label = f"reports/{cell}.json, set {_set_of(study)}"
         for r in rows:
             if r["kind"] == "stretch":
@@ -158,22 +173,34 @@ def build_list(spec: dict | None = None, reports_dir: Path | None = None,
         if not d.get("built"):
             unmet.append(f"NOT BUILT bench {b}: {d['what']}")
 
+    from .faults import FaultError, patch_candidates
+    built_cells = [c for c, d in spec["cells"].items() if d.get("built")]
     for f, d in spec["faults"].items():
         if not d.get("built"):
             unmet.append(f"NOT BUILT planted fault {f}: {d['what']} (caught by {', '.join(d['gate'])})")
             continue
-        from .faults import GATE_SIDE
-        for gate in d["gate"]:
-            side = GATE_SIDE.get(gate, "?")
-            if not ((faults_dir / f"{f}.{side}.patch").is_file() or (faults_dir / f"{f}.patch").is_file()):
-                unmet.append(f"MISSING planted fault {f} for gate {gate}: the table says built but "
-                             f"tests/faults has no {f}.{side}.patch or {f}.patch")
-        res = _load_json(build_dir / "faults" / f"{f}.json")
-        if res is not None:
+        for cell in built_cells:
+            for gate in d["gate"]:
+                try:
+                    cands = patch_candidates(f, gate, cell, faults_dir)
+                except FaultError as exc:
+                    unmet.append(f"MISSING planted fault {f} on {cell} for gate {gate}: {exc}")
+                    continue
+                if not any(p.is_file() for p in cands):
+                    unmet.append(f"MISSING planted fault {f} on {cell} for gate {gate}: the table says built "
+                                 f"but there is none of {', '.join(_rel(p) for p in cands)}")
+            res_path = build_dir / "faults" / cell / f"{f}.json"
+            res = _load_json(res_path)
+            if res is None:
+                unmet.append(f"NOT RUN planted fault {f} on {cell}: no result file {_rel(res_path)}")
+                continue
+            if not isinstance(res, dict):
+                raise UnmetError(f"garbled fault result {res_path}: not a record")
             for gate, why in (res.get("not_judgeable") or {}).items():
-                unmet.append(f"NOT JUDGEABLE planted fault {f} by {gate}: the gate {why}")
+                unmet.append(f"NOT JUDGEABLE planted fault {f} on {cell} by {gate}: the gate {why}")
             if res.get("caught") is not True:
-                unmet.append(f"NOT CAUGHT planted fault {f}: {res.get('error', 'its gates passed on the patched copy')[:400]}")
+                unmet.append(f"NOT CAUGHT planted fault {f} on {cell}: "
+                             f"{str(res.get('error', 'its gates passed on the patched copy'))[:400]}")
 
     findings = reports_dir / "findings.yaml"
     if findings.is_file():

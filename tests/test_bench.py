@@ -1,23 +1,27 @@
-"""The OTA benches: one run of the ci set on the schematic netlist available (module-scoped),
-each figure against its independent figure, and runs that must fail (a control script that
-stops early, a wrong kit name)."""
+"""The OTA benches: the CI flow's runs of the ci set (every built cell, schematic and reduced
+extracted netlist, read from build/<cell>/bench/<view>/results.json), each figure against
+its independent figure, and runs that must fail (a control script that stops early, a
+wrong kit name)."""
+import json
 import math
-import os
 
 import numpy as np
 import pytest
 
-from capshare import bench, ngspice, paths
+from capshare import bench, ngspice, paths, spec as specmod
 
-CELL = "ota_cmfb_gatepair"
+CELL = "ota_cmfb_gatepair"     # the cell of the unit tests that simulate on their own
+BUILT = [c for c, d in specmod.load()["cells"].items() if d.get("built")]
 
 
-@pytest.fixture(scope="module")
-def ci_run(tmp_path_factory):
-    out = tmp_path_factory.mktemp("bench_ci")
-    netlist = bench.default_netlist(CELL, "sch")
-    res = bench.run_bench(CELL, "sch", "ci", netlist, jobs=int(os.environ.get("CAPSHARE_JOBS", "2")), out_root=out)
-    print(bench.summary(res))
+@pytest.fixture(scope="module", params=[(c, v) for c in BUILT for v in bench.VIEWS],
+                ids=lambda cv: f"{cv[0]}-{cv[1]}")
+def ci_run(request):
+    cell, view = request.param
+    f = bench.results_path(cell, view)
+    assert f.is_file(), f"{paths.rel(f)} missing: the CI flow's {view} benches of {cell} did not run"
+    res = json.loads(f.read_text())
+    assert res["set"] == "ci" and res["cell"] == cell and res["view"] == view
     return res
 
 
@@ -33,7 +37,7 @@ def test_ci_run_covers_ci_conditions(ci_run):
     want = [bench.cond_name(c["corner"], c["temp_C"], c["vdd_V"]) for c in spec["ci"]["conditions"]]
     assert [c["name"] for c in ci_run["conditions"]] == want
     assert len(ci_run["monte_carlo"]["samples"]) == spec["ci"]["monte_carlo"]["runs"]
-    assert len(set(ci_run["netlist"]["sha256"])) > 1
+    assert bench.sha256(paths.ROOT / ci_run["netlist"]["path"]) == ci_run["netlist"]["sha256"]
     for c in ci_run["conditions"]:
         assert c["name"] in c["run_id"] and ci_run["stamp"] in c["run_id"]
 
@@ -90,7 +94,8 @@ def test_compare_catches_gross_errors():
     assert not bench.compare("vocm_V", 0.95, 0.85)["ok"]                          # mirrored
     assert not bench.compare("idd_uA", 300.0, 150.0)["ok"]
     assert not bench.compare("idd_uA", 300.0, 306.5)["ok"]                        # 2.2 %
-    assert bench.compare("idd_uA", 300.0, 303.0)["ok"]
+    assert not bench.compare("idd_uA", 300.0, 303.2)["ok"]                        # 1.06 %
+    assert bench.compare("idd_uA", 300.0, 302.9)["ok"]                            # 0.96 %
     assert not bench.compare("vocm_pos_V", None, 0.9)["ok"]
     assert bench.compare("vocm_pos_V", None, None)["ok"]
 
@@ -137,15 +142,101 @@ def _subs(tmp_path, lib_path=None):
     return bench.circuit_subs(CELL, conds[0], dut, op, spec, lib_path), op, spec, conds[0]
 
 
+def _vdevs():
+    dut = bench.default_netlist(CELL, "sch")
+    ports, devs = bench.dut_devices(dut, CELL)
+    return bench.vdd_devices(ports, devs)
+
+
 def test_truncated_control_script_fails(tmp_path):
     subs, op, spec, _ = _subs(tmp_path)
-    deck = bench.corner_deck(subs)
-    cut = deck.index("* --- servo off")
+    vdevs = _vdevs()
+    deck = bench.corner_deck(subs, bench.POINTS, bench.device_current_blocks(vdevs))
+    cut = deck.index("* capshare OTA bench block: the servo at Vod = VODPK")
     deck = deck[:cut] + "quit\n.endc\n.end\n"
     out = ngspice.run(deck, tmp_path, "short", timeout=300)
     vals = ngspice.read_values(out)
     with pytest.raises((ngspice.NgspiceError, bench.BenchError)):
-        bench.analyse_corner(vals, tmp_path, 0.8, op["vocm_V"])
+        bench.analyse_corner(vals, tmp_path, 0.8, op["vocm_V"], 1e3, vdevs, op["ibias_uA"] * 1e-6)
+
+
+# ---- the independent supply current: the devices on the VDD net --------------------------
+
+def test_vdd_devices_of_the_schematic():
+    vdevs = _vdevs()
+    names = {d["name"].lower() for d in vdevs}
+    # every pmos top source and bias pmos sits on VDD; no nmos does
+    assert names and all("pfet" in d["model"] for d in vdevs)
+    assert all(d["weight"] == 1.0 for d in vdevs)
+
+
+def test_device_current_sum_catches_a_missing_branch(ci_run):
+    # the independent figure agrees within 1 %; leaving out the smallest VDD-net branch
+    # (a bias branch of about 10 uA in 250 uA, 4 %) must break the agreement
+    c = ci_run["conditions"][0]
+    full = c["independent"]["idd0_uA_dev"]
+    assert bench.compare("idd0_uA", c["figures"]["idd0_uA"], full)["ok"]
+    assert not bench.compare("idd0_uA", c["figures"]["idd0_uA"], full - 10.0)["ok"]
+    vdevs = _vdevs()
+    vals = {f"idev_zero_{i}_A": 0.0 for i in range(len(vdevs))}
+    assert bench.idd_from_devices(vals, vdevs, "zero", 10e-6) == pytest.approx(10e-6)
+    with pytest.raises(bench.BenchError):
+        bench.idd_from_devices({}, vdevs, "zero", 10e-6)
+
+
+def test_vdd_devices_refuses_what_it_cannot_count():
+    ports = ["VDD", "VSS", "A"]
+    with pytest.raises(bench.BenchError):
+        bench.vdd_devices(ports, [{"name": "XR1", "nodes": ["VDD", "A", "VSS", "VSS"],
+                                   "model": "sky130_fd_pr__res_high_po"}])
+    with pytest.raises(bench.BenchError):
+        bench.vdd_devices(ports, [{"name": "XM1", "nodes": ["A", "A", "VSS", "VSS"],
+                                   "model": "sky130_fd_pr__nfet_01v8"}])
+    # Magic may name either channel terminal the drain: both orientations count, a dummy
+    # with both on VDD counts 0
+    v = bench.vdd_devices(["VDD"], [
+        {"name": "X0", "nodes": ["A.t1", "G", "VDD.t3", "VDD.t4"], "model": "sky130_fd_pr__pfet_01v8"},
+        {"name": "X1", "nodes": ["VDD.t9", "G", "A.t2", "VDD.t4"], "model": "sky130_fd_pr__pfet_01v8"},
+        {"name": "X2", "nodes": ["VDD.t5", "VDD", "VDD.t6", "VDD"], "model": "sky130_fd_pr__pfet_01v8"}])
+    assert [d["weight"] for d in v] == [1.0, 1.0, 0.0]
+    assert v[0]["vector"] == "@m.x1.x0.msky130_fd_pr__pfet_01v8[id]"
+    vals = {"idev_pos_0_A": 1e-5, "idev_pos_1_A": -2e-5, "idev_pos_2_A": 1e-9}
+    assert bench.idd_from_devices(vals, v, "pos", 0.0) == pytest.approx(3e-5)
+
+
+# ---- starting points of the extracted view ------------------------------------------------
+
+def test_op_dump_and_nodesets(tmp_path):
+    f = tmp_path / "op_zero.txt"
+    f.write_text("outp = 9.0e-01\noutn = 8.9e-01\nibias = 7.0e-01\nvs = 1e-4\noutpl = 0.9\n"
+                 "outnl = 0.9\nibiasl = 0.7\nx1.cmr = 7.0e-01\nx2.cmr = 7.1e-01\n"
+                 "m.x1.xm1.msky130_fd_pr__nfet_01v8#body = 1e-9\n")
+    op = bench.read_op_dump(f)
+    assert "m.x1.xm1.msky130_fd_pr__nfet_01v8#body" not in op and op["x1.cmr"] == 0.7
+    deck = ("X1 vdd vss inp inn outp outn vcm ibias cell\n"
+            "X2 vddl vss inpl innl outpl outnl vcm ibiasl cell\n")
+    ports = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "IBIAS"]
+    lines = bench.nodeset_lines(deck, ports, {"CMR.t5", "CMR.n2", "OUTP.t1", "OUTP"}, op).splitlines()
+    assert ".nodeset v(x1.cmr.t5)=0.7" in lines and ".nodeset v(x2.cmr.n2)=0.71" in lines
+    assert ".nodeset v(x1.outp.t1)=0.9" in lines          # a port's node: the outer net
+    assert not any(l.startswith(".nodeset v(x1.outp)=") for l in lines)
+    with pytest.raises(bench.BenchError):                  # a net the schematic lacks
+        bench.nodeset_lines(deck, ports, {"NEW.t1"}, op)
+    with pytest.raises(bench.BenchError):
+        bench.read_op_dump(tmp_path / "absent.txt")
+    (tmp_path / "bad.txt").write_text("x1.cmr 0.7\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_op_dump(tmp_path / "bad.txt")
+
+
+def test_convergence_counts_each_fallback():
+    out = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\nTotal iterations = 1234\n")
+    c = bench.convergence(out)
+    assert c["dynamic_gmin"] == 1 and c["true_gmin"] == 1 and c["source_stepping"] == 0
+    assert c["iterations"] == 1234 and c["fallback"] is True
+    c = bench.convergence("Total iterations = 7\n")
+    assert c["fallback"] is False and c["iterations"] == 7
 
 
 def test_wrong_kit_fails(tmp_path):
@@ -183,19 +274,31 @@ def test_garbled_data_file_fails(tmp_path):
         bench.read_dat(tmp_path / "absent.dat")
 
 
-def test_monte_carlo_split_draws_the_same_samples(ci_run, tmp_path):
-    # Samples 2..3 analysed alone (samples 0..1 drawn but not analysed) must equal the
-    # same samples of the ci run, however that run split its samples over processes.
+def test_monte_carlo_split_draws_the_same_samples(tmp_path):
+    # Samples 2..3 analysed alone (each sample seeded by its own index) must equal the
+    # same samples of the CI flow's run, however that run split its samples over processes.
+    ref_run = json.loads(bench.results_path(CELL, "sch").read_text())
     spec = bench.load_spec()
     op = bench.load_operating(CELL)
     _, mc = bench.conditions_for("ci", spec)
     chunk = bench.run_mc_chunk(CELL, mc, 2, 4, bench.default_netlist(CELL, "sch"), op, spec, tmp_path)
     assert chunk["ok"], chunk.get("error")
-    ref = {s["index"]: s for s in ci_run["monte_carlo"]["samples"]}
+    ref = {s["index"]: s for s in ref_run["monte_carlo"]["samples"]}
     assert [s["index"] for s in chunk["samples"]] == [2, 3]
     for s in chunk["samples"]:
         assert s["vid0_V"] == ref[s["index"]]["vid0_V"]
         assert s["figures"]["vocm_V"] == ref[s["index"]]["figures"]["vocm_V"]
+
+
+def test_extracted_view_started_from_the_schematic_without_fallback(ci_run):
+    # every operating point of the extracted view starts from the schematic's solution; a
+    # fallback would be reported in 'convergence' (this is the record, not a time limit)
+    if ci_run["view"] != "pex":
+        return
+    for c in ci_run["conditions"]:
+        assert c["started_from"].endswith(c["name"]), c["name"]
+        assert c["convergence"]["processes"] == len(bench.POINTS)
+        assert c["convergence"]["fallback"] is False, (c["name"], c["convergence"])
 
 
 # ---- rejection (CMRR, PSRR, VDD to output CM): on the module-scoped run ------------------

@@ -1,31 +1,84 @@
 """Planted faults: every built fault of the specification's table is a patch applied to a
-copy of the project; its gate must pass on the unpatched copy and fail on the patched one."""
+copy of the project, for every built cell; its gate must pass on the unpatched copy and fail
+on the patched one. The faults are run by `make faults CELL=<cell>` (a stage of the CI flow,
+before these tests); the per-fault tests here read what it wrote."""
 import json
+import subprocess
 
 import pytest
 
-from capshare import faults, paths, spec as specmod
+from capshare import faults, spec as specmod
 
 TABLE = specmod.load()
 BUILT = [k for k, v in TABLE["faults"].items() if v.get("built")]
+CELLS = [k for k, v in TABLE["cells"].items() if v.get("built")]
 
 
 def test_every_patch_says_it_is_a_deliberate_test_bug():
-    patches = sorted(faults.FAULT_DIR.glob("*.patch"))
+    patches = sorted(faults.FAULT_DIR.rglob("*.patch"))
     assert patches, "no planted faults"
     for p in patches:
         head = "\n".join(p.read_text().splitlines()[:5]).lower()
         assert "deliberate test bug" in head, p.name
 
 
-def test_every_patch_belongs_to_a_fault_of_the_table():
-    for p in faults.FAULT_DIR.glob("*.patch"):
+def test_every_patch_belongs_to_a_fault_and_a_cell_of_the_table():
+    patches = sorted(faults.FAULT_DIR.rglob("*.patch"))
+    assert patches, "no planted faults"
+    for p in patches:
+        rel = p.relative_to(faults.FAULT_DIR)
+        assert len(rel.parts) <= 2, rel
+        if len(rel.parts) == 2:
+            assert rel.parts[0] in TABLE["cells"], f"{rel}: {rel.parts[0]} is no cell of the table"
         fid = p.name.split(".")[0]
-        assert fid in TABLE["faults"] and TABLE["faults"][fid]["built"], p.name
+        assert fid in TABLE["faults"] and TABLE["faults"][fid]["built"], rel
         parts = p.name.split(".")
+        assert len(parts) in (2, 3), rel
         if len(parts) == 3:
             sides = {faults.GATE_SIDE[g] for g in TABLE["faults"][fid]["gate"]}
-            assert parts[1] in sides, p.name
+            assert parts[1] in sides, rel
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_built_cell_has_a_patch_for_every_built_fault(cell):
+    for fid in BUILT:
+        for gate in TABLE["faults"][fid]["gate"]:
+            assert faults.patch_for(fid, gate, cell).is_file()
+
+
+def test_patch_for_looks_in_the_cells_folder_first_then_the_shared_one(tmp_path):
+    d = tmp_path / "faults"
+    (d / "c1").mkdir(parents=True)
+    order = [d / "c1" / "f.layout.patch", d / "c1" / "f.patch", d / "f.layout.patch", d / "f.patch"]
+    assert faults.patch_candidates("f", "lvs", "c1", d) == order
+    for p in order:
+        p.write_text("deliberate test bug\n")
+    for p in order:                     # take them away one by one, first first
+        assert faults.patch_for("f", "lvs", "c1", d) == p
+        p.unlink()
+    with pytest.raises(faults.FaultError):
+        faults.patch_for("f", "lvs", "c1", d)
+    # another side's patch or another cell's folder is never taken
+    (d / "c1" / "f.schematic.patch").write_text("deliberate test bug\n")
+    (d / "c2").mkdir()
+    (d / "c2" / "f.patch").write_text("deliberate test bug\n")
+    with pytest.raises(faults.FaultError):
+        faults.patch_for("f", "lvs", "c1", d)
+    assert faults.patch_for("f", "gain", "c1", d) == d / "c1" / "f.schematic.patch"
+    assert faults.patch_for("f", "lvs", "c2", d) == d / "c2" / "f.patch"
+
+
+def test_a_cell_without_a_patch_for_a_fault_fails(tmp_path):
+    d = tmp_path / "faults"
+    (d / CELLS[0]).mkdir(parents=True)
+    fid = BUILT[0]
+    with pytest.raises(faults.FaultError, match=f"no patch of fault {fid}"):
+        faults.patch_for(fid, TABLE["faults"][fid]["gate"][0], CELLS[0], d)
+    # the runner refuses it before making any copy or running any gate
+    baseline: dict = {}
+    with pytest.raises(faults.FaultError, match=f"on cell {CELLS[0]}"):
+        faults.run_fault(fid, tmp_path / "work", baseline, CELLS[0], fault_dir=d)
+    assert not (tmp_path / "work").exists() and not baseline
 
 
 def test_patch_without_the_header_is_refused(tmp_path):
@@ -52,7 +105,9 @@ def test_patch_that_does_not_apply_fails(tmp_path):
 
 def test_unknown_gate_fails():
     with pytest.raises(faults.FaultError):
-        faults._gate_cmds("no_such_gate")
+        faults._gate_cmds("no_such_gate", CELLS[0])
+    with pytest.raises(faults.FaultError):
+        faults.patch_for(BUILT[0], "no_such_gate", CELLS[0])
 
 
 def test_copy_holds_sources_not_build_output(tmp_path):
@@ -61,15 +116,24 @@ def test_copy_holds_sources_not_build_output(tmp_path):
     assert not (d / "build").exists()
 
 
-@pytest.fixture(scope="module")
-def baseline():
-    return {}
+def test_copy_leaves_out_a_build_folder_git_does_not_ignore(tmp_path):
+    repo = tmp_path / "repo"
+    (repo / "src").mkdir(parents=True)
+    (repo / "src" / "a.txt").write_text("a\n")
+    (repo / "mybuild" / "faults").mkdir(parents=True)
+    (repo / "mybuild" / "timing.jsonl").write_text("{}\n")
+    subprocess.run(["git", "init", "-q", str(repo)], check=True)
+    d = faults.make_copy(repo / "mybuild" / "faults" / "c", root=repo, exclude=[repo / "mybuild"])
+    assert (d / "src" / "a.txt").is_file()
+    assert not (d / "mybuild").exists()
 
 
-@pytest.mark.parametrize("fid", BUILT)
-def test_fault_is_caught(fid, baseline, tmp_path_factory):
-    work = paths.BUILD / "faults"
-    work.mkdir(parents=True, exist_ok=True)
-    res = faults.run_fault(fid, work, baseline)
-    (work / f"{fid}.json").write_text(json.dumps(res, indent=1))
-    assert res["caught"], json.dumps(res, indent=1)[:3000]
+@pytest.mark.parametrize("cell,fid", [(c, f) for c in CELLS for f in BUILT])
+def test_fault_is_caught(cell, fid):
+    res_path = faults.result_path(cell, fid)
+    if not res_path.is_file():
+        pytest.fail(f"no result file {res_path}: the fault was not run on {cell} "
+                    f"(make faults CELL={cell})")
+    res = json.loads(res_path.read_text())
+    assert res.get("fault") == fid and res.get("cell") == cell, res_path
+    assert res.get("caught") is True, json.dumps(res, indent=1)[:3000]

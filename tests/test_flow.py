@@ -5,16 +5,16 @@ import shutil
 
 import pytest
 
-from capshare import paths
+from capshare import paths, spec as specmod
 from capshare.signoff import SignoffError, read_signoff, subckt_ports
 
-CELL = "ota_cmfb_gatepair"
-B = paths.cell_build(CELL)
+BUILT = [c for c, d in specmod.load()["cells"].items() if d.get("built")]
 TABLE_PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "IBIAS"]
 
 
-def test_signoff_of_the_cell_is_complete_and_clean():
-    v = read_signoff(B / "signoff.json")
+@pytest.mark.parametrize("cell", BUILT)
+def test_signoff_of_the_cell_is_complete_and_clean(cell):
+    v = read_signoff(paths.cell_build(cell) / "signoff.json")
     assert v["complete"] and v["pass"], v["failed_steps"]
     s = v["steps"]
     assert s["drc_magic"]["style"] == "drc(full)" and s["drc_magic"]["errors"] == 0
@@ -25,18 +25,23 @@ def test_signoff_of_the_cell_is_complete_and_clean():
     assert any("density and fill" in x for x in v["not_checked"])
 
 
-@pytest.mark.parametrize("name", [f"{CELL}.sch.spice", f"{CELL}.lvs.spice", f"{CELL}.pex.spice", f"{CELL}.spice"])
-def test_netlists_keep_the_port_order(name):
-    assert subckt_ports(B / name, CELL) == TABLE_PORTS
+@pytest.mark.parametrize("cell", BUILT)
+@pytest.mark.parametrize("kind", ["sch.spice", "lvs.spice", "pex.spice", "pexr.spice", "spice"])
+def test_netlists_keep_the_port_order(cell, kind):
+    assert subckt_ports(paths.cell_build(cell) / f"{cell}.{kind}", cell) == TABLE_PORTS
 
 
-def test_extracted_netlist_has_parasitics():
-    txt = (B / f"{CELL}.pex.spice").read_text().lower()
-    assert sum(1 for l in txt.splitlines() if l.startswith("r")) > 100
-    assert sum(1 for l in txt.splitlines() if l.startswith("c")) > 100
+@pytest.mark.parametrize("cell", BUILT)
+def test_extracted_netlists_have_parasitics(cell):
+    for kind, least in (("pex", 1000), ("pexr", 100)):
+        txt = (paths.cell_build(cell) / f"{cell}.{kind}.spice").read_text().lower()
+        assert sum(1 for l in txt.splitlines() if l.startswith("r")) > least, kind
+        assert sum(1 for l in txt.splitlines() if l.startswith("c")) > 100, kind
 
 
-def test_signoff_reader_fails_on_missing_garbled_or_partial(tmp_path):
+@pytest.mark.parametrize("cell", BUILT)
+def test_signoff_reader_fails_on_missing_garbled_or_partial(cell, tmp_path):
+    B = paths.cell_build(cell)
     with pytest.raises(SignoffError):
         read_signoff(tmp_path / "none.json")
     src = json.loads((B / "signoff.json").read_text())
@@ -51,6 +56,7 @@ def test_signoff_reader_fails_on_missing_garbled_or_partial(tmp_path):
                    lambda d: d["steps"]["lvs"].update(port_order_match=False),
                    lambda d: d["steps"]["layout_check"].update(devices_failed=1),
                    lambda d: d["steps"]["pex"].pop("pass"),
+                   lambda d: d["steps"]["pex"].update(reduced_netlist="build/absent.pexr.spice"),
                    lambda d: d.update(complete=False)):
         d = json.loads(json.dumps(src))
         mutate(d)

@@ -279,7 +279,20 @@ def test_truncated_results_file_fails(tmp_path):
         judge.load_results(p)
 
 
-def _cli_setup(tmp_path, monkeypatch, sch, pex=None):
+def _pexcheck_doc(full_shift=0.0):
+    from capshare import pexcheck
+    figs = {"gain_db": 58.0, "pm_deg": 64.0, "vocm_pos_V": 0.9, "vocm_neg_V": 0.9, "vocm_V": 0.9,
+            "idd0_uA": 300.0, "idd_pos_uA": 300.0, "idd_neg_uA": 300.0, "idd_uA": 300.0}
+    full = dict(figs, vocm_V=0.9 + full_shift)
+    rows = pexcheck.compare(figs, full)
+    return {"cell": CELL, "set": "ci", "condition": "tt_27C_1.8V",
+            "reduced": {"netlist": "build/x.pexr.spice", "sha256": "a", "run_id": "ci/pex/tt/x", "cpu_s": 1.0},
+            "full": {"netlist": "build/x.pex.spice", "sha256": "b", "run_id": "ci/pexfull/tt/x", "cpu_s": 9.0,
+                     "from": "test"},
+            "reduction": None, "figures": rows, "pass": all(r["ok"] for r in rows)}
+
+
+def _cli_setup(tmp_path, monkeypatch, sch, pex=None, pexcheck="pass"):
     monkeypatch.setattr(paths, "BUILD", tmp_path / "build")
     for view, res in (("sch", sch), ("pex", pex)):
         if res is None:
@@ -287,9 +300,40 @@ def _cli_setup(tmp_path, monkeypatch, sch, pex=None):
         d = tmp_path / "build" / CELL / "bench" / view
         d.mkdir(parents=True)
         (d / "results.json").write_text(res if isinstance(res, str) else json.dumps(res))
+    (tmp_path / "build" / CELL).mkdir(parents=True, exist_ok=True)
+    pc = tmp_path / "build" / CELL / "pexcheck.json"
+    if pexcheck == "pass":
+        pc.write_text(json.dumps(_pexcheck_doc()))
+    elif pexcheck == "fail":
+        pc.write_text(json.dumps(_pexcheck_doc(full_shift=0.0031)))
+    elif pexcheck == "garbled":
+        pc.write_text(json.dumps(_pexcheck_doc())[:100])
+    elif pexcheck == "lying":
+        d = _pexcheck_doc(full_shift=0.0031)
+        d["pass"] = True
+        pc.write_text(json.dumps(d))
     rep = tmp_path / "reports"
     rep.mkdir(parents=True)
     return rep
+
+
+@pytest.mark.parametrize("state", ["missing", "fail", "garbled", "lying"])
+def test_cli_fails_without_a_passed_extraction_check(tmp_path, monkeypatch, state):
+    rep = _cli_setup(tmp_path, monkeypatch, base("sch"), base("pex"), pexcheck=state)
+    assert judge.cli(["--cell", CELL, "--reports", str(rep), "--require", "sch,pex"]) != 0
+    md = (rep / f"{CELL}.md").read_text()
+    assert "## Extracted netlist: the reduction and its check" in md
+    assert "FAILED" in md or "NOT CHECKED" in md
+
+
+def test_cli_shows_the_extraction_check_in_the_datasheet(tmp_path, monkeypatch):
+    rep = _cli_setup(tmp_path, monkeypatch, base("sch"), base("pex"))
+    assert judge.cli(["--cell", CELL, "--reports", str(rep), "--require", "sch,pex"]) == 0
+    md = (rep / f"{CELL}.md").read_text()
+    line = next(l for l in md.splitlines() if l.startswith("| vocm_V |"))
+    assert "| ok |" in line and "0.9" in line
+    data = json.loads((rep / f"{CELL}.json").read_text())
+    assert data["extraction"]["pass"] is True
 
 
 def test_cli_passes_on_good_results(tmp_path, monkeypatch):

@@ -4,12 +4,16 @@ import json
 
 import pytest
 
-from capshare import spec as specmod, unmet
+from capshare import paths, spec as specmod, unmet
 
 
 @pytest.fixture()
 def table():
     return specmod.load()
+
+
+def _built(table, what):
+    return [k for k, v in table[what].items() if v.get("built")]
 
 
 def _report(rows):
@@ -85,9 +89,75 @@ def test_fault_marked_built_without_patch_is_listed(table, tmp_path):
     t = copy.deepcopy(table)
     _write(tmp_path, "ota_cmfb_gatepair", _met_rows())
     lines, _ = unmet.build_list(t, reports_dir=tmp_path, build_dir=tmp_path / "b", faults_dir=tmp_path / "nofaults")
-    built = [f for f, d in t["faults"].items() if d["built"]]
-    for f in built:
-        assert any(l.startswith(f"MISSING planted fault {f}") for l in lines), f
+    for cell in _built(t, "cells"):
+        for f in _built(t, "faults"):
+            for gate in t["faults"][f]["gate"]:
+                assert any(l.startswith(f"MISSING planted fault {f} on {cell} for gate {gate}") for l in lines), (f, cell)
+
+
+def test_a_patch_in_the_cells_folder_or_the_shared_folder_is_not_missing(table, tmp_path):
+    cell = _built(table, "cells")[0]
+    fd = tmp_path / "faults"
+    (fd / cell).mkdir(parents=True)
+    (fd / cell / "cascode_l_cut.patch").write_text("deliberate test bug\n")
+    (fd / "guard_ring_removed.patch").write_text("deliberate test bug\n")
+    (fd / "other_cell").mkdir()
+    (fd / "other_cell" / "metal_spacing_cut.patch").write_text("deliberate test bug\n")
+    lines, _ = unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b", faults_dir=fd)
+    miss = [l for l in lines if l.startswith("MISSING")]
+    assert not any(" cascode_l_cut " in l or " guard_ring_removed " in l for l in miss)
+    assert any(l.startswith(f"MISSING planted fault metal_spacing_cut on {cell} ") for l in miss)
+
+
+def _all_run(table, build):
+    """A build folder where every built fault was run and caught on every built cell and
+    every built cell has its CI judge report."""
+    for cell in _built(table, "cells"):
+        (build / "judge-ci").mkdir(parents=True, exist_ok=True)
+        (build / "judge-ci" / f"{cell}.json").write_text(json.dumps(_report(_met_rows())))
+        (build / "faults" / cell).mkdir(parents=True, exist_ok=True)
+        for f in _built(table, "faults"):
+            (build / "faults" / cell / f"{f}.json").write_text(json.dumps({"caught": True}))
+
+
+def test_a_fault_without_its_result_file_is_listed_as_not_run(table, tmp_path):
+    _write(tmp_path, "ota_cmfb_gatepair", _met_rows())
+    b = tmp_path / "b"
+    _all_run(table, b)
+    lines, _ = unmet.build_list(table, reports_dir=tmp_path, build_dir=b)
+    assert not any(l.startswith("NOT RUN") for l in lines)
+    cell, fid = _built(table, "cells")[0], _built(table, "faults")[-1]
+    (b / "faults" / cell / f"{fid}.json").unlink()
+    lines, _ = unmet.build_list(table, reports_dir=tmp_path, build_dir=b)
+    nr = [l for l in lines if l.startswith("NOT RUN")]
+    assert len(nr) == 1, nr
+    assert nr[0].startswith(f"NOT RUN planted fault {fid} on {cell}: no result file ")
+    assert nr[0].endswith(f"faults/{cell}/{fid}.json")
+
+
+def test_a_missing_result_file_is_named_relative_to_the_project_root(table, tmp_path):
+    _write(tmp_path, "ota_cmfb_gatepair", _met_rows())
+    b = paths.ROOT / "tests" / "cases" / "no-such-build"       # read only: nothing is written
+    assert not b.exists()
+    lines, _ = unmet.build_list(table, reports_dir=tmp_path, build_dir=b)
+    cell, fid = _built(table, "cells")[0], _built(table, "faults")[0]
+    assert (f"NOT RUN planted fault {fid} on {cell}: no result file "
+            f"tests/cases/no-such-build/faults/{cell}/{fid}.json") in lines
+    assert any(l.startswith(f"NOT RUN {cell}: the CI judge report tests/cases/no-such-build/judge-ci/{cell}.json "
+                            "is missing") for l in lines)
+
+
+def test_a_missing_ci_judge_report_is_listed_as_not_run(table, tmp_path):
+    _write(tmp_path, "ota_cmfb_gatepair", _met_rows())
+    b = tmp_path / "b"
+    _all_run(table, b)
+    cell = _built(table, "cells")[0]
+    (b / "judge-ci" / f"{cell}.json").unlink()
+    lines, _ = unmet.build_list(table, reports_dir=tmp_path, build_dir=b)
+    nr = [l for l in lines if l.startswith("NOT RUN")]
+    assert len(nr) == 1, nr
+    assert nr[0].startswith(f"NOT RUN {cell}: the CI judge report ") and "CI judge report" in nr[0]
+    assert f"judge-ci/{cell}.json is missing" in nr[0]
 
 
 def test_cli_prints_the_list(capsys):
@@ -110,14 +180,16 @@ def test_ci_judgement_is_listed_too(table, tmp_path):
 
 def test_fault_results_are_listed(table, tmp_path):
     _write(tmp_path, "ota_cmfb_gatepair", _met_rows())
-    fd = tmp_path / "b" / "faults"
+    fd = tmp_path / "b" / "faults" / "ota_cmfb_gatepair"
     fd.mkdir(parents=True)
     (fd / "cmfb_sense_short.json").write_text(json.dumps(
         {"caught": True, "not_judgeable": {"output_cm": "fails on the unpatched copy too"}}))
     (fd / "cascode_l_cut.json").write_text(json.dumps({"caught": False, "error": "gate passed"}))
     lines, _ = unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")
-    assert any(l.startswith("NOT JUDGEABLE planted fault cmfb_sense_short by output_cm") for l in lines)
-    assert any(l.startswith("NOT CAUGHT planted fault cascode_l_cut") for l in lines)
+    assert any(l.startswith("NOT JUDGEABLE planted fault cmfb_sense_short on ota_cmfb_gatepair by output_cm")
+               for l in lines)
+    assert any(l.startswith("NOT CAUGHT planted fault cascode_l_cut on ota_cmfb_gatepair") for l in lines)
+    assert not any(l.startswith("NOT CAUGHT planted fault cmfb_sense_short") for l in lines)
     (fd / "cascode_l_cut.json").write_text("{")
     with pytest.raises(unmet.UnmetError):
         unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")

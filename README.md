@@ -17,44 +17,72 @@ On a fresh Debian machine with ngspice, xschem, Magic, netgen, KLayout and sky13
 
     make study
 
-runs the main job: gm/ID sweeps (5 corners), sizing into `design/sizing.yaml`, the xschem
-schematic and netlists, the Magic layout, sign-off (DRC on both decks, LVS, R+C extraction,
-layout check), the benches on the full PVT grid (5 corners x 3 temperatures x 3 supplies)
-and the 40-run Monte Carlo on the schematic and on the extracted netlist, the datasheets
-in `reports/`, new rows in the ledger of rows once met, and the list of unmet figures.
+runs the main job: gm/ID sweeps (5 corners) and sizing into `design/sizing.yaml`, then for
+every built cell the xschem schematic and netlists, the Magic layout, sign-off (DRC on both
+decks, LVS, R+C extraction, layout check), the benches on the full PVT grid (5 corners x 3
+temperatures x 3 supplies) and the 40-run Monte Carlo on the schematic and on the reduced
+extracted netlist, pexcheck (compares the reduced extracted netlist with the full one at TT,
+written by `capshare/pexcheck.py`), the datasheets in `reports/`, new rows in the ledger of
+rows once met; then the table of time per stage and the list of unmet figures.
 
     make test
 
-runs the CI flow (sweeps; the short benches on the CI subset: TT 27 C 1.8 V, SS -40 C
-1.62 V, FF 125 C 1.98 V and a 4-sample fixed-seed Monte Carlo, on the schematic and on the
-extracted netlist; sign-off; the judge against the ledger) and then every test, the
-planted faults included. Both commands create `.venv` with the Python packages of
-`requirements.txt`. `.ci/run` installs what it uses (Debian packages and the venv), checks
-that each EDA tool is there, runs `make test` and prints the list of unmet figures last.
-Every Python package the specification names (numpy, scipy, matplotlib, pytest, spicelib)
-is served by the registry and installed under its own name.
+runs the CI flow and then every test. The CI flow runs the sweeps once, then for every
+built cell: the schematic, the short benches on the schematic (the CI subset: TT 27 C 1.8 V,
+SS -40 C 1.62 V, FF 125 C 1.98 V and a 4-sample fixed-seed Monte Carlo), layout and
+sign-off, the same benches on the reduced extracted netlist, pexcheck, the judge against the
+ledger, and the planted faults. Both commands create `.venv` with the Python
+packages of `requirements.txt`. `.ci/run` installs what it uses (Debian packages and the
+venv), checks that each EDA tool is there, runs `make test`, prints the table of time per
+stage (`make budget`) and prints the list of unmet figures last. Every Python package the
+specification names (numpy, scipy, matplotlib, pytest, spicelib) is served by the registry
+and installed under its own name.
 
-The specification's text is read from `shared/` beside the project's root (or beside a
-folder above it), else from the workplace's `/work/shared`, else from `$CAPSHARE_SPEC_MD`
-when set; a missing text fails the tests.
+The cells: `make study` and `make test` run every cell that the specification's table
+`spec/specification.yaml` marks `built: true` (`python -m capshare cells` prints them;
+`CELLS="a b"` runs a subset, each of which must be built). Each cell has its own run
+folders, `build/<cell>/`, `build/faults/<cell>/`, `build/judge-ci/<cell>.json`. A cell's
+failure fails its own steps; the other cells' steps still run, and the flow then fails with
+a line naming the cells that failed (`ci-flow: FAILED cells: ...`). The per-cell targets
+(`schematic`, `layout`, `signoff`, `bench-sch`, `bench-pex`, `pexcheck`, `judge`, `faults`)
+take `CELL=<cell>` and fail without it. The build folder is `$CAPSHARE_BUILD` when set, else
+`build/`.
+
+The time table: every stage's command runs through `python -m capshare timed`, which appends
+its CPU seconds (user + system of the command and every descendant it waited for), wall
+seconds, peak resident set and exit code to `build/timing.jsonl`, under one run id per
+`make` command (`$CAPSHARE_RUN` when set). `make budget` prints the last run's table per
+cell and stage (sweep, schematic, bench-sch, layout+signoff, bench-pex, pexcheck, judge,
+faults, tests) with totals per cell and overall, and two budget lines per cell: the
+extracted-view benches' CPU per condition against the schematic view's (budget at most 4x;
+from the `cpu_s` of each condition in the bench results, `n/a` where there is none), and the
+CI CPU minutes of the cell (budget at most 15). The budget lines are information only, never
+gates: the project's gates count runs and steps, never seconds. A missing or garbled
+`build/timing.jsonl` makes `make budget` fail.
+
+The specification's text is read from `$CAPSHARE_SPEC_MD` when set, else from `shared/`
+beside the project's root (or beside a folder above it), else from the workplace's shared
+folder; a missing text fails the tests.
 
 ## The path
 
 | step | target | code | output |
 |---|---|---|---|
-| specification table | (tests) | `capshare/spec.py` | `spec/specification.yaml` |
+| specification table | `make cells` (prints the built cells) | `capshare/spec.py` | `spec/specification.yaml` |
 | gm/ID sweeps | `make sweep` | `benches/gmid_sweep.spice`, `capshare/sweep.py` | `build/gmid/` |
 | sizing | `make size` | `capshare/size.py`, `capshare/netlist.py` | `design/sizing.yaml` from `design/choices.yaml` |
-| schematic | `make schematic` | `xschem/`, `capshare/schematic.py` | `build/<cell>/<cell>.spice`, `.sch.spice`, `.svg` |
-| layout | `make layout` | `layout/*.tcl`, `capshare/layout.py` | `build/<cell>/<cell>.gds`, `.layout.json` |
-| sign-off | `make signoff CELL=...` | `capshare/signoff.py`, `capshare/layoutcheck.py`, `layout/signoff_*.tcl` | `build/<cell>/signoff.json`, `.lvs.spice`, `.pex.spice` |
-| benches | `make bench-sch bench-pex SET=ci\|study` | `benches/ota_*.spice`, `capshare/bench.py` | `build/<cell>/bench/<view>/results.json` |
-| judge | `make judge` (CI), `make study` | `capshare/judge.py`, `capshare/report.py` | `build/judge-ci/` (CI); `reports/<cell>.md`, `.json`, `reports/ledger.json` (study) |
-| planted faults | `make faults`, `tests/test_faults.py` | `capshare/faults.py`, `tests/faults/*.patch` | `build/faults/` |
+| schematic | `make schematic CELL=...` | `xschem/`, `capshare/schematic.py` | `build/<cell>/<cell>.spice`, `.sch.spice`, `.svg` |
+| layout | `make layout CELL=...` | `layout/*.tcl`, `capshare/layout.py` | `build/<cell>/<cell>.gds`, `.layout.json` |
+| sign-off | `make signoff CELL=...` | `capshare/signoff.py`, `capshare/layoutcheck.py`, `layout/signoff_*.tcl` | `build/<cell>/signoff.json`, `.lvs.spice`, `.pex.spice` (full extraction), `.pexr.spice` (reduced) |
+| benches | `make bench-sch bench-pex CELL=... SET=ci\|study` | `benches/ota_*.spice`, `capshare/bench.py` | `build/<cell>/bench/<view>/results.json` (the extracted view runs `<cell>.pexr.spice`) |
+| pexcheck | `make pexcheck CELL=... SET=ci\|study` | `capshare/pexcheck.py` | compares the reduced extracted netlist with the full one at TT (written by `capshare/pexcheck.py`) |
+| judge | `make judge CELL=...` (CI), `make study` | `capshare/judge.py`, `capshare/report.py` | `build/judge-ci/<cell>.json` (CI); `reports/<cell>.md`, `.json`, `reports/ledger.json` (study) |
+| planted faults | `make faults CELL=...` (a CI stage), read by `tests/test_faults.py` | `capshare/faults.py`, `tests/faults/<cell>/*.patch`, `tests/faults/*.patch` | `build/faults/<cell>/<fault>.json`, `summary.json` |
+| time table | `make budget` | `capshare/timing.py` | `build/timing.jsonl`; printed |
 | unmet list | `make unmet` | `capshare/unmet.py` | printed |
 
-Build output goes to `build/` and is never committed (GDS, waveforms and extraction output
-included).
+Build output goes to `build/` (or `$CAPSHARE_BUILD`) and is never committed (GDS, waveforms
+and extraction output included).
 
 ## How the cell is judged
 
@@ -79,8 +107,12 @@ included).
   Shields on clock lines are not checked: this cell has no clock lines.
 - Planted faults (`tests/faults/`): each a patch applied to a copy of the project; a fault
   counts as caught only where a gate that passes on the unpatched copy fails on the
-  patched one. A gate that fails on the unpatched copy too (a row that is unmet) cannot
-  judge a fault; the list of unmet figures says so.
+  patched one. Every built cell gets every built fault: a patch that touches one cell's
+  files is `tests/faults/<cell>/<fault>[.<side>].patch`, one that touches shared code (the
+  judge, the layout generator's shared files) is `tests/faults/<fault>[.<side>].patch`; the
+  cell's folder is looked in first, and a cell without a patch for a fault fails it. A gate
+  that fails on the unpatched copy too (a row that is unmet) cannot judge a fault; the list
+  of unmet figures says so.
 - The list of unmet figures (`make unmet`) prints every binding row not met with its best
   figure and run, every row, cell, bench and fault of the specification not built yet, and
   faults not caught or not judgeable. A row once met on the study set goes into
