@@ -856,13 +856,12 @@ def _merge_runs(parts: list[tuple[dict, dict, str]]) -> tuple[dict, dict, dict]:
 
 
 def run_condition(cell: str, view: str, cond: dict, netlist: Path, op: dict, spec: dict,
-                  out_root: Path, run_id: str, lib_path=None, start_from: Path | None = None,
-                  parallel: bool = False) -> dict:
+                  out_root: Path, run_id: str, lib_path=None, start_from: Path | None = None) -> dict:
     """One PVT condition. The schematic view solves the servo's three operating points in
     one ngspice process and writes each point's solution (op_<point>.txt). The extracted
     view runs one process per point, each starting from the schematic's solution at the same
-    condition and point, found in start_from/<condition>/ (default start_dir(cell)); one
-    after the other, or side by side with parallel=True."""
+    condition and point, found in start_from/<condition>/ (default start_dir(cell)), one
+    after the other."""
     run_dir = out_root / cond["name"]
     rec = {"name": cond["name"], "corner": cond["corner"], "section": cond["section"],
            "temp_C": cond["temp_C"], "vdd_V": cond["vdd_V"], "run_id": run_id,
@@ -895,11 +894,7 @@ def run_condition(cell: str, view: str, cond: dict, netlist: Path, op: dict, spe
                                   f"bench_{pt}", timeout=TIMEOUT_S, usage=usage)
                 return ngspice.read_values(out), usage, out
 
-            if parallel:
-                with cf.ThreadPoolExecutor(max_workers=len(POINTS)) as pool:
-                    parts = list(pool.map(one, POINTS))
-            else:
-                parts = [one(pt) for pt in POINTS]
+            parts = [one(pt) for pt in POINTS]
         vals, usage, rec["convergence"] = _merge_runs(parts)
         rec["cpu_s"], rec["maxrss_MB"] = usage["cpu_s"], usage["maxrss_MB"]
         vodpk = _row(spec, "output_cm")["vod_V"]

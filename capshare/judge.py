@@ -445,7 +445,7 @@ def read_area(cell: str, layout_json: Path | None = None, gds: Path | None = Non
     b = _p.cell_build(cell)
     layout_json = Path(layout_json) if layout_json else b / f"{cell}.layout.json"
     gds = Path(gds) if gds else b / f"{cell}.gds"
-    rec = {"layout_json": str(layout_json), "gds": str(gds)}
+    rec = {"layout_json": paths.rel(layout_json), "gds": paths.rel(gds)}
     try:
         if not layout_json.exists():
             raise JudgeInputError(f"{layout_json} not found (the layout step has not run)")

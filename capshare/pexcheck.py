@@ -127,8 +127,7 @@ def simulate_full(cell: str, set_name: str, full_netlist: Path | None = None,
     out_root = Path(out_root or full_record_path(cell).parent)
     rec = bench.run_condition(cell, "pex", cond, full_netlist.resolve(), bench.load_operating(cell),
                               spec, out_root, bench.run_id_for(set_name, "pexfull", name,
-                                                               bench.invocation_stamp()),
-                              parallel=True)
+                                                               bench.invocation_stamp()))
     doc = {"cell": cell, "set": set_name, "netlist": paths.rel(full_netlist),
            "sha256": sha256(full_netlist), "condition": rec}
     out_root.mkdir(parents=True, exist_ok=True)

@@ -242,6 +242,9 @@ def test_missing_kit_symbol_fails(tmp_path):
 
 
 def test_xschem_not_on_path_fails(tmp_path, monkeypatch):
+    # the command line writes into the build folder: point it at this test's own one, so
+    # that the failing run cannot remove the flow's netlists
+    monkeypatch.setattr(paths, "BUILD", tmp_path / "build")
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(S.SchematicError, match="xschem not found"):
         S.netlist(CELL, out_dir=tmp_path / "out")
@@ -255,7 +258,8 @@ def test_kit_not_on_machine_fails(tmp_path, monkeypatch):
         S.netlist(CELL, lvs=True, out_dir=tmp_path / "out")
 
 
-def test_cli_fails_on_table_copy_that_disagrees(tmp_path):
+def test_cli_fails_on_table_copy_that_disagrees(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "BUILD", tmp_path / "build")
     data = yaml.safe_load(paths.SIZING.read_text())
     name = sorted(data["cells"][CELL]["devices"])[0]
     data["cells"][CELL]["devices"][name]["w"] += 0.001

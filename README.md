@@ -86,14 +86,36 @@ and extraction output included).
 
 ## How the cell is judged
 
-- Benches: one ngspice process per condition runs all of that condition's analyses. An
-  ideal DC servo (bench only) sets the differential input for Vod = 0, +0.8 V and -0.8 V.
-  Each figure has an independent figure from another method, and a bench run fails when
-  the two disagree: gain from AC and from the slope of a DC sweep; phase margin from the
-  open-loop AC and from a loop-gain injection with the loop closed; output common mode
-  from the servo and from a DC sweep interpolated at |Vod| = 0.8 V; supply current from
-  the operating point and from a transient average. The Monte Carlo uses the `tt_mm`
-  section, `setseed` once and `mc_source` per sample.
+- Benches: an ideal DC servo (bench only) sets the differential input for Vod = 0, +0.8 V
+  and -0.8 V. On the schematic one ngspice process per condition solves all three points
+  and writes each point's node voltages (`op_zero.txt`, `op_pos.txt`, `op_neg.txt`). On
+  the extracted view one process per point, each starting from the schematic's solution at
+  that condition and point: `.nodeset` of every extracted node, mapped by net name (the
+  layout labels every net, so extracted nodes are `NET`, `NET.tN`, `NET.nN`). In HSPICE
+  compatibility mode, which the kit's models need (without it the current at TT comes out
+  10 % higher), ngspice solves each DC-sweep point from the starting values, not from the
+  point before, so continuation does not help and the starting values must be right for
+  each point. Each run records which fallbacks ngspice needed (dynamic, true or spice3 gmin
+  stepping, source stepping) and its total Newton iterations; the datasheet lists every
+  condition that needed one. Each figure has an independent figure from another method,
+  and a bench run fails when the two disagree: gain from AC and from the slope of a DC
+  sweep; phase margin from the open-loop AC and from a loop-gain injection with the loop
+  closed; output common mode from the servo and from a DC sweep interpolated at |Vod| =
+  0.8 V; supply current from the VDD source and from the sum of the drain currents of
+  every MOS device on the VDD net plus the bench's IBIAS (within 1 %: a missing 10 uA
+  branch is 4 %). The Monte Carlo uses the `tt_mm` section; sample k is drawn with
+  `setseed SEED+k` and `mc_source`, so it depends only on the seed and k.
+- The extracted netlist the benches simulate is `build/<cell>/<cell>.pexr.spice`, Magic's
+  flattened R+C extraction reduced by `capshare/pexreduce.py` (resistors below 10 ohm
+  shorted; internal nodes of at most 6 resistors with an RC time constant below 1 ps
+  removed by a star-mesh transform, exact at DC, their capacitance shared among the
+  neighbours by conductance). The full extraction `<cell>.pex.spice` stays the reference:
+  `capshare/pexcheck.py` runs the nominal condition (TT 27 C 1.8 V) on it and fails when a
+  figure of the reduced netlist differs by more than 0.2 dB of gain, 1 deg of phase margin,
+  3 mV of output common mode or 1 % of current. The study simulates the full extraction
+  beside the extracted view's benches; CI reuses the committed datasheet's comparison when
+  both netlists are byte-identical to the ones it compared (sha256), and simulates the
+  full extraction itself otherwise.
 - Judge: a verdict per condition and per Monte Carlo sample; the worst condition per row
   (least for a minimum limit, greatest for a maximum limit, farthest from the centre for a
   window); the signed margin; the run id. Schematic and extracted views side by side; a
@@ -156,9 +178,16 @@ order checked, every one of the 41 drawn devices inside a guard ring tied to its
 Seen while the benches were written (those runs were not kept; the figures are rough):
 
 - ngspice with `ngbehavior=hsa` solves every `.dc` sweep point like a new operating point
-  (gmin stepping each time, about 450 iterations a point instead of about 8), so the benches
-  keep their DC sweeps to a few points.
-- On the extracted netlist (about 9,300 resistors, 2,800 capacitors) an operating point
-  takes about 50 s with the default solver and about 10 s with `.options klu`; with KLU
-  the servo's 1e9 H / 1e9 F elements made a transient fail ("Timestep too small"), so the
-  control script shrinks them before transients.
+  from its starting values (with `set wnflag=1` in place of hsa, continuation works, but
+  the figures at the ss and ff corners and every Monte Carlo sample changed: the kit's
+  models are evaluated differently), so the benches give every operating point of the
+  extracted view its own starting values instead.
+- With `.options klu`, a `.nodeset` on a node that only ideal sources drive (the servo's
+  B-source output, the loop-gain injection's nodes) fails with "The needed element doesn't
+  exist in the matrix"; the benches set none there, and the runner treats that message as
+  an error.
+- Cost of the extracted netlist (ota_cmfb_gatepair, runs of 2026-12-17 in build/proto,
+  not kept): loading the combined library takes about 4 s of CPU per ngspice process,
+  whatever the netlist; an AC point costs about 2 ms with the reduced netlist (537 nodes),
+  17 ms with resistors below 1 ohm shorted (1,400 nodes) and far more on the full one, whose
+  nominal bench took 413 s of CPU against 22 s for the reduced one.
