@@ -83,7 +83,7 @@ from . import ngspice, paths
 
 BENCHES = paths.ROOT / "benches"
 VIEWS = ("sch", "pex")
-SETS = ("ci", "study", "nominal")   # nominal: the typical point alone, for planted-fault gates
+SETS = ("ci", "study")
 
 # Agreement of each figure with its independent figure: tight enough to catch a factor
 # of 2, a swapped sign and min for max.
@@ -191,11 +191,6 @@ def conditions_for(set_name: str, spec: dict) -> tuple[list[dict], dict]:
         conds = [{"corner": k, "temp_C": t, "vdd_V": v}
                  for k in c["corners"] for t in c["temperatures_C"] for v in c["supplies_V"]]
         mc = dict(c["monte_carlo"])
-    elif set_name == "nominal":
-        # the typical point alone, no Monte Carlo: for the planted-fault gates only; the
-        # judge's report and ledger refuse it
-        conds = [dict(spec["conditions"]["nominal"])]
-        mc = None
     else:
         raise BenchError(f"unknown set {set_name!r} (ci or study)")
     for cd in conds:

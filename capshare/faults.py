@@ -88,20 +88,46 @@ PY = sys.executable
 
 def _gate_cmds(gate: str, cell: str) -> list[list[str]]:
     """Commands that prepare and run one gate on one cell in a copy; each must exit 0 for
-    the gate to have run (the gate's verdict is then read from what it wrote, see _verdict)."""
+    the gate to have run (the gate's verdict is then read from what it wrote, see _verdict).
+    The netlists come from netlists() below, which skips the schematic-against-table check
+    that would stop a patched schematic before the benches or LVS could judge it."""
     m = [PY, "-m", "capshare"]
+    nets = [PY, "-c", f"from capshare import faults; faults.netlists({cell!r})"]
     if gate in ("gain", "output_cm"):
-        return [m + ["schematic", "--cell", cell, "--netlist-only"],
-                m + ["bench", "--cell", cell, "--view", "sch", "--set", "nominal",
-                     "--netlist", f"build/{cell}/{cell}.spice", "--jobs", "1"]]
+        return [nets, m + ["bench", "--cell", cell, "--view", "sch", "--set", "ci",
+                           "--netlist", f"build/{cell}/{cell}.spice", "--jobs", "2"]]
     if gate in ("lvs", "layout_check"):
-        return [m + ["schematic", "--cell", cell, "--netlist-only"], m + ["layout", "--cell", cell],
-                m + ["signoff", "--cell", cell, "--steps", gate]]
+        return [nets, m + ["layout", "--cell", cell], m + ["signoff", "--cell", cell, "--steps", gate]]
     if gate in ("drc_magic", "drc_klayout"):
         return [m + ["layout", "--cell", cell], m + ["signoff", "--cell", cell, "--steps", gate]]
     if gate == "judge_tests":
         return [[PY, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_judge.py"]]
     raise FaultError(f"no gate named {gate}")
+
+
+def netlists(cell: str) -> None:
+    """The fault harness's netlisting, run inside a copy: the simulation and LVS netlists of
+    the copy's schematic as it stands, not held against the sizing table."""
+    from . import schematic
+    for lvs in (False, True):
+        schematic.netlist(cell, lvs=lvs)
+
+
+def row_verdict(cell: str, row_id: str) -> dict:
+    """The fault harness's reading of one row of one cell on the schematic view's CI-set
+    results in a copy: {'pass', 'status', 'worst'}. Raises JudgeInputError when the results
+    cannot be judged."""
+    from . import bench, judge
+    spec = judge.load_spec()
+    res = judge.load_results(bench.results_path(cell, "sch"))
+    if res is None:
+        raise judge.JudgeInputError(f"no schematic results for {cell}")
+    judge.check_results(res, cell, "sch", spec)
+    row = next((r for r in spec["rows"] if r["id"] == row_id and cell in r["applies_to"]), None)
+    if row is None or row_id not in judge.TERMS:
+        raise judge.JudgeInputError(f"row {row_id} is not judged for {cell}")
+    rv = judge.judge_row_view(row, res, "sch", spec)
+    return {"pass": rv["status"] == "met", "status": rv["status"], "worst": rv["worst"]}
 
 
 def _verdict(copy_dir: Path, gate: str, last: subprocess.CompletedProcess, cell: str) -> tuple[bool | None, str]:
@@ -116,12 +142,12 @@ def _verdict(copy_dir: Path, gate: str, last: subprocess.CompletedProcess, cell:
             return None, f"no verdict for step {gate}"
         if "error" in step:
             return None, f"step {gate} could not run: {step['error'][:300]}"
-        keys = ("errors", "by_rule", "properties", "badnets", "badelements", "pins", "port_order_match",
-                "final_result", "devices_failed")
+        keys = ("failed_terms", "errors", "by_rule", "properties", "badnets", "badelements", "pins",
+                "port_order_match", "final_result", "devices_failed")
         return step["pass"], json.dumps({k: step[k] for k in keys if k in step})[:600]
     if gate in ("gain", "output_cm"):
-        r = _run(copy_dir, [PY, "-c", "import json,sys; from capshare import judge; "
-                            f"print(json.dumps(judge.row_verdict({cell!r}, 'sch', {gate!r})))"])
+        r = _run(copy_dir, [PY, "-c", "import json; from capshare import faults; "
+                            f"print(json.dumps(faults.row_verdict({cell!r}, {gate!r})))"])
         if r.returncode != 0:
             return None, f"judge could not decide: {(r.stdout + r.stderr)[-400:]}"
         v = json.loads(r.stdout.strip().splitlines()[-1])
@@ -250,11 +276,27 @@ def run_fault(fid: str, work: Path, baseline: dict, cell: str, fault_dir: Path |
         if patch not in copies:
             copies[patch] = Copy(work / patch.name.removesuffix(".patch"), patch)
         result["gates"][gate] = dict(run_gate(copies[patch], gate, cell), patch=_rel(patch),
-                                     baseline=base["detail"])
+                                     baseline=base["detail"],
+                                     source="project" if gate in f.get("project_gates", []) else f["source"])
     undecided = [g for g, v in result["gates"].items() if v["pass"] is None]
     if undecided:
         raise FaultError(f"fault {fid} on {cell}: gate(s) {undecided} could not run on the patched copy: "
                          + "; ".join(result["gates"][g]["detail"] for g in undecided))
+    # where the table names the terms a gate must fail on (expect_terms), a failure on other
+    # terms alone does not count: LVS must see a W just past tolerance as a property error
+    for gate, terms in (f.get("expect_terms") or {}).items():
+        g = result["gates"].get(gate)
+        if g is None or g["pass"] is not False:
+            continue
+        try:
+            failed = json.loads(g["detail"]).get("failed_terms", [])
+        except (ValueError, AttributeError):
+            failed = []
+        missing = [x for x in terms if x not in failed]
+        g["expected_terms"] = terms
+        if missing:
+            g["pass"] = True
+            g["note"] = f"failed, but not on {missing} (failed on {failed})"
     result["caught"] = bool(result["gates"]) and all(v["pass"] is False for v in result["gates"].values())
     return result
 

@@ -553,39 +553,45 @@ def judge_check_view(check_id: str, res, view: str, spec: dict) -> dict:
             "worst": {"condition": wname, "value": wval, "margin": wc["margin"], "run_id": wc["run_id"]}}
 
 
-def row_verdict(cell: str, view: str, row_id: str) -> dict:
-    """One row of one cell in one view, judged from that view's results file as the bench
-    left it: {'pass': bool, 'status', 'worst'}. Used by the planted-fault gates; a results
-    file that cannot be judged raises JudgeInputError."""
-    from .bench import results_path
-    spec = load_spec()
-    res = load_results(results_path(cell, view))
-    if res is None:
-        raise JudgeInputError(f"{view}: no results for {cell}")
-    check_results(res, cell, view, spec)
-    row = next((r for r in spec["rows"] if r["id"] == row_id and cell in r["applies_to"]), None)
-    if row is None or row_id not in TERMS:
-        raise JudgeInputError(f"row {row_id} is not judged for {cell}")
-    rv = judge_row_view(row, res, view, spec)
-    return {"pass": rv["status"] == "met", "status": rv["status"], "worst": rv["worst"]}
-
-
 # --------------------------------------------------------------------------- ledger
 
 def load_ledger(path: Path) -> dict:
+    """The ledger of rows once met: {'met': [{row, cell, view, run}], 'studied': {cell: run}}.
+    A ledger that is missing or garbled raises: a missing ledger would switch off every
+    'row once met' check."""
     path = Path(path)
-    if not path.exists():
-        return {"met": []}
+    if not path.is_file():
+        raise JudgeInputError(f"ledger {paths.rel(path)} is missing (it is committed; make study "
+                              "writes it)")
     try:
         led = json.loads(path.read_text())
     except json.JSONDecodeError as exc:
-        raise JudgeInputError(f"ledger {path} is not readable JSON ({exc})") from exc
+        raise JudgeInputError(f"ledger {paths.rel(path)} is not readable JSON ({exc})") from exc
     if not isinstance(led, dict) or not isinstance(led.get("met"), list):
-        raise JudgeInputError(f"ledger {path} has no 'met' list")
+        raise JudgeInputError(f"ledger {paths.rel(path)} has no 'met' list")
+    if not isinstance(led.get("studied"), dict):
+        raise JudgeInputError(f"ledger {paths.rel(path)} has no 'studied' record of the cells "
+                              "the study judged")
     for e in led["met"]:
-        if not isinstance(e, dict) or not all(k in e for k in ("row", "cell", "view", "run")):
+        if not isinstance(e, dict) or not all(isinstance(e.get(k), str) for k in ("row", "cell", "view", "run")):
             raise JudgeInputError(f"ledger entry {e!r} lacks row, cell, view or run")
+        if e["cell"] not in led["studied"]:
+            raise JudgeInputError(f"ledger entry {e!r} names a cell the ledger has no study of")
     return led
+
+
+def ledger_cell_problems(ledger: dict, cell: str, spec: dict) -> list[str]:
+    """Why the ledger cannot vouch for a judged cell: the study never judged it (so no row of
+    it is recorded, met or not), or the ledger names a cell the table no longer builds
+    (its rows once met would never be checked again)."""
+    out = []
+    if cell not in ledger["studied"]:
+        out.append(f"the ledger holds no study of {cell}: its rows once met are unknown "
+                   "(make study judges it and records it)")
+    built = {c for c, d in spec["cells"].items() if d.get("built")}
+    for c in sorted(set(ledger["studied"]) - built):
+        out.append(f"the ledger holds rows of {c}, which the table does not mark built")
+    return out
 
 
 def ledger_misses(report: dict, ledger: dict) -> list[dict]:
@@ -675,6 +681,10 @@ def cli(argv) -> int:
             print(f"judge {cell}: FAILED, the reduced extracted netlist against the full one: "
                   + (ext.get("error") or ", ".join(x["figure"] for x in ext.get("figures", []) if not x["ok"])))
         rep["ledger_missed"] = ledger_misses(rep, ledger)
+        if not a.update_ledger:
+            for why in ledger_cell_problems(ledger, cell, spec):
+                rc = 1
+                print(f"judge {cell}: FAILED, {why}")
         a.reports.mkdir(parents=True, exist_ok=True)
         (a.reports / f"{cell}.json").write_text(json.dumps(rep, indent=1))
         (a.reports / f"{cell}.md").write_text(_report.datasheet(rep, spec))
@@ -696,11 +706,13 @@ def cli(argv) -> int:
         # the rows not met are printed above per view, and by `make unmet` in its list
         if a.update_ledger:
             additions += ledger_additions(rep, ledger)
+            sets = {rep["views"][v].get("set") for v in VIEWS}
+            if sets == {"study"}:
+                ledger["studied"][cell] = rep["views"]["sch"].get("stamp")
     if a.update_ledger:
-        if additions:
-            ledger["met"].extend(additions)
-            ledger_path.parent.mkdir(parents=True, exist_ok=True)
-            ledger_path.write_text(json.dumps(ledger, indent=1) + "\n")
+        ledger["met"].extend(additions)
+        ledger_path.parent.mkdir(parents=True, exist_ok=True)
+        ledger_path.write_text(json.dumps(ledger, indent=1) + "\n")
         print(f"ledger: {len(additions)} row(s) added to {ledger_path}")
         for e in additions:
             print(f"  + {e['row']} {e['cell']} {e['view']} {e['run']}")

@@ -132,6 +132,7 @@ def datasheet(rep: dict, spec: dict) -> str:
     L += extraction_lines(rep.get("extraction"))
     L += runtime_lines(rep)
     L += ["", "## Input pair", "", input_pair_text(cell), "", "## Rows", ""]
+    L += [BARE_OTA_TEXT, ""]
     L += ["| row | kind | limit | sch | pex | status |", "|---|---|---|---|---|---|"]
     for r in rep["rows"]:
         cols = []
@@ -228,6 +229,12 @@ def datasheet(rep: dict, spec: dict) -> str:
             L.append(f"- {m['row']} ({m['view']}): met in run {m['run']}, now {m['now']}")
     return "\n".join(L) + "\n"
 
+
+BARE_OTA_TEXT = (
+    "These rows were measured on the bare OTA with 1 pF on each output (and the bench's ideal "
+    "sources and servo), not in the form the specification binds them to: each variant as an "
+    "SC integrator (Requirements item 2). The integrator is not built yet; the list of unmet "
+    "figures holds the rows in integrator form as not built.")
 
 REDUCTION_TEXT = (
     "The extracted view's benches simulate Magic's flattened R+C extraction reduced by "

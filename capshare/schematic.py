@@ -919,16 +919,8 @@ def cli(argv) -> int:
     ap.add_argument("--write", action="store_true", help="regenerate the .sch and .sym from the table")
     ap.add_argument("--sizing", default=None, help="sizing table (default design/sizing.yaml)")
     ap.add_argument("--no-svg", action="store_true", help="skip the SVG export")
-    ap.add_argument("--netlist-only", action="store_true",
-                    help="netlist the .sch as it stands, without holding it against the table "
-                         "(the planted-fault gates use this so that benches and LVS alone judge a fault)")
     args = ap.parse_args(argv)
     try:
-        if args.netlist_only:
-            for lvs in (False, True):
-                path = netlist(args.cell, lvs=lvs, sizing_path=args.sizing)
-                print(f"{'LVS' if lvs else 'simulation'} netlist {path} (not held against the table)")
-            return 0
         if args.write:
             sch, sym = write_schematic(args.cell, args.sizing)
             print(f"wrote {sch} and {sym}")

@@ -15,9 +15,6 @@ Every step reads the tool's results, never its exit code alone (netgen and KLayo
 cannot be run or read - a tool missing from PATH, a missing input, a time-out, a report
 without its end marker, a line that does not parse - raises SignoffError; signoff()
 records that as a failed step, never as a pass.
-
-The last part of this file holds helpers that make damaged copies of a SPICE netlist
-(one device's W or L scaled; two ports swapped in a .subckt line) for the fault tests.
 """
 from __future__ import annotations
 
@@ -374,7 +371,39 @@ def _side_count(groups) -> int:
     return n
 
 
-def parse_netgen(log_text: str, json_text: str, top: str) -> dict:
+def _entry(data: list, name: str, strict: bool = True) -> dict | None:
+    """netgen's JSON entry for one compared cell. netgen stops comparing when a cell does not
+    match, so an entry may be missing or partial then (strict=False: None or the partial
+    entry); where the netlists match, a missing entry or key raises."""
+    hits = [e for e in data if isinstance(e, dict) and isinstance(e.get("name"), list)
+            and len(e["name"]) == 2 and all(str(n).lower() == name.lower() for n in e["name"])]
+    if len(hits) > 1 or (strict and len(hits) != 1):
+        raise SignoffError(f"netgen JSON: {len(hits)} entries for cell {name}")
+    if not hits:
+        return None
+    t = hits[0]
+    for key in ("badnets", "badelements", "pins", "nets", "devices"):
+        if key not in t and strict:
+            raise SignoffError(f"netgen JSON entry for {name} lacks '{key}'")
+    return t
+
+
+def _bad_pins(t) -> int:
+    pins = t["pins"] if isinstance(t, dict) else t
+    if not (isinstance(pins, list) and len(pins) == 2 and all(isinstance(s, list) for s in pins)):
+        raise SignoffError("netgen JSON: 'pins' is not a pair of lists")
+    a, b = pins
+    bad = abs(len(a) - len(b))
+    for x, y in zip(a, b):
+        if str(x).startswith("(no") or str(y).startswith("(no") or str(x).lower() != str(y).lower():
+            bad += 1
+    return bad
+
+
+def parse_netgen(log_text: str, json_text: str, top: str, wrapper: str | None = None) -> dict:
+    """netgen's verdict on `top` (and on `wrapper`, the one-instance cell around it, when
+    given): its last Final result and, summed over the compared cells, bad nets, bad
+    elements, property errors and mismatched pins."""
     finals = _FINAL.findall(log_text)
     if not finals:
         raise SignoffError("netgen log has no 'Final result' line")
@@ -387,36 +416,70 @@ def parse_netgen(log_text: str, json_text: str, top: str) -> dict:
         raise SignoffError(f"netgen JSON does not parse: {e}")
     if not isinstance(data, list):
         raise SignoffError("netgen JSON is not a list of circuit comparisons")
-    tops = [e for e in data if isinstance(e, dict) and isinstance(e.get("name"), list)
-            and len(e["name"]) == 2 and all(str(n).lower() == top.lower() for n in e["name"])]
-    if len(tops) != 1:
-        raise SignoffError(f"netgen JSON: {len(tops)} entries for top cell {top}")
-    t = tops[0]
-    for key in ("badnets", "badelements", "pins", "nets", "devices"):
-        if key not in t:
-            raise SignoffError(f"netgen JSON entry for {top} lacks '{key}'")
-    props = t.get("properties", [])
-    if not isinstance(props, list):
-        raise SignoffError("netgen JSON: 'properties' is not a list")
-    pins = t["pins"]
-    if not (isinstance(pins, list) and len(pins) == 2 and all(isinstance(s, list) for s in pins)):
-        raise SignoffError("netgen JSON: 'pins' is not a pair of lists")
-    a, b = pins
-    bad_pins = abs(len(a) - len(b))
-    for x, y in zip(a, b):
-        if str(x).startswith("(no") or str(y).startswith("(no") or str(x).lower() != str(y).lower():
-            bad_pins += 1
-    nets = t["nets"]
+    strict = final.startswith("Circuits match uniquely")
+    named = [top] + ([wrapper] if wrapper else [])
+    entries = [e for e in (_entry(data, n, strict) for n in named) if e is not None]
+    if not entries:
+        raise SignoffError(f"netgen JSON holds no entry for {top}")
+    complete = strict or (len(entries) == len(named) and all(
+        k in e for e in entries for k in ("badnets", "badelements", "pins", "nets", "devices")))
+    # netgen writes 'properties' only when it found property errors; a cell without the
+    # key counts as none only where the log says the netlists match uniquely without
+    # property errors, or where another compared cell carries them
+    with_key = [e for e in entries if "properties" in e]
+    for e in with_key:
+        if not isinstance(e["properties"], list):
+            raise SignoffError("netgen JSON: 'properties' is not a list")
+    props = sum(len(e["properties"]) for e in with_key)
+    if len(with_key) < len(entries):
+        said_errors = re.search(r"Property errors were found|with property errors", log_text)
+        said_clean = re.search(r"^Netlists match uniquely\.\s*$", log_text, re.M)
+        if said_errors and not with_key:
+            raise SignoffError("netgen JSON has no 'properties' for the compared cells but its "
+                               "log reports property errors")
+        if not said_clean and not with_key:
+            if strict:
+                raise SignoffError("netgen JSON has no 'properties' for the compared cells and "
+                                   "its log does not say the netlists match uniquely without "
+                                   "property errors")
+            props = None        # the netlists do not match: netgen compared no property
+
+    def total(key, count):
+        # counts of an incomplete comparison (netgen stopped at a mismatch) are unknown
+        if not complete:
+            return None
+        return sum(count(e[key]) for e in entries)
+
     blackboxes = sorted(set(_BLACKBOX.findall(log_text)))
     own_bb = [c for c in blackboxes if not c.startswith(KIT_DEVICE_PREFIX)]
-    return {"final_result": final, "badnets": _side_count(t["badnets"]),
-            "badelements": _side_count(t["badelements"]), "properties": len(props),
-            "pins": bad_pins, "nets": nets, "devices": t["devices"],
-            "black_boxes": blackboxes, "own_cell_black_boxes": own_bb}
+    t = entries[0]
+    return {"final_result": final,
+            "badnets": total("badnets", _side_count),
+            "badelements": total("badelements", _side_count),
+            "properties": props if complete else None,
+            "pins": None if not complete else sum(_bad_pins(e) for e in entries),
+            "nets": t.get("nets"), "devices": t.get("devices"),
+            "black_boxes": blackboxes, "own_cell_black_boxes": own_bb,
+            "cells_compared": [e["name"][0] for e in entries], "complete": complete}
+
+
+def wrapped_copy(spice: Path, top: str, ports: list[str], out: Path) -> str:
+    """Copy a netlist to `out` with a one-instance cell appended that instantiates `top` by
+    position on `ports`: a .subckt line whose order differs from `ports` then wires the
+    wrapper's pins to other nets of the cell, which netgen sees as a connectivity error
+    (it matches a cell's own pins by name only). Returns the wrapper's name."""
+    name = f"{top}_lvswrap"
+    text = "\n".join(l for l in Path(spice).read_text().splitlines()
+                     if not re.match(r"^\s*\.end\s*$", l, re.I))
+    out.write_text(text + f"\n.subckt {name} {' '.join(ports)}\nX0 {' '.join(ports)} {top}\n"
+                   f".ends {name}\n.end\n")
+    return name
 
 
 def lvs(layout_spice, schematic_spice, top: str, run_dir) -> dict:
-    """netgen LVS with the kit's setup and -json, plus the .subckt port-order check."""
+    """netgen LVS with the kit's setup and -json on a one-instance wrapper around the cell in
+    each netlist (so that netgen itself sees a reordered .subckt line), plus the .subckt
+    port-order comparison as a second witness."""
     lay, sch = Path(layout_spice).resolve(), Path(schematic_spice).resolve()
     for p in (lay, sch):
         if not p.is_file():
@@ -429,15 +492,36 @@ def lvs(layout_spice, schematic_spice, top: str, run_dir) -> dict:
         f.unlink(missing_ok=True)
     pl = subckt_ports(lay, top)
     ps = subckt_ports(sch, top)
-    _run([netgen, "-batch", "lvs", f"{lay} {top}", f"{sch} {top}", str(netgen_setup()),
+    # the wrapper's pins follow the schematic's port order (the schematic's own test holds
+    # that against the sizing table)
+    wlay, wsch = rd / "layout_wrapped.spice", rd / "schematic_wrapped.spice"
+    wrap = wrapped_copy(lay, top, ps, wlay)
+    wrapped_copy(sch, top, ps, wsch)
+    _run([netgen, "-batch", "lvs", f"{wlay} {wrap}", f"{wsch} {wrap}", str(netgen_setup()),
           str(log), "-json"], rd, rd / "netgen.out")
     if not log.is_file() or not js.is_file():
         raise SignoffError(f"netgen wrote no log or no JSON in {rd}")
-    r = parse_netgen(log.read_text(errors="replace"), js.read_text(errors="replace"), top)
+    r = parse_netgen(log.read_text(errors="replace"), js.read_text(errors="replace"), top, wrap)
     r.update({"tool": "netgen", "port_order_layout": pl, "port_order_schematic": ps,
               "port_order_match": pl == ps, "log": paths.rel(log)})
     r["netgen_pass"], r["pass"] = lvs_verdict(r)
+    r["failed_terms"] = lvs_failed_terms(r)
     return r
+
+
+def lvs_failed_terms(r: dict) -> list[str]:
+    """The terms of the LVS verdict that failed, by name."""
+    out = []
+    if r["final_result"] != PASS_FINAL:
+        out.append("final_result")
+    for k in ("badnets", "badelements", "properties", "pins"):
+        if r[k] != 0:
+            out.append(k if r[k] is not None else f"{k} (not compared)")
+    if r["own_cell_black_boxes"]:
+        out.append("own_cell_black_boxes")
+    if not (r["port_order_match"] is True and r["port_order_layout"] == r["port_order_schematic"]):
+        out.append("port_order")
+    return out
 
 
 def lvs_verdict(r: dict) -> tuple[bool, bool]:
@@ -588,87 +672,6 @@ def cli(argv=None) -> int:
     return 0 if r["pass"] else 1
 
 
-# --------------------------------------------------------------------------- damaged copies
-
-_NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
-_SUFFIX = {"": 1.0, "u": 1.0, "um": 1.0}  # values in um (the library sets scale=1u)
-
-
-def scale_device_param(src, dst, device: str, param: str, factor: float) -> tuple[float, float]:
-    """Copy netlist src to dst with `param` (W or L) of instance `device` times factor.
-
-    Handles '+' continuation lines by joining them. Returns (old, new). Raises if the
-    device or the parameter is not found exactly once, or the value is not a plain number.
-    """
-    text = Path(src).read_text()
-    lines = _logical_lines_keep(text)
-    hits = 0
-    old = new = None
-    out = []
-    for line in lines:
-        f = line.split()
-        if f and f[0].lower() == device.lower():
-            hits += 1
-            nf = []
-            found = 0
-            for tok in f:
-                k, eq, v = tok.partition("=")
-                if eq and k.lower() == param.lower():
-                    m = _NUM.match(v)
-                    if not m or m.group(2).lower() not in _SUFFIX:
-                        raise SignoffError(f"{device} {param}={v}: not a plain number in um")
-                    old = float(m.group(1))
-                    new = old * factor
-                    tok = f"{k}={new:.6g}"
-                    found += 1
-                nf.append(tok)
-            if found != 1:
-                raise SignoffError(f"{device}: parameter {param} found {found} times")
-            line = " ".join(nf)
-        out.append(line)
-    if hits != 1:
-        raise SignoffError(f"device {device} found {hits} times in {src}")
-    Path(dst).write_text("\n".join(out) + "\n")
-    return old, new
-
-
-def swap_ports(src, dst, subckt: str, a: str, b: str) -> list[str]:
-    """Copy netlist src to dst with ports a and b swapped in the `.subckt subckt` line only
-    (the body is unchanged, so only the port order differs). Returns the new port list."""
-    text = Path(src).read_text()
-    lines = _logical_lines_keep(text)
-    hits = 0
-    out = []
-    ports = None
-    for line in lines:
-        f = line.split()
-        if f and f[0].lower() == ".subckt" and len(f) > 1 and f[1].lower() == subckt.lower():
-            hits += 1
-            if a not in f[2:] or b not in f[2:]:
-                raise SignoffError(f".subckt {subckt}: ports {a} and {b} not both present")
-            i, j = f.index(a, 2), f.index(b, 2)
-            f[i], f[j] = f[j], f[i]
-            ports = f[2:]
-            line = " ".join(f)
-        out.append(line)
-    if hits != 1:
-        raise SignoffError(f".subckt {subckt} found {hits} times in {src}")
-    Path(dst).write_text("\n".join(out) + "\n")
-    return ports
-
-
-def _logical_lines_keep(text: str) -> list[str]:
-    """Like _logical_lines but keeps comment lines (joined continuations only)."""
-    out: list[str] = []
-    for raw in text.splitlines():
-        s = raw.rstrip()
-        if s.lstrip().startswith("+") and out and not out[-1].lstrip().startswith("*"):
-            out[-1] += " " + s.lstrip()[1:].strip()
-        else:
-            out.append(s)
-    return out
-
-
 if __name__ == "__main__":
     sys.exit(cli())
 
@@ -699,7 +702,8 @@ def read_signoff(path) -> dict:
                 again = int(s["errors"]) == 0
             elif name == "lvs":
                 again = (str(s["final_result"]).startswith("Circuits match uniquely")
-                         and all(int(s[k]) == 0 for k in ("badnets", "badelements", "properties", "pins"))
+                         and all(s[k] == 0 and isinstance(s[k], int)
+                                 for k in ("badnets", "badelements", "properties", "pins"))
                          and s["port_order_match"] is True)
             elif name == "layout_check":
                 again = int(s["devices_checked"]) > 0 and int(s["devices_failed"]) == 0

@@ -127,6 +127,135 @@ def parse_text(text: str) -> dict:
     }
 
 
+# --------------------------------------------------------------------------------------
+# The structure the text names: variants and cells, benches, planted faults, row bindings
+
+# the gates a planted patch's parenthesis names (Acceptance), as the table's gate ids
+_GATE_WORDS = {"gain row": {"gain"}, "common-mode row": {"output_cm"}, "lvs": {"lvs"},
+               "drc": {"drc"}, "layout check": {"layout_check"}}
+# the benches the text asks for in so many words, each found by a phrase of the table's
+# `what` that the text's phrase must also contain
+_BENCH_PHRASES = [
+    (1, r"Bench \(c\) measures the bulk junction current", "bulk junction current"),
+    (3, r"SNDR comes from a numpy behavioural loop", "numpy behavioural"),
+    (3, r"the bitstream mean follows a DC input", "bitstream mean follows a DC input"),
+    (3, r"enter through trnoise sources, sized from \.noise", "trnoise"),
+    (4, r"Recompute the rule A > OSR/pi", "A > OSR/pi"),
+    (4, r"capacitor sharing is immune to \d+% input-capacitor mismatch", "capacitor sharing immune"),
+]
+
+
+def _acceptance(text: str) -> str:
+    m = re.search(r"^Acceptance:\s*$(.*?)(?=^[A-Z])", text, re.M | re.S)
+    if not m:
+        raise SpecError("the specification's Acceptance was not found")
+    return m.group(1)
+
+
+def parse_structure(text: str) -> dict:
+    """The variants, cells, benches and planted faults that the text names."""
+    item1 = _item(text, 1)
+    variants = re.findall(r"[:,] \(([a-z])\) ", item1)
+    if variants != ["a", "b", "c"]:
+        raise SpecError(f"Requirements item 1 names variants {variants}, not (a), (b), (c)")
+    item2 = _item(text, 2)
+    if not item2.startswith("Binding rows for each variant, as an SC integrator"):
+        raise SpecError("Requirements item 2 does not bind its rows to each variant as an SC integrator")
+    if "modulator SNDR" not in item2:
+        raise SpecError("Requirements item 2 has no modulator SNDR row")
+    item3 = _item(text, 3)
+    if not re.search(r"Two charge-to-voltage converter and first-order modulator input stages, "
+                     r"the traditional one and the capacitor-sharing one", item3):
+        raise SpecError("Requirements item 3 does not name the two input stages")
+    if "temperature sensor" not in _item(text, 6):
+        raise SpecError("Requirements item 6 names no temperature sensor")
+    benches = []
+    for item, pat, what in _BENCH_PHRASES:
+        if not re.search(pat, _item(text, item)):
+            raise SpecError(f"Requirements item {item} does not read {pat!r}")
+        benches.append(what)
+    acc = _acceptance(text)
+    m = re.search(r"Planted patches must fail:\s*\n((?:\s*- .*\n?)+)", acc)
+    if not m:
+        raise SpecError("the Acceptance's planted patches were not found")
+    faults = []
+    for line in m.group(1).splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        mm = re.match(r"- (?P<what>.+?)(?: \((?P<gates>[^()]+)\))?[;.]$", line)
+        if not mm:
+            raise SpecError(f"unparsed planted patch: {line!r}")
+        gates = set()
+        for word in re.split(r" and |, ", (mm["gates"] or "").lower()):
+            if word and word not in _GATE_WORDS:
+                raise SpecError(f"unknown gate {word!r} in planted patch {line!r}")
+            gates |= _GATE_WORDS.get(word, set())
+        faults.append({"what": mm["what"], "gates": gates})
+    ci = re.search(r"LVS alone must fail each: one device's W or L just past the setup's "
+                   r"tolerance, and (two ports swapped in the subcircuit line)\.", text)
+    if not ci:
+        raise SpecError("the CI duty that LVS alone fails W or L past tolerance and swapped ports "
+                        "was not found")
+    faults += [{"what": "one device's W just past the setup's tolerance", "gates": {"lvs"}},
+               {"what": "one device's L just past the setup's tolerance", "gates": {"lvs"}},
+               {"what": ci.group(1), "gates": {"lvs"}}]
+    return {"variants": variants, "benches": benches, "faults": faults}
+
+
+def _variant_of(title: str) -> str | None:
+    m = re.search(r"(?:CMFB|variant) \(([a-z])\)", title)
+    return m.group(1) if m else None
+
+
+def compare_structure(text: str, table: dict) -> list[str]:
+    """Every cell, bench, planted fault and row binding the text names and the table lacks."""
+    s = parse_structure(text)
+    diffs: list[str] = []
+    cells = table["cells"]
+    kinds = {"OTA": (1, "folded-cascode OTA, CMFB ({})"), "integrator": (2, "SC integrator on OTA variant ({})"),
+             "modulator": (2, "modulator on OTA variant ({})")}
+    for v in s["variants"]:
+        for kind, (item, title) in kinds.items():
+            hits = [c for c, d in cells.items() if d.get("item") == item and title.format(v) in d.get("title", "")]
+            if len(hits) != 1:
+                diffs.append(f"variant ({v}): the table has {len(hits)} {kind} cells, not one")
+    for word in ("traditional", "capacitor-sharing"):
+        if sum(1 for d in cells.values() if d.get("item") == 3 and word in d.get("title", "")) != 1:
+            diffs.append(f"Requirements item 3: the table has not one {word} input stage")
+    if sum(1 for d in cells.values() if d.get("item") == 6 and "temperature sensor" in d.get("title", "")) != 1:
+        diffs.append("Requirements item 6: the table has not one temperature sensor cell")
+    for what in s["benches"]:
+        if sum(1 for b in table["benches"].values() if what.lower() in b.get("what", "").lower()) != 1:
+            diffs.append(f"the table has not one bench for '{what}'")
+    for r in table["rows"]:
+        if r["id"] in ("temp_inaccuracy",):
+            continue
+        if r["kind"] == "binding" and not any(b.get("row") == r["id"] for b in table["benches"].values()):
+            diffs.append(f"binding row {r['id']} has no bench in the table")
+        covered = {_variant_of(cells.get(c, {}).get("title", "")) for c in r["applies_to"]}
+        for v in s["variants"]:
+            if v not in covered:
+                diffs.append(f"row {r['id']} binds to no cell of variant ({v})")
+    faults = table["faults"]
+    for f in s["faults"]:
+        hits = [k for k, d in faults.items() if d.get("what", "").lower() == f["what"].lower()]
+        if len(hits) != 1:
+            diffs.append(f"planted patch '{f['what']}' has {len(hits)} faults in the table, not one")
+            continue
+        d = faults[hits[0]]
+        if d.get("source") != "specification":
+            diffs.append(f"fault {hits[0]} is the specification's but the table says source {d.get('source')}")
+        gates = set(d.get("gate", []))
+        if not f["gates"] <= gates:
+            diffs.append(f"fault {hits[0]}: gates {d.get('gate')} lack the specification's {sorted(f['gates'])}")
+        extra = gates - f["gates"] - set(d.get("project_gates", []))
+        if f["gates"] and extra:
+            diffs.append(f"fault {hits[0]}: gates {sorted(extra)} are not the specification's and not "
+                         "marked as the project's own (project_gates)")
+    return diffs
+
+
 def _match_row(parsed: dict, table_rows: list[dict]) -> dict | None:
     hits = [r for r in table_rows if r["title"].lower() in parsed["title"].lower()]
     return hits[0] if len(hits) == 1 else None
@@ -181,4 +310,4 @@ def compare(text: str, table: dict) -> list[str]:
     for tr in table["rows"]:
         if tr["id"] not in seen:
             diffs.append(f"table row {tr['id']} is not in the specification")
-    return diffs
+    return diffs + compare_structure(text, table)

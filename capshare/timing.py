@@ -198,8 +198,12 @@ def budget_lines(cells: dict, build: Path | None = None) -> list[str]:
                  + ("" if ratio <= PEX_OVER_SCH_MAX else " (over budget)"))
         out.append(f"  {c} (a) bench CPU per condition, extracted vs schematic: {a}")
         mins = cells[c]["total"]["cpu_s"] / 60.0
-        out.append(f"  {c} (b) CPU minutes of the cell's stages in this run: {mins:.1f}, CI budget at most "
-                   f"{CI_CPU_MIN_MAX:g}" + ("" if mins <= CI_CPU_MIN_MAX else " (over budget)"))
+        if set_s == "study" or set_p == "study":
+            out.append(f"  {c} (b) CPU minutes of the cell's stages in this run: {mins:.1f} (a study run: "
+                       f"the CI budget of {CI_CPU_MIN_MAX:g} does not apply)")
+        else:
+            out.append(f"  {c} (b) CPU minutes of the cell's stages in this run: {mins:.1f}, CI budget at most "
+                       f"{CI_CPU_MIN_MAX:g}" + ("" if mins <= CI_CPU_MIN_MAX else " (over budget)"))
     return out
 
 

@@ -169,6 +169,27 @@ def build_list(spec: dict | None = None, reports_dir: Path | None = None,
                 if line:
                     unmet.append(f"UNMET {cell} [{label}] {line}" + attempts_note(reports_dir, cell, r["id"]))
 
+    # the specification binds the OTA rows to each variant as an SC integrator (Requirements
+    # item 2); until a variant's integrator is built its rows stand on the bare OTA
+    for cell, c in spec["cells"].items():
+        if c.get("item") != 1:
+            continue
+        v = specmod._variant_of(c.get("title", ""))
+        ints = [k for k, d in spec["cells"].items()
+                if d.get("item") == 2 and f"SC integrator on OTA variant ({v})" in d.get("title", "")]
+        if not any(spec["cells"][k].get("built") for k in ints):
+            rows = [r["id"] for r in spec["rows"] if cell in r["applies_to"] and r["kind"] == "binding"]
+            now = (f"{cell} is judged as a bare OTA with 1 pF on each output" if c.get("built")
+                   else f"{cell} is not built either")
+            unmet.append(f"NOT BUILT rows of variant ({v}) in integrator form ({', '.join(rows)}): the "
+                         "specification binds them to each variant as an SC integrator (Requirements "
+                         f"item 2); {now}, and {', '.join(ints) or 'its integrator'} is not built")
+    unmet.append("NOT BUILT the report that ranks the variants and prints unmet rows with the best "
+                 "figure reached (the specification, Acceptance): it needs all three variants")
+    unmet.append("NOT BUILT the layout check's shield check (the specification, Requirements item 5: "
+                 "grounded shields on the clock lines, checked by a layout script): no built cell has "
+                 "clock lines yet")
+
     for b, d in spec["benches"].items():
         if not d.get("built"):
             unmet.append(f"NOT BUILT bench {b}: {d['what']}")

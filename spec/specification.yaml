@@ -168,19 +168,24 @@ benches:
   comparison_capshare_immunity: {what: "capacitor sharing immune to 3% input-capacitor mismatch and input common-mode offset (gates nothing)", row: null, built: false}
 
 # Planted faults the specification lists (Acceptance), plus those the issue adds.
-# gate: what must catch it. built: whether capshare plants it yet.
+# gate: what must catch it; project_gates: those of `gate` that the project adds to the
+# specification's; expect_terms: per gate, the terms of its verdict that must fail (netgen's
+# own, not only the project's port-order comparison). built: whether capshare plants it yet.
 faults:
   cascode_l_cut: {what: the cascode L cut to 0.15 um, gate: [gain], source: specification, built: true}
-  cmfb_sense_short: {what: a CMFB sense net shorted to one output, gate: [output_cm, gain, lvs], source: specification, built: true}
-  # While the output common-mode row is unmet on the unpatched design it cannot judge this
-  # fault (the list of unmet figures says so); the short also loads OUTP with the sense
-  # diode, which the gain row sees.
+  cmfb_sense_short: {what: a CMFB sense net shorted to one output, gate: [output_cm, lvs, gain], project_gates: [gain], source: specification, built: true}
+  # The specification's gates are the common-mode row and LVS. While the common-mode row is
+  # unmet on the unpatched design it cannot judge this fault (the list of unmet figures says
+  # NOT JUDGEABLE); the gain row is the project's own addition: the short loads OUTP with
+  # the sense diode, which the gain row sees.
   int_cap_opened: {what: an integrating capacitor opened in the layout, gate: [lvs], source: specification, built: false}
   mim_spacing_cut: {what: a MiM spacing cut, gate: [drc], source: specification, built: false}
   shield_removed: {what: a shield removed, gate: [layout_check], source: specification, built: false}
   worst_selector_best: {what: the worst-corner selector returning the best corner, gate: [judge_tests], source: specification, built: true}
-  lvs_w_past_tolerance: {what: one device's W just past the setup's tolerance, gate: [lvs], source: specification, built: true}
-  lvs_l_past_tolerance: {what: one device's L just past the setup's tolerance, gate: [lvs], source: specification, built: true}
-  lvs_ports_swapped: {what: two ports swapped in the subcircuit line, gate: [lvs], source: specification, built: true}
+  lvs_w_past_tolerance: {what: one device's W just past the setup's tolerance, gate: [lvs], source: specification, built: true, expect_terms: {lvs: [properties]}}
+  lvs_l_past_tolerance: {what: one device's L just past the setup's tolerance, gate: [lvs], source: specification, built: true, expect_terms: {lvs: [properties]}}
+  lvs_w_below_tolerance: {what: one device's W just past the setup's tolerance on the narrow side, gate: [lvs], source: issue, built: true, expect_terms: {lvs: [properties]}}
+  lvs_l_below_tolerance: {what: one device's L just past the setup's tolerance on the short side, gate: [lvs], source: issue, built: true, expect_terms: {lvs: [properties]}}
+  lvs_ports_swapped: {what: two ports swapped in the subcircuit line, gate: [lvs], source: specification, built: true, expect_terms: {lvs: [final_result]}}
   metal_spacing_cut: {what: a metal spacing cut in the layout, gate: [drc_magic, drc_klayout], source: issue, built: true}
   guard_ring_removed: {what: a guard ring removed, gate: [layout_check], source: issue, built: true}

@@ -137,3 +137,17 @@ def test_fault_is_caught(cell, fid):
     res = json.loads(res_path.read_text())
     assert res.get("fault") == fid and res.get("cell") == cell, res_path
     assert res.get("caught") is True, json.dumps(res, indent=1)[:3000]
+
+
+def test_the_product_keeps_no_path_that_exists_only_for_a_planted_fault():
+    # the fault harness (capshare/faults.py) netlists without the table check and reads a
+    # row's verdict itself; the product has no such switch, set or helper
+    from capshare import bench, judge, schematic, signoff
+    assert bench.SETS == ("ci", "study")
+    with pytest.raises(bench.BenchError):
+        bench.conditions_for("nominal", TABLE)
+    with pytest.raises(SystemExit):
+        schematic.cli(["--cell", "ota_cmfb_gatepair", "--netlist-only"])
+    for mod, name in ((signoff, "scale_device_param"), (signoff, "swap_ports"), (judge, "row_verdict")):
+        assert not hasattr(mod, name), name
+    assert callable(faults.netlists) and callable(faults.row_verdict)

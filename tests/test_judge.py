@@ -301,6 +301,9 @@ def _cli_setup(tmp_path, monkeypatch, sch, pex=None, pexcheck="pass"):
         d.mkdir(parents=True)
         (d / "results.json").write_text(res if isinstance(res, str) else json.dumps(res))
     (tmp_path / "build" / CELL).mkdir(parents=True, exist_ok=True)
+    rep = tmp_path / "reports"
+    rep.mkdir(parents=True)
+    _ledger(rep, [])
     pc = tmp_path / "build" / CELL / "pexcheck.json"
     if pexcheck == "pass":
         pc.write_text(json.dumps(_pexcheck_doc()))
@@ -312,8 +315,6 @@ def _cli_setup(tmp_path, monkeypatch, sch, pex=None, pexcheck="pass"):
         d = _pexcheck_doc(full_shift=0.0031)
         d["pass"] = True
         pc.write_text(json.dumps(d))
-    rep = tmp_path / "reports"
-    rep.mkdir(parents=True)
     return rep
 
 
@@ -360,8 +361,51 @@ def test_cli_fails_on_missing_required_view(tmp_path, monkeypatch):
 
 # ---- the ledger ---------------------------------------------------------------------
 
-def _ledger(rep_dir, entries):
-    (rep_dir / "ledger.json").write_text(json.dumps({"met": entries}))
+def _ledger(rep_dir, entries, studied=(CELL,)):
+    (rep_dir / "ledger.json").write_text(json.dumps({"met": entries,
+                                                     "studied": {c: "study-x" for c in studied}}))
+
+
+def test_ledger_missing_fails(tmp_path, monkeypatch):
+    rep = _cli_setup(tmp_path, monkeypatch, base("sch"), base("pex"))
+    assert judge.cli(["--cell", CELL, "--reports", str(rep), "--require", "sch,pex"]) == 0
+    (rep / "ledger.json").unlink()
+    assert judge.cli(["--cell", CELL, "--reports", str(rep), "--require", "sch,pex"]) != 0
+    with pytest.raises(judge.JudgeInputError, match="missing"):
+        judge.load_ledger(rep / "ledger.json")
+
+
+@pytest.mark.parametrize("damage", ["truncated", "no_met", "no_studied", "entry_without_run",
+                                    "entry_of_unstudied_cell"])
+def test_ledger_garbled_in_each_way_fails(tmp_path, monkeypatch, damage):
+    rep = _cli_setup(tmp_path, monkeypatch, base("sch"), base("pex"))
+    good = {"met": [{"row": "gain", "cell": CELL, "view": "sch", "run": "study/sch/x/old"}],
+            "studied": {CELL: "study-x"}}
+    text = json.dumps(good)
+    if damage == "truncated":
+        text = text[:40]
+    elif damage == "no_met":
+        text = json.dumps({"studied": good["studied"]})
+    elif damage == "no_studied":
+        text = json.dumps({"met": good["met"]})
+    elif damage == "entry_without_run":
+        text = json.dumps({"met": [{"row": "gain", "cell": CELL, "view": "sch"}], "studied": good["studied"]})
+    else:
+        text = json.dumps({"met": [dict(good["met"][0], cell="ota_cmfb_bulk")], "studied": good["studied"]})
+    (rep / "ledger.json").write_text(text)
+    assert judge.cli(["--cell", CELL, "--reports", str(rep), "--require", "sch,pex"]) != 0
+
+
+def test_ledger_without_the_judged_cell_fails(tmp_path, monkeypatch):
+    # one cell's results removed from the ledger: its rows once met are unknown
+    rep = _cli_setup(tmp_path, monkeypatch, base("sch"), base("pex"))
+    _ledger(rep, [], studied=())
+    assert judge.cli(["--cell", CELL, "--reports", str(rep), "--require", "sch,pex"]) != 0
+    # a ledger that names a cell the table does not build fails as well
+    _ledger(rep, [], studied=(CELL, "ota_cmfb_bulk"))
+    assert judge.cli(["--cell", CELL, "--reports", str(rep), "--require", "sch,pex"]) != 0
+    _ledger(rep, [])
+    assert judge.cli(["--cell", CELL, "--reports", str(rep), "--require", "sch,pex"]) == 0
 
 
 def test_ledger_row_missed_fails(tmp_path, monkeypatch):
@@ -454,14 +498,17 @@ def test_cm_vod0_garbled_input_fails(garble):
         judged(v)
 
 
-def test_partial_set_is_refused_by_the_cli(tmp_path, monkeypatch):
+def test_partial_set_is_refused_by_the_cli(tmp_path, monkeypatch, capsys):
     r = base("sch")
     r["set"] = "nominal"
     rp = tmp_path / "results.json"
     rp.write_text(json.dumps(r))
     import capshare.bench as bench
     monkeypatch.setattr(bench, "results_path", lambda cell, view: rp if view == "sch" else tmp_path / "none.json")
+    (tmp_path / "l.json").write_text(json.dumps({"met": [], "studied": {CELL: "study-x"}}))
+    capsys.readouterr()
     assert judge.cli(["--cell", CELL, "--reports", str(tmp_path / "rep"), "--ledger", str(tmp_path / "l.json")]) == 1
+    assert "judged on the ci or the study set only" in capsys.readouterr().out
 
 
 def test_cli_fails_when_the_project_check_fails(tmp_path, monkeypatch):
@@ -535,8 +582,7 @@ def test_rejection_garbled_is_not_run_never_met(rid, term, damage):
 
 def test_rejection_without_monte_carlo_is_not_run():
     rv = judge.judge_row_view(next(r for r in SPEC["rows"] if r["id"] == "cmrr"),
-                              {**base("sch"), "set": "nominal", "monte_carlo": None,
-                               "conditions": [record(base("sch"), "tt_27C_1.8V")]}, "sch", SPEC)
+                              {**base("sch"), "monte_carlo": None}, "sch", SPEC)
     assert rv["status"] == "not run" and "Monte Carlo" in rv["reason"]
 
 

@@ -17,6 +17,7 @@ from capshare.signoff import SignoffError
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 import signoff_cells as cells  # noqa: E402
+import netlist_damage as damage  # noqa: E402
 
 TOP = cells.TOP
 SCH = cells.SPICE
@@ -184,21 +185,35 @@ def test_lvs_size_tolerance(clean_lvs_spice, tmp_path, param, factor, ok):
     """netgen setup tolerance 1% relative to the mean: just inside passes, just past
     fails, on each side; one device wrong while the other two match."""
     dam = tmp_path / "damaged.spice"
-    so.scale_device_param(SCH, dam, "XMN2", param, factor)
+    damage.scale_device_param(SCH, dam, "XMN2", param, factor)
     r = _lvs(clean_lvs_spice, dam, tmp_path)
     assert r["pass"] is ok, r
     if not ok:
         assert r["properties"] == 1 and r["badnets"] == 0 and r["badelements"] == 0
-        # netgen's last Final result still reads as a match: the JSON decides
-        assert r["final_result"] == so.PASS_FINAL
+        assert r["failed_terms"] == ["properties"]
 
 
-def test_lvs_swapped_ports_fail_by_port_order_only(clean_lvs_spice, tmp_path):
+@pytest.mark.parametrize("side", ["schematic", "layout"])
+def test_lvs_swapped_ports_fail_in_netgen_itself(clean_lvs_spice, tmp_path, side):
+    """Two ports swapped in one .subckt line: netgen, on the one-instance wrapper, fails by
+    itself; the port-order comparison fails as a second witness."""
     dam = tmp_path / "swapped.spice"
-    assert so.swap_ports(SCH, dam, TOP, "IN", "EN") == ["VDD", "VSS", "EN", "IN", "OUT"]
-    r = _lvs(clean_lvs_spice, dam, tmp_path)
-    assert r["netgen_pass"] is True          # netgen alone passes this
+    src = SCH if side == "schematic" else clean_lvs_spice
+    assert damage.swap_ports(src, dam, TOP, "IN", "EN") == ["VDD", "VSS", "EN", "IN", "OUT"]
+    r = (_lvs(clean_lvs_spice, dam, tmp_path) if side == "schematic"
+         else so.lvs(dam, SCH, TOP, tmp_path / "lvs"))
+    assert r["netgen_pass"] is False, r
+    assert "final_result" in r["failed_terms"] and "port_order" in r["failed_terms"]
     assert r["port_order_match"] is False and r["pass"] is False
+
+
+def test_wrapper_names_the_cell_by_position(tmp_path):
+    src = tmp_path / "c.spice"
+    src.write_text(".subckt c A B\nR1 A B 1k\n.ends\n.end\n")
+    name = so.wrapped_copy(src, "c", ["B", "A"], tmp_path / "w.spice")
+    text = (tmp_path / "w.spice").read_text()
+    assert name == "c_lvswrap" and f".subckt {name} B A\nX0 B A c\n" in text
+    assert text.count(".end\n") == 1 and text.rstrip().endswith(".end")
 
 
 def test_lvs_net_short_in_layout_fails(built, tmp_path):
@@ -235,6 +250,23 @@ def test_netgen_log_and_json_garbled_fail(clean_lvs_spice, tmp_path):
         so.parse_netgen(log, js.replace('"signoff_cell"', '"other"'), TOP)
     with pytest.raises(SignoffError):           # top entry without badnets
         so.parse_netgen(log, js.replace('"badnets"', '"bad_nets"'), TOP)
+    # netgen writes 'properties' only with property errors: its absence counts as none only
+    # where the log says the netlists match uniquely without them
+    assert '"properties"' not in js and so.parse_netgen(log, js, TOP)["properties"] == 0
+    with pytest.raises(SignoffError, match="properties"):
+        so.parse_netgen(log + "\nProperty errors were found.\n", js, TOP)
+    with pytest.raises(SignoffError, match="properties"):
+        so.parse_netgen(log.replace("Netlists match uniquely.", "Netlists match uniquely with property errors."),
+                        js, TOP)
+    with pytest.raises(SignoffError, match="properties"):
+        so.parse_netgen(log.replace("Netlists match uniquely.", "Netlists match."), js, TOP)
+    data = json.loads(js)
+    top = next(e for e in data if isinstance(e.get("name"), list))
+    top["properties"] = [[["sky130_fd_pr__nfet_01v8:1", [["w", "1.02"]]], ["sky130_fd_pr__nfet_01v8:M1", [["W", "1"]]]]]
+    assert so.parse_netgen(log, json.dumps(data), TOP)["properties"] == 1
+    top["properties"] = {"w": 1}
+    with pytest.raises(SignoffError):
+        so.parse_netgen(log, json.dumps(data), TOP)
     # the LAST Final result decides
     later = log + "\nFinal result: Netlists do not match.\n"
     p = so.parse_netgen(later, js, TOP)
@@ -259,7 +291,7 @@ def test_lvs_verdict_each_term_fails_alone():
 def test_own_cell_black_box_is_reported():
     log = ("Warning: Equate pins:  cell sky130_fd_pr__nfet_01v8 is a placeholder, treated "
            "as a black box.\nWarning: Equate pins:  cell my_amp is a placeholder, treated "
-           "as a black box.\nFinal result: Circuits match uniquely.\n")
+           "as a black box.\nNetlists match uniquely.\nFinal result: Circuits match uniquely.\n")
     js = json.dumps([{"name": [TOP, TOP], "devices": [[], []], "nets": [1, 1],
                       "badnets": [], "badelements": [], "pins": [["A"], ["A"]]}])
     p = so.parse_netgen(log, js, TOP)
@@ -325,24 +357,24 @@ def test_scale_device_param_with_continuation(tmp_path):
     src.write_text(".subckt t A B\nXM1 A B A A sky130_fd_pr__nfet_01v8\n+ L=0.5 W=4 nf=1\n"
                    "XM2 A B A A sky130_fd_pr__nfet_01v8 L=0.5 W=4\n.ends\n")
     dst = tmp_path / "b.spice"
-    assert so.scale_device_param(src, dst, "XM1", "W", 1.0102) == (4.0, pytest.approx(4.0408))
+    assert damage.scale_device_param(src, dst, "XM1", "W", 1.0102) == (4.0, pytest.approx(4.0408))
     text = dst.read_text()
     assert "W=4.0408" in text and text.count("W=4") == 2  # XM2 untouched
     with pytest.raises(SignoffError):
-        so.scale_device_param(src, dst, "XM9", "W", 1.1)
+        damage.scale_device_param(src, dst, "XM9", "W", 1.1)
     with pytest.raises(SignoffError):
-        so.scale_device_param(src, dst, "XM1", "AD", 1.1)
+        damage.scale_device_param(src, dst, "XM1", "AD", 1.1)
 
 
 def test_swap_ports_changes_only_the_subckt_line(tmp_path):
     dst = tmp_path / "s.spice"
-    so.swap_ports(SCH, dst, TOP, "VDD", "OUT")
+    damage.swap_ports(SCH, dst, TOP, "VDD", "OUT")
     a = [l for l in SCH.read_text().splitlines() if not l.startswith(".subckt")]
     b = [l for l in dst.read_text().splitlines() if not l.startswith(".subckt")]
     assert a == b
     assert so.subckt_ports(dst, TOP) == ["OUT", "VSS", "IN", "EN", "VDD"]
     with pytest.raises(SignoffError):
-        so.swap_ports(SCH, dst, TOP, "IN", "NOPE")
+        damage.swap_ports(SCH, dst, TOP, "IN", "NOPE")
 
 
 def test_steps_subset_runs_only_those_and_says_so(built, tmp_path):

@@ -7,6 +7,7 @@ import copy
 import itertools
 
 import pytest
+import yaml
 
 from capshare import paths, spec
 
@@ -63,6 +64,27 @@ MUTATIONS = [
     ("osr", lambda t: t["system"].update(osr=256)),
     ("cvc amplitude", lambda t: t["stimulus"].update(cvc_sine_fF=40)),
     ("cvc bin", lambda t: t["stimulus"].update(cvc_bin_near_Hz=870)),
+    # the structure the text names: planted faults, cells, benches, row bindings
+    ("fault mim_spacing_cut dropped", lambda t: t["faults"].pop("mim_spacing_cut")),
+    ("fault shield_removed dropped", lambda t: t["faults"].pop("shield_removed")),
+    ("fault worst selector dropped", lambda t: t["faults"].pop("worst_selector_best")),
+    ("fault ports swapped dropped", lambda t: t["faults"].pop("lvs_ports_swapped")),
+    ("fault W past tolerance dropped", lambda t: t["faults"].pop("lvs_w_past_tolerance")),
+    ("fault gate changed", lambda t: t["faults"]["cascode_l_cut"].update(gate=["lvs"])),
+    ("fault LVS gate dropped", lambda t: t["faults"]["cmfb_sense_short"].update(gate=["output_cm", "gain"])),
+    ("fault made the project's", lambda t: t["faults"]["int_cap_opened"].update(source="issue")),
+    ("project gate not marked", lambda t: t["faults"]["cmfb_sense_short"].pop("project_gates")),
+    ("cell ota_cmfb_bulk dropped", lambda t: t["cells"].pop("ota_cmfb_bulk")),
+    ("cell int_cmfb_divider dropped", lambda t: t["cells"].pop("int_cmfb_divider")),
+    ("cell mod_cmfb_gatepair dropped", lambda t: t["cells"].pop("mod_cmfb_gatepair")),
+    ("cell cvc_mod_capshare dropped", lambda t: t["cells"].pop("cvc_mod_capshare")),
+    ("cell tsense_dvgs dropped", lambda t: t["cells"].pop("tsense_dvgs")),
+    ("bench bulk junction current dropped", lambda t: t["benches"].pop("ota_bulk_junction_current")),
+    ("bench trnoise dropped", lambda t: t["benches"].pop("noise_trnoise")),
+    ("bench of the settling row dropped", lambda t: t["benches"].pop("int_settling")),
+    ("gain unbound from variant (c)", lambda t: _row(t, "gain")["applies_to"].remove("ota_cmfb_bulk")),
+    ("settling unbound from variant (a)", lambda t: _row(t, "settling")["applies_to"].remove("int_cmfb_divider")),
+    ("psrr unbound from variant (b)", lambda t: _row(t, "psrr")["applies_to"].remove("ota_cmfb_gatepair")),
 ]
 
 
@@ -71,6 +93,23 @@ def test_mutated_table_is_caught(text, table, name, mutate):
     t = copy.deepcopy(table)
     mutate(t)
     assert spec.compare(text, t), f"mutation '{name}' was not caught"
+
+
+STRUCTURE_GARBLES = [
+    ("a variant dropped from item 1", "(a) resistive divider with source-follower buffers and an error amplifier, ", ""),
+    ("a planted patch unparsed", "  - a MiM spacing cut (DRC);", "  - a MiM spacing cut [DRC]"),
+    ("an unknown gate", "(layout check);", "(visual check);"),
+    ("the integrator binding reworded", "as an SC integrator", "as an OTA"),
+    ("the LVS duty reworded", "LVS alone must fail each", "LVS must fail each"),
+    ("the bulk junction bench reworded", "Bench (c) measures the bulk junction current", "Bench (c) is done"),
+]
+
+
+@pytest.mark.parametrize("name,old,new", STRUCTURE_GARBLES, ids=[g[0] for g in STRUCTURE_GARBLES])
+def test_garbled_structure_fails(text, table, name, old, new):
+    assert old in text, f"the specification no longer reads {old!r}"
+    with pytest.raises(spec.SpecError):
+        spec.compare(text.replace(old, new), table)
 
 
 def test_garbled_text_fails(text, table):
@@ -88,7 +127,7 @@ def test_missing_table_fails(tmp_path):
         spec.load(tmp_path / "nope.yaml")
     bad = tmp_path / "bad.yaml"
     bad.write_text("rows: [\n")
-    with pytest.raises(Exception):
+    with pytest.raises(yaml.YAMLError):
         spec.load(bad)
     partial = tmp_path / "partial.yaml"
     partial.write_text("rows: []\n")

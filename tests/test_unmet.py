@@ -208,3 +208,20 @@ def test_stretch_rows_are_printed_not_listed(table, tmp_path):
     cm = [l for l in stretch if " cmrr " in l]
     assert cm and "69.99" in cm[0] and "s-2" in cm[0]
     assert any(" area " in l and "0.0053" in l and "layout-1" in l for l in stretch)
+
+
+def test_rows_in_integrator_form_ranking_and_shield_check_are_listed(table, tmp_path):
+    _write(tmp_path, "ota_cmfb_gatepair", _met_rows())
+    lines, _ = unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")
+    for v, cell in (("a", "ota_cmfb_divider"), ("b", "ota_cmfb_gatepair"), ("c", "ota_cmfb_bulk")):
+        line = next((l for l in lines if l.startswith(f"NOT BUILT rows of variant ({v}) in integrator form")), None)
+        assert line is not None, v
+        assert cell in line and "gain" in line and "output_cm" in line
+    assert any(l.startswith("NOT BUILT the report that ranks the variants") for l in lines)
+    assert any(l.startswith("NOT BUILT the layout check's shield check") for l in lines)
+    # a variant whose integrator is built loses its line
+    t = copy.deepcopy(table)
+    t["cells"]["int_cmfb_gatepair"]["built"] = True
+    lines, _ = unmet.build_list(t, reports_dir=tmp_path, build_dir=tmp_path / "b")
+    assert not any(l.startswith("NOT BUILT rows of variant (b) in integrator form") for l in lines)
+    assert any(l.startswith("NOT BUILT rows of variant (a) in integrator form") for l in lines)
