@@ -14,9 +14,12 @@ poly AND diff):
    (diff with nsdm, outside n-well), n+ tap (tap AND nsdm) inside the same n-well for a
    pfet (diff with psdm, inside n-well);
 3. the ring's net, traced through the layout flattened (tap - licon - li - mcon - met1 -
-   via - met2 - via2 - met3 - via3 - met4 - via4 - met5), carries a port label that is an
-   allowed body net for that kind (by default the schematic's body nets of that kind;
-   without a schematic VSS for nfet and VDD for pfet).
+   via - met2 - via2 - met3 - via3 - met4 - via4 - met5), carries the label of the device's
+   own body net. Given the schematic, that is the body of the schematic devices of the same
+   kind whose gate net labels one of the layout device's gates (its poly traced through
+   licon and up the same stack); they must agree on one body net, and a layout device that
+   matches none fails. Without a schematic, the body nets given per kind (by default VSS for
+   nfet and VDD for pfet) stand in for it.
 A device passes if at least one enclosing ring meets 2 and 3. Nets are traced on metal
 shapes only, not through the substrate or a well.
 
@@ -53,7 +56,7 @@ SHIELD_NOTE_NONE = "shields are not checked for this cell because it has no cloc
 # =========================================================================== KLayout side
 
 def check(gds: str, top: str | None = None, body_nets: dict | None = None,
-          clock_nets=()) -> dict:
+          clock_nets=(), sch_devices: list | None = None) -> dict:
     import klayout.db as db
 
     body_nets = {k: list(v) for k, v in (body_nets or DEFAULT_BODY).items()}
@@ -100,6 +103,14 @@ def check(gds: str, top: str | None = None, body_nets: dict | None = None,
         l2n.connect(L[n])
     for a, b in zip(STACK, STACK[1:]):
         l2n.connect(L[a], L[b])
+    # gates and channel terminals: poly and diff outside poly, each up through licon
+    pi, di = idx(DRAW["poly"]), idx(DRAW["diff"])
+    L["poly"] = l2n.make_layer(pi if pi is not None else ly.layer(*DRAW["poly"]), "poly")
+    L["sd"] = l2n.make_layer(di if di is not None else ly.layer(*DRAW["diff"]), "diff") - L["poly"]
+    l2n.register(L["sd"], "sd")
+    for n in ("poly", "sd"):
+        l2n.connect(L[n])
+        l2n.connect(L[n], L["licon"])
     l2n.extract_netlist()
 
     labels = []   # (text, conductor, DPoint)
@@ -168,6 +179,28 @@ def check(gds: str, top: str | None = None, body_nets: dict | None = None,
         if kind == "unknown":
             reasons.append("diff is neither nsdm outside n-well (nfet) nor psdm inside "
                            "n-well (pfet)")
+        # the device's own body net
+        if sch_devices is not None:
+            gate_nets = set()
+            for gpoly in gates.each():
+                c = gpoly.decompose_trapezoids()[0].bbox().center()
+                net = l2n.probe_net(L["poly"], db.DPoint(c.x * dbu, c.y * dbu))
+                if net is not None:
+                    gate_nets |= net_labels.get(net.cluster_id, set())
+            cands = [d for d in sch_devices if d["kind"] == kind and d["g"] in gate_nets]
+            bodies = sorted({d["b"] for d in cands})
+            dev["gate_nets"] = sorted(gate_nets)
+            dev["schematic_devices"] = sorted(d["name"] for d in cands)
+            if len(bodies) != 1:
+                reasons.append(f"its gates (nets {sorted(gate_nets) or 'unlabelled'}) match "
+                               + (f"schematic {kind}s of several bodies {bodies}" if bodies else
+                                  f"no schematic {kind}") + ": its own body net is unknown")
+                allowed = []
+            else:
+                allowed = bodies
+        else:
+            allowed = body_nets.get(kind, [])
+        dev["body_net"] = allowed
         enclosing = [r for r in rings if any((dreg - h).is_empty() for h in r["holes"])]
         if not enclosing:
             reasons.append("no closed tap ring encloses the device")
@@ -182,17 +215,16 @@ def check(gds: str, top: str | None = None, body_nets: dict | None = None,
                          if (r["region"] - db.Region(w)).is_empty()]
                 if not any((dreg - db.Region(w)).is_empty() for w in wells):
                     why.append(f"ring {r['id']} is not in the device's n-well")
-            allowed = body_nets.get(kind, [])
             if not set(r["net_labels"]) & set(allowed):
-                why.append(f"ring {r['id']} net labels {r['net_labels'] or 'none'} hold no "
-                           f"allowed body net {allowed}")
+                why.append(f"ring {r['id']} net labels {r['net_labels'] or 'none'} hold not the "
+                           f"device's own body net {allowed or '(unknown)'}")
             if why:
                 reasons.extend(why)
             else:
                 good.append(r["id"])
         dev["rings_enclosing"] = [r["id"] for r in enclosing]
         dev["rings_good"] = good
-        dev["pass"] = bool(good) and kind != "unknown"
+        dev["pass"] = bool(good) and kind != "unknown" and bool(allowed)
         dev["reason"] = "ok" if dev["pass"] else "; ".join(reasons)
         devices.append(dev)
 
@@ -230,6 +262,7 @@ def main(argv=None) -> int:
     ap.add_argument("--body", action="append", default=[],
                     help="KIND=NET[,NET] with KIND nfet or pfet")
     ap.add_argument("--clock-net", action="append", default=[])
+    ap.add_argument("--devices", help="JSON file: the schematic's MOS devices (name, kind, d, g, s, b)")
     a = ap.parse_args(argv)
     body = None
     if a.body:
@@ -237,7 +270,8 @@ def main(argv=None) -> int:
         for b in a.body:
             k, _, v = b.partition("=")
             body[k] = [x for x in v.split(",") if x]
-    r = check(a.gds, a.top, body, a.clock_net)
+    devs = json.loads(Path(a.devices).read_text()) if a.devices else None
+    r = check(a.gds, a.top, body, a.clock_net, devs)
     Path(a.out).write_text(json.dumps(r, indent=1) + "\n")
     print(f"layoutcheck {r['top']}: {'PASS' if r['pass'] else 'FAIL'} "
           f"({r['devices_checked']} devices, {r['devices_failed']} failed)")
@@ -250,8 +284,9 @@ class LayoutCheckError(RuntimeError):
     pass
 
 
-def body_nets_from_schematic(spice, top: str) -> dict:
-    """Body nets (4th node) of nfet/pfet instances inside `.subckt top` of a SPICE file."""
+def devices_from_schematic(spice, top: str) -> list[dict]:
+    """The nfet and pfet instances inside `.subckt top` of a SPICE file: name, kind and the
+    nets of drain, gate, source and body."""
     lines = []
     for raw in Path(spice).read_text(errors="replace").splitlines():
         s = raw.strip()
@@ -261,7 +296,7 @@ def body_nets_from_schematic(spice, top: str) -> dict:
             lines[-1] += " " + s[1:]
         else:
             lines.append(s)
-    inside, out = False, {"nfet": set(), "pfet": set()}
+    inside, out = False, []
     for s in lines:
         f = s.split()
         if f[0].lower() == ".subckt":
@@ -271,13 +306,21 @@ def body_nets_from_schematic(spice, top: str) -> dict:
         elif inside and f[0][:1].upper() in "XM" and len(f) >= 6:
             nodes_model = [t for t in f[1:] if "=" not in t]
             model = nodes_model[4] if len(nodes_model) >= 5 else ""
-            if "nfet" in model:
-                out["nfet"].add(nodes_model[3])
-            elif "pfet" in model:
-                out["pfet"].add(nodes_model[3])
-    if not out["nfet"] and not out["pfet"]:
+            kind = "nfet" if "nfet" in model else "pfet" if "pfet" in model else None
+            if kind:
+                d, g, s_, b = nodes_model[:4]
+                out.append({"name": f[0], "kind": kind, "d": d, "g": g, "s": s_, "b": b})
+    if not out:
         raise LayoutCheckError(f"no nfet or pfet inside .subckt {top} of {spice}")
-    return {k: sorted(v) for k, v in out.items() if v}
+    return out
+
+
+def body_nets_from_schematic(spice, top: str) -> dict:
+    """Body nets (4th node) of nfet/pfet instances inside `.subckt top` of a SPICE file."""
+    out: dict[str, set] = {}
+    for d in devices_from_schematic(spice, top):
+        out.setdefault(d["kind"], set()).add(d["b"])
+    return {k: sorted(v) for k, v in out.items()}
 
 
 def run(gds, top: str, out_json, schematic=None, clock_nets=(), body_nets=None,
@@ -292,10 +335,16 @@ def run(gds, top: str, out_json, schematic=None, clock_nets=(), body_nets=None,
     out_json = Path(out_json).resolve()
     out_json.parent.mkdir(parents=True, exist_ok=True)
     out_json.unlink(missing_ok=True)
-    if body_nets is None and schematic is not None:
-        body_nets = body_nets_from_schematic(schematic, top)
     cmd = [py, str(Path(__file__).resolve()), "--gds", str(gds), "--top", top,
            "--out", str(out_json)]
+    if schematic is not None:
+        # each device's own body net, from the schematic device its gates belong to
+        devs = devices_from_schematic(schematic, top)
+        dj = out_json.with_suffix(".devices.json")
+        dj.write_text(json.dumps(devs, indent=1))
+        cmd += ["--devices", str(dj)]
+        if body_nets is None:
+            body_nets = body_nets_from_schematic(schematic, top)
     for k, v in (body_nets or {}).items():
         cmd += ["--body", f"{k}={','.join(v)}"]
     for c in clock_nets:

@@ -4,6 +4,7 @@ on the patched one. The faults are run by `make faults CELL=<cell>` (a stage of 
 before these tests); the per-fault tests here read what it wrote."""
 import json
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -151,3 +152,25 @@ def test_the_product_keeps_no_path_that_exists_only_for_a_planted_fault():
     for mod, name in ((signoff, "scale_device_param"), (signoff, "swap_ports"), (judge, "row_verdict")):
         assert not hasattr(mod, name), name
     assert callable(faults.netlists) and callable(faults.row_verdict)
+
+
+@pytest.mark.parametrize("failed_terms,caught", [(["properties"], True), (["port_order"], False),
+                                                 (["badnets", "properties"], True)])
+def test_a_gate_must_fail_on_the_expected_term(monkeypatch, tmp_path, failed_terms, caught):
+    """lvs_w_past_tolerance counts as caught only where LVS fails on a property error; an
+    LVS failure on another term alone does not catch it."""
+    import json as _json
+
+    class FakeCopy:
+        def __init__(self, path, patch=None):
+            self.path = Path(path)
+
+    def fake_gate(copy, gate, cell):
+        patched = copy.path.name != "_baseline"
+        return {"gate": gate, "pass": not patched,
+                "detail": _json.dumps({"failed_terms": failed_terms if patched else []})}
+
+    monkeypatch.setattr(faults, "Copy", FakeCopy)
+    monkeypatch.setattr(faults, "run_gate", fake_gate)
+    res = faults.run_fault("lvs_w_past_tolerance", tmp_path, {}, CELLS[0])
+    assert res["caught"] is caught, res

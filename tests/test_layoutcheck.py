@@ -46,7 +46,7 @@ def test_clean_cell_passes(gds, tmp_path):
 @pytest.mark.parametrize("fault,top,why", [
     ("noring", TOP, "no closed tap ring"),
     ("ringgap", TOP, "no closed tap ring"),
-    ("ringnet", TOP, "hold no allowed body net"),
+    ("ringnet", TOP, "hold not the device's own body net"),
 ])
 def test_one_ring_fault_fails_that_device_only(gds, tmp_path, fault, top, why):
     r = lc.run(gds(fault), top, tmp_path / "lc.json", schematic=cells.SPICE)
@@ -57,6 +57,48 @@ def test_one_ring_fault_fails_that_device_only(gds, tmp_path, fault, top, why):
     assert why in bad["reason"]
     # the failing device is MN2, centred at x = 3 um
     assert bad["bbox_um"][0] > 2.0
+
+
+@pytest.mark.parametrize("fault,why", [
+    ("ringkind", "device needs p+"),
+    ("ringwell", "is not in the device's n-well"),
+])
+def test_ring_of_the_wrong_kind_or_well_fails_that_device_only(gds, tmp_path, fault, why):
+    r = lc.run(gds(fault), TOP, tmp_path / "lc.json", schematic=cells.SPICE)
+    assert r["pass"] is False and r["devices_checked"] == 3 and r["devices_failed"] == 1
+    bad = [d for d in r["devices"] if not d["pass"]][0]
+    assert why in bad["reason"], bad["reason"]
+    assert bad["kind"] == ("nfet" if fault == "ringkind" else "pfet")
+
+
+def test_ring_tied_to_another_devices_body_fails(gds, tmp_path):
+    """The schematic gives MN2 its own body net EN; its ring, on VSS (MN1's body, a body net
+    of the same kind), is then not its own: MN2 alone fails."""
+    sch = tmp_path / "mn2_body_en.spice"
+    lines = []
+    for line in cells.SPICE.read_text().splitlines():
+        f = line.split()
+        if f and f[0].upper() == "XMN2":
+            f[4] = "EN"
+            line = " ".join(f)
+        lines.append(line)
+    sch.write_text("\n".join(lines) + "\n")
+    assert "EN" in lc.body_nets_from_schematic(sch, TOP)["nfet"]
+    r = lc.run(gds("none"), TOP, tmp_path / "lc.json", schematic=sch)
+    assert r["pass"] is False and r["devices_failed"] == 1
+    bad = [d for d in r["devices"] if not d["pass"]][0]
+    assert bad["body_net"] == ["EN"] and "own body net" in bad["reason"]
+    good = [d for d in r["devices"] if d["pass"]]
+    assert sorted(d["kind"] for d in good) == ["nfet", "pfet"]
+
+
+def test_device_matching_no_schematic_gate_fails(gds, tmp_path):
+    sch = tmp_path / "no_en.spice"
+    sch.write_text(cells.SPICE.read_text().replace(" EN ", " IN "))
+    r = lc.run(gds("none"), TOP, tmp_path / "lc.json", schematic=sch)
+    assert r["pass"] is False
+    bad = [d for d in r["devices"] if not d["pass"]]
+    assert len(bad) == 1 and "own body net is unknown" in bad[0]["reason"]
 
 
 def test_pfet_ring_on_wrong_body_net_fails(gds, tmp_path):

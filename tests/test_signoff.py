@@ -105,6 +105,33 @@ def test_m1_spacing_at_and_just_past_limit(built, tmp_path, gap, ok):
         assert set(k["by_rule"]) == {"m1.2"}
 
 
+# layer, gap at the limit, just past it, Magic's rule, KLayout's rule
+DRC_LIMITS = [
+    ("poly", 0.21, 0.205, "poly spacing < 0.21 (poly.2)", "poly.2"),
+    ("li", 0.17, 0.165, "Local interconnect spacing < 0.17 (li.3)", "li.3"),
+    ("m2", 0.14, 0.135, "Metal2 spacing < 0.14 (met2.2)", "m2.2"),
+    ("via", 0.06, 0.055, "Via1 spacing < 0.06 (via.2 - 2 * via.4a)", "via.2"),
+]
+
+
+@pytest.mark.parametrize("layer,at,past,magic_rule,klayout_rule", DRC_LIMITS,
+                         ids=[d[0] for d in DRC_LIMITS])
+def test_drc_limit_each_layer_both_decks(tmp_path, layer, at, past, magic_rule, klayout_rule):
+    """Two shapes beside the clean cell's devices: at the limit every rule of both decks
+    passes; one grid step (5 nm) past it, that one rule fails on each deck and every other
+    rule passes."""
+    ok = cells.build("none", tmp_path / "at", probe=(layer, at))
+    m = so.drc_magic(ok, TOP, tmp_path / "am")
+    k = so.drc_klayout(ok, TOP, tmp_path / "ak")
+    assert m["pass"] and k["pass"], (m["by_rule"], k["by_rule"])
+    bad = cells.build("none", tmp_path / "past", probe=(layer, past))
+    m = so.drc_magic(bad, TOP, tmp_path / "pm")
+    k = so.drc_klayout(bad, TOP, tmp_path / "pk")
+    assert m["pass"] is False and k["pass"] is False
+    assert set(m["by_rule"]) == {magic_rule}, m["by_rule"]
+    assert set(k["by_rule"]) == {klayout_rule}, k["by_rule"]
+
+
 def test_drc_missing_gds_fails(tmp_path):
     with pytest.raises(SignoffError):
         so.drc_magic(tmp_path / "nothing.gds", TOP, tmp_path / "m")

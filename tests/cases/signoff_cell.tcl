@@ -10,6 +10,10 @@
 # The caller sets before sourcing this file:
 #   outdir  folder for signoff_cell.gds and the .mag views
 #   m1gap   (optional) the gap of the met1 arm below, in um, overriding the fault's
+#   probe   (optional) "LAYER GAP": two shapes of LAYER drawn GAP um apart to the right
+#           of the devices, for the DRC limit tests: poly, li (local interconnect), m2
+#           (met2, each shape with a via1 and a met1 pad inside it) or via (two via1 contacts on
+#           one met1 and met2 strip: the gap is between the contacts' drawn areas)
 #   fault   one of: none      the clean cell
 #                   m1space   the met1 arm from IN ends 0.10 um from the EN line
 #                             (clean: 0.30 um; the limit is 0.14 um)
@@ -17,6 +21,9 @@
 #                   noring    MN2 drawn without its tap ring (guard 0)
 #                   ringgap   a gap cut through the bottom side of MN2's tap ring
 #                   ringnet   MN2's ring (and source) tied to EN instead of VSS
+#                   ringkind  MN2 drawn without its ring, inside an n+ tap ring (no n-well)
+#                   ringwell  MP1 drawn without its ring, inside an n+ tap ring that sits in
+#                             an n-well of its own, apart from MP1's n-well
 # Any Tcl error exits with status 1 (Magic otherwise exits 0 with stdin closed).
 
 if {![info exists fault]} { set fault none }
@@ -51,7 +58,9 @@ if {[catch {
     if {$fault eq "ringgap"} { set cname signoff_cell_hier }
     load $cname -silent
     set ring2 1
-    if {$fault eq "noring"} { set ring2 0 }
+    if {$fault in {noring ringkind}} { set ring2 0 }
+    set ringp 1
+    if {$fault eq "ringwell"} { set ringp 0 }
 
     # Devices: nfets gate-contacted on top only, the pfet on the bottom only, so the
     # source strips run straight to the ring's met1 bar. place puts the generated
@@ -61,7 +70,26 @@ if {[catch {
     # gate pad y -1.255..-1.025, ring bar y 1.54..1.77).
     place sky130::sky130_fd_pr__nfet_01v8 MN1 0 0 w 1 l 0.5 nf 1 botc 0 viagb 100
     place sky130::sky130_fd_pr__nfet_01v8 MN2 3 0 w 1 l 0.5 nf 1 botc 0 viagb 100 guard $ring2
-    place sky130::sky130_fd_pr__pfet_01v8 MP1 0 5 w 2 l 0.5 nf 1 topc 0 viagt 100
+    place sky130::sky130_fd_pr__pfet_01v8 MP1 0 5 w 2 l 0.5 nf 1 topc 0 viagt 100 guard $ringp
+    if {$fault eq "ringkind"} {
+        # an n+ tap ring (outside any n-well) round MN2's diffusion
+        rect 1.90 -1.30 4.10 -1.00 nsd
+        rect 1.90 0.80 4.10 1.10 nsd
+        rect 1.90 -1.30 2.20 1.10 nsd
+        rect 3.80 -1.30 4.10 1.10 nsd
+    }
+    if {$fault eq "ringwell"} {
+        # an n-well loop of its own, 0.6 um or more from MP1's n-well, carrying an n+ tap
+        # ring round MP1
+        rect -1.90 2.90 1.90 3.50 nwell
+        rect -1.90 7.00 1.90 7.60 nwell
+        rect -1.90 2.90 -1.30 7.60 nwell
+        rect 1.30 2.90 1.90 7.60 nwell
+        rect -1.70 3.10 1.70 3.30 nsd
+        rect -1.70 7.20 1.70 7.40 nsd
+        rect -1.70 3.10 -1.50 7.40 nsd
+        rect 1.50 3.10 1.70 7.40 nsd
+    }
 
     # VSS: sources down to the ring bars, bars joined.
     rect -0.51 -1.245 -0.28 -0.655 metal1
@@ -106,6 +134,33 @@ if {[catch {
     rect 0.235 -0.315 3.555 0.005 metal2
     rect 0.235 -0.315 0.555 5.34 metal2
     pin 1.5 -0.315 1.8 0.005 metal2 OUT 5
+
+    if {[info exists probe]} {
+        lassign $probe player pgap
+        set x0 6.0
+        set x1 [expr {$x0 + 0.5}]
+        set x2 [expr {$x1 + $pgap}]
+        set x3 [expr {$x2 + 0.5}]
+        switch $player {
+            poly { rect $x0 0 $x1 1.0 poly ; rect $x2 0 $x3 1.0 poly }
+            li   { rect $x0 0 $x1 1.0 locali ; rect $x2 0 $x3 1.0 locali }
+            m2   {
+                rect $x0 0 $x1 1.0 metal2 ; rect $x2 0 $x3 1.0 metal2
+                foreach xa [list $x0 $x2] {
+                    rect [expr {$xa + 0.09}] 0.34 [expr {$xa + 0.41}] 0.66 metal1
+                    rect [expr {$xa + 0.12}] 0.37 [expr {$xa + 0.38}] 0.63 via1
+                }
+            }
+            via  {
+                set x3 [expr {$x0 + 0.52 + $pgap}]
+                rect [expr {$x0 - 0.2}] -0.2 [expr {$x3 + 0.2}] 0.46 metal1
+                rect [expr {$x0 - 0.2}] -0.2 [expr {$x3 + 0.2}] 0.46 metal2
+                rect $x0 0 [expr {$x0 + 0.26}] 0.26 via1
+                rect [expr {$x3 - 0.26}] 0 $x3 0.26 via1
+            }
+            default { error "unknown probe layer $player" }
+        }
+    }
 
     select top cell
     writeall force

@@ -14,7 +14,7 @@ SPICE = CASES / "signoff_cell.spice"
 TOP = "signoff_cell"
 
 
-def build(fault: str, outdir: Path, m1gap=None) -> Path:
+def build(fault: str, outdir: Path, m1gap=None, probe=None) -> Path:
     outdir = Path(outdir).resolve()
     outdir.mkdir(parents=True, exist_ok=True)
     gds = outdir / "signoff_cell.gds"
@@ -23,6 +23,8 @@ def build(fault: str, outdir: Path, m1gap=None) -> Path:
     lines = [f"set fault {fault}", f"set outdir {{{outdir}}}"]
     if m1gap is not None:
         lines.append(f"set m1gap {m1gap}")
+    if probe is not None:
+        lines.append(f"set probe {{{probe[0]} {probe[1]}}}")
     lines.append(f"source {{{TCL}}}")
     drv.write_text("\n".join(lines) + "\n")
     p = subprocess.run([signoff._tool("magic"), "-dnull", "-noconsole", "-rcfile",

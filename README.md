@@ -122,11 +122,17 @@ and extraction output included).
   view without results fails its row. Besides the specification's rows, one project check
   gates CI: the output common mode at Vod = 0, in the output common-mode row's window.
 - Sign-off: Magic `drc(full)` and KLayout `sky130A_mr.drc` (feol, beol, offgrid,
-  floating_met) with zero errors; netgen LVS with the kit's setup, read from its JSON and
-  its last "Final result", plus a check that the two `.subckt` port lines agree in order;
-  flattened R+C extraction; a KLayout check that every MOS device lies in a guard ring tied
-  to its body net. Density and fill are not checked: the cell is not a finished tile.
-  Shields on clock lines are not checked: this cell has no clock lines.
+  floating_met) with zero errors; netgen LVS with the kit's setup on a one-instance wrapper
+  cell that places the cell by position in both netlists (so a reordered `.subckt` line is
+  a connectivity error netgen itself reports), read from its JSON and its last "Final
+  result", with the two `.subckt` port lines compared in order as a second witness; netgen
+  writes a `properties` entry only when it finds property errors, so its absence counts as
+  none only where the log says the netlists match uniquely without them; flattened R+C
+  extraction; a KLayout check that every MOS device lies in a guard ring of its kind (in
+  its own n-well for a pfet) tied to the device's own body net, found from the schematic
+  device whose gate net labels the device's gates. Density and fill are not checked: the
+  cell is not a finished tile. Shields on clock lines are not checked: this cell has no
+  clock lines (the list of unmet figures holds the shield check as not built).
 - Planted faults (`tests/faults/`): each a patch applied to a copy of the project; a fault
   counts as caught only where a gate that passes on the unpatched copy fails on the
   patched one. Every built cell gets every built fault: a patch that touches one cell's
@@ -137,8 +143,12 @@ and extraction output included).
   of unmet figures says so.
 - The list of unmet figures (`make unmet`) prints every binding row not met with its best
   figure and run, every row, cell, bench and fault of the specification not built yet, and
-  faults not caught or not judgeable. A row once met on the study set goes into
-  `reports/ledger.json`, and CI fails when it is missed.
+  faults not caught, not run or not judgeable. A row once met on the study set goes into
+  `reports/ledger.json`, with the cells the study judged; CI fails when a row there is
+  missed, when the ledger is missing or garbled, and when it holds no study of a judged
+  cell. The rows are measured on the bare OTA with 1 pF on each output; the specification
+  binds them to each variant as an SC integrator, so the list holds them in that form as
+  not built.
 
 ## Results of the study
 
