@@ -231,26 +231,14 @@ MOS_MODEL = re.compile(r"^sky130_fd_pr__([np])fet_\w+$", re.I)
 
 def dut_devices(dut: Path, cell: str) -> tuple[list[str], list[dict]]:
     """Ports of `.subckt cell` and its device lines (X or M) in a DUT netlist: name, the
-    first four nodes, model (the first token without '=' after them is not needed: for a
-    MOS call the model follows the four nodes)."""
-    from .signoff import _logical_lines
-    ports, devs, inside = None, [], False
-    for line in _logical_lines(Path(dut).read_text()):
-        f = line.split()
-        key = f[0].lower()
-        if key == ".subckt":
-            inside = len(f) > 1 and f[1].lower() == cell.lower()
-            if inside:
-                ports = [x for x in f[2:] if "=" not in x]
-            continue
-        if key.startswith(".ends"):
-            inside = False
-            continue
-        if inside and key[0] in "xm" and len(f) >= 6:
-            devs.append({"name": f[0], "nodes": f[1:5], "model": f[5]})
-    if ports is None:
-        raise BenchError(f"{dut} defines no .subckt {cell}")
-    return ports, devs
+    first four nodes (drain, gate, source, body) and model."""
+    from . import spice
+    try:
+        sub = spice.subckt_file(dut, cell)
+        devs = [d for d in spice.devices(sub["lines"]) if len(d["nodes"]) >= 4]
+    except spice.SpiceError as exc:
+        raise BenchError(f"{dut}: {exc}") from exc
+    return sub["ports"], [{"name": d["name"], "nodes": d["nodes"][:4], "model": d["model"]} for d in devs]
 
 
 def _base(node: str) -> str:
@@ -367,16 +355,15 @@ def nodeset_lines(deck: str, ports: list[str], nodes: set[str], op: dict[str, fl
 def _parasitic_nodes(dut: Path, cell: str) -> set[str]:
     """Nodes of R and C elements inside .subckt cell (the extracted view's internal nodes
     that no device touches)."""
-    from .signoff import _logical_lines
-    out, inside = set(), False
-    for line in _logical_lines(Path(dut).read_text()):
+    from . import spice
+    try:
+        lines = spice.subckt_file(dut, cell)["lines"]
+    except spice.SpiceError as exc:
+        raise BenchError(f"{dut}: {exc}") from exc
+    out = set()
+    for line in lines:
         f = line.split()
-        key = f[0].lower()
-        if key == ".subckt":
-            inside = len(f) > 1 and f[1].lower() == cell.lower()
-        elif key.startswith(".ends"):
-            inside = False
-        elif inside and key[0] in "rc" and len(f) >= 4:
+        if f[0][:1].lower() in "rc" and len(f) >= 4:
             out.update(f[1:3])
     return out
 
@@ -1091,41 +1078,21 @@ def summary(res: dict) -> str:
     return "\n".join(lines)
 
 
-def write_standin(cell: str, path: Path) -> Path:
-    """A stand-in DUT netlist written straight from the sizing table, for use only while
-    no xschem netlist exists (device lines with mult and m both set)."""
-    table = yaml.safe_load(paths.SIZING.read_text())["cells"][cell]
-    lines = [f"* stand-in {cell} written from the sizing table by capshare.bench.write_standin",
-             f".subckt {cell} " + " ".join(table["ports"])]
-    for name, d in table["devices"].items():
-        m = int(d.get("m", 1))
-        lines.append(f"X{name} {d['d']} {d['g']} {d['s']} {d['b']} {d['model']} "
-                     f"L={d['l']} W={d['w']} nf={d['nf']} mult={m} m={m}")
-    lines.append(f".ends {cell}")
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def default_netlist(cell: str, view: str = "sch") -> Path:
-    """The DUT netlist available for a view: the xschem netlist (sch) or the R+C extracted
-    one (pex); for sch, while no xschem netlist exists, capshare.netlist's subckt, else a
-    stand-in from the sizing table."""
+    """The DUT netlist of a view: the xschem netlist (sch) or the reduced R+C extracted one
+    (pex); for sch, while no xschem netlist exists, capshare/netlist.py's subcircuit from
+    the sizing table."""
     b = paths.cell_build(cell)
     if view == "pex":
-        return b / f"{cell}.pex.spice"
+        return b / f"{cell}.pexr.spice"
     p = b / f"{cell}.spice"
     if p.exists():
         return p
+    from . import netlist as _nl
     out = paths.BUILD / "bench" / f"{cell}.table.spice"
-    try:
-        from . import netlist as _nl  # written by another step; may not exist yet
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(_nl.subckt(cell))
-        return out
-    except ImportError:
-        return write_standin(cell, paths.BUILD / "bench" / f"{cell}.standin.spice")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(_nl.subckt(cell))
+    return out
 
 
 def cli(argv) -> int:

@@ -400,81 +400,46 @@ def judge_cell(cell: str, results_by_view: dict, spec: dict, area: dict | None =
 
 # --------------------------------------------------------------------------- area
 
-GDS_BBOX_SCRIPT = r"""
-import json, sys
-import klayout.db as db
-ly = db.Layout()
-ly.read(sys.argv[1])
-tops = ly.top_cells()
-if len(tops) != 1:
-    raise SystemExit(f"GDS has {len(tops)} top cells, expected 1")
-top = tops[0]
-b = top.dbbox()
-if b.empty():
-    raise SystemExit("top cell is empty")
-print(json.dumps({"top": top.name, "bbox_um": [b.left, b.bottom, b.right, b.top],
-                  "dbu_um": ly.dbu}))
-"""
-
-
-def gds_bbox(gds: Path, timeout: float = 120.0) -> dict:
-    """The top cell's bounding box of a GDS, read with KLayout's Python module (klayout.db,
-    in $PYTHON_EXE's interpreter, run as a subprocess)."""
-    exe = os.environ.get("PYTHON_EXE")
-    if not exe:
-        raise JudgeInputError("PYTHON_EXE is not set (the interpreter with klayout.db)")
-    try:
-        p = subprocess.run([exe, "-c", GDS_BBOX_SCRIPT, str(gds)], capture_output=True, text=True,
-                           timeout=timeout)
-    except (OSError, subprocess.TimeoutExpired) as exc:
-        raise JudgeInputError(f"KLayout reading of {gds} did not run: {exc}") from exc
-    if p.returncode != 0:
-        raise JudgeInputError(f"KLayout reading of {gds} failed: {(p.stderr or p.stdout).strip()[-500:]}")
-    try:
-        out = json.loads(p.stdout.strip().splitlines()[-1])
-        bb = [_number(x, "GDS bbox") for x in out["bbox_um"]]
-    except (json.JSONDecodeError, IndexError, KeyError, TypeError) as exc:
-        raise JudgeInputError(f"KLayout reading of {gds}: unparsed output {p.stdout[-300:]!r}") from exc
-    return {"top": out["top"], "bbox_um": bb}
-
-
-def read_area(cell: str, layout_json: Path | None = None, gds: Path | None = None) -> dict:
-    """The area reading of a cell's layout: {'ok': True, 'area_mm2', 'area_mm2_gds', 'diff',
-    ...} or {'ok': False, 'reason'}. Never raises: a missing or garbled input is a reason."""
+def read_area(cell: str, layout_json: Path | None = None) -> dict:
+    """The area reading of a cell's layout from the layout step's record
+    (build/<cell>/<cell>.layout.json): Magic's bounding box, and the GDS top cell's bounding
+    box that the layout step read with KLayout: {'ok': True, 'area_mm2', 'area_mm2_gds',
+    'diff', ...} or {'ok': False, 'reason'}. Never raises: a missing or garbled input is a
+    reason."""
     from . import paths as _p
-    b = _p.cell_build(cell)
-    layout_json = Path(layout_json) if layout_json else b / f"{cell}.layout.json"
-    gds = Path(gds) if gds else b / f"{cell}.gds"
-    rec = {"layout_json": paths.rel(layout_json), "gds": paths.rel(gds)}
+    layout_json = Path(layout_json) if layout_json else _p.cell_build(cell) / f"{cell}.layout.json"
+    rec = {"layout_json": paths.rel(layout_json)}
+
+    def box(v, where):
+        if not isinstance(v, list) or len(v) != 4:
+            raise JudgeInputError(f"{paths.rel(layout_json)}: no {where} of four numbers")
+        x0, y0, x1, y1 = [_number(x, f"{paths.rel(layout_json)}: {where}") for x in v]
+        if not (x1 - x0 > 0 and y1 - y0 > 0):
+            raise JudgeInputError(f"{paths.rel(layout_json)}: empty {where} {v}")
+        return [x0, y0, x1, y1], (x1 - x0) * (y1 - y0)
+
     try:
         if not layout_json.exists():
-            raise JudgeInputError(f"{layout_json} not found (the layout step has not run)")
+            raise JudgeInputError(f"{paths.rel(layout_json)} not found (the layout step has not run)")
         try:
             lj = json.loads(layout_json.read_text())
         except (json.JSONDecodeError, UnicodeDecodeError) as exc:
-            raise JudgeInputError(f"{layout_json}: not readable JSON ({exc})") from exc
-        if not isinstance(lj, dict) or not isinstance(lj.get("bbox_um"), list) or len(lj["bbox_um"]) != 4:
-            raise JudgeInputError(f"{layout_json}: no bbox_um of four numbers")
-        x0, y0, x1, y1 = [_number(v, f"{layout_json}: bbox_um") for v in lj["bbox_um"]]
-        w, h = x1 - x0, y1 - y0
-        if not (w > 0 and h > 0):
-            raise JudgeInputError(f"{layout_json}: empty bounding box {lj['bbox_um']}")
-        area_um2 = w * h
+            raise JudgeInputError(f"{paths.rel(layout_json)}: not readable JSON ({exc})") from exc
+        if not isinstance(lj, dict):
+            raise JudgeInputError(f"{paths.rel(layout_json)}: not a record")
+        bb, area_um2 = box(lj.get("bbox_um"), "bbox_um")
         if "area_um2" in lj:
-            a2 = _number(lj["area_um2"], f"{layout_json}: area_um2")
+            a2 = _number(lj["area_um2"], f"{paths.rel(layout_json)}: area_um2")
             if abs(a2 - area_um2) > 1e-3 * area_um2:
-                raise JudgeInputError(f"{layout_json}: area_um2 {a2} is not width x height {area_um2:.6g}")
-        if not gds.exists():
-            raise JudgeInputError(f"{gds} not found")
-        g = gds_bbox(gds)
-        gx0, gy0, gx1, gy1 = g["bbox_um"]
-        garea = (gx1 - gx0) * (gy1 - gy0)
-        if lj.get("cell") and g["top"] != lj["cell"]:
-            raise JudgeInputError(f"GDS top cell {g['top']} is not the layout's cell {lj['cell']}")
+                raise JudgeInputError(f"{paths.rel(layout_json)}: area_um2 {a2} is not width x height "
+                                      f"{area_um2:.6g}")
+        gbb, garea = box(lj.get("gds_bbox_um"), "gds_bbox_um (the GDS's bounding box)")
+        if lj.get("gds_top") != cell:
+            raise JudgeInputError(f"GDS top cell {lj.get('gds_top')!r} is not the cell {cell}")
         diff = abs(area_um2 - garea) / max(area_um2, garea)
         rec.update(ok=True, area_mm2=area_um2 * 1e-6, area_mm2_gds=garea * 1e-6, diff=diff,
-                   tolerance=AREA_TOL, bbox_um=[x0, y0, x1, y1], bbox_um_gds=[gx0, gy0, gx1, gy1],
-                   top=g["top"], agree=bool(diff <= AREA_TOL))
+                   tolerance=AREA_TOL, bbox_um=bb, bbox_um_gds=gbb, top=lj["gds_top"],
+                   gds=lj.get("gds"), agree=bool(diff <= AREA_TOL))
     except JudgeInputError as exc:
         rec.update(ok=False, reason=str(exc))
     return rec
@@ -686,6 +651,13 @@ def cli(argv) -> int:
                 rc = 1
                 print(f"judge {cell}: FAILED, {why}")
         a.reports.mkdir(parents=True, exist_ok=True)
+        from . import plots
+        try:
+            rep["plots"] = [x.name for x in plots.draw(cell, res, spec, a.reports)]
+        except (plots.PlotError, KeyError, TypeError, ValueError) as exc:
+            rep["plots"] = []
+            rc = 1
+            print(f"judge {cell}: FAILED, the datasheet's pictures could not be drawn: {exc}")
         (a.reports / f"{cell}.json").write_text(json.dumps(rep, indent=1))
         (a.reports / f"{cell}.md").write_text(_report.datasheet(rep, spec))
         print(f"judge {cell}: wrote {a.reports / (cell + '.md')} and .json")

@@ -13,7 +13,9 @@ drives it.
 
 Magic exits 0 after a Tcl error when stdin is closed, so the generator exits 1 itself
 on any error, and this driver also fails unless the log holds no error line and both
-views exist and were written by this run (stale views are removed before the run).
+views exist and were written by this run (stale views are removed before the run). The
+record <cell>.layout.json holds Magic's bounding box and the GDS top cell's, read with
+KLayout's Python module ($PYTHON_EXE), which the judge holds against each other.
 """
 from __future__ import annotations
 
@@ -96,15 +98,55 @@ def build_layout(cell: str, sizing_path=None, out_dir=None, timeout: int = 600) 
     summary = gds_summary(gds)
     if cell not in summary["cells"]:
         raise LayoutError(f"{gds} has no cell {cell}")
+    g = gds_bbox(gds)
     info.write_text(json.dumps({
-        "cell": cell, "sizing": str(sizing), "gds": str(gds), "mag": str(mag),
+        "cell": cell, "sizing": paths.rel(sizing), "gds": paths.rel(gds), "mag": paths.rel(mag),
         "bbox_um": [round(v, 3) for v in (x0, y0, x1, y1)],
+        "gds_top": g["top"], "gds_bbox_um": [round(v, 4) for v in g["bbox_um"]],
         "width_um": round(x1 - x0, 3), "height_um": round(y1 - y0, 3),
         "area_um2": round((x1 - x0) * (y1 - y0), 1),
         "rows": [{"groups": g.split(), "units": u.split()} for g, u in rows],
         "runtime_s": round(dt, 2),
     }, indent=1) + "\n")
     return gds
+
+
+GDS_BBOX_SCRIPT = r"""
+import json, sys
+import klayout.db as db
+ly = db.Layout()
+ly.read(sys.argv[1])
+tops = ly.top_cells()
+if len(tops) != 1:
+    raise SystemExit(f"GDS has {len(tops)} top cells, expected 1")
+top = tops[0]
+b = top.dbbox()
+if b.empty():
+    raise SystemExit("top cell is empty")
+print(json.dumps({"top": top.name, "bbox_um": [b.left, b.bottom, b.right, b.top],
+                  "dbu_um": ly.dbu}))
+"""
+
+
+def gds_bbox(gds: Path, timeout: float = 120.0) -> dict:
+    """The top cell's bounding box of a GDS, read with KLayout's Python module (klayout.db,
+    in $PYTHON_EXE's interpreter, run as a subprocess)."""
+    exe = os.environ.get("PYTHON_EXE")
+    if not exe:
+        raise LayoutError("PYTHON_EXE is not set (the interpreter with klayout.db)")
+    try:
+        p = subprocess.run([exe, "-c", GDS_BBOX_SCRIPT, str(gds)], capture_output=True, text=True,
+                           timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as exc:
+        raise LayoutError(f"KLayout reading of {gds} did not run: {exc}") from exc
+    if p.returncode != 0:
+        raise LayoutError(f"KLayout reading of {gds} failed: {(p.stderr or p.stdout).strip()[-500:]}")
+    try:
+        out = json.loads(p.stdout.strip().splitlines()[-1])
+        bb = [float(x) for x in out["bbox_um"]]
+    except (json.JSONDecodeError, IndexError, KeyError, TypeError, ValueError) as exc:
+        raise LayoutError(f"KLayout reading of {gds}: unparsed output {p.stdout[-300:]!r}") from exc
+    return {"top": out["top"], "bbox_um": bb}
 
 
 def gds_summary(path) -> dict:

@@ -287,29 +287,17 @@ class LayoutCheckError(RuntimeError):
 def devices_from_schematic(spice, top: str) -> list[dict]:
     """The nfet and pfet instances inside `.subckt top` of a SPICE file: name, kind and the
     nets of drain, gate, source and body."""
-    lines = []
-    for raw in Path(spice).read_text(errors="replace").splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and lines:
-            lines[-1] += " " + s[1:]
-        else:
-            lines.append(s)
-    inside, out = False, []
-    for s in lines:
-        f = s.split()
-        if f[0].lower() == ".subckt":
-            inside = len(f) > 1 and f[1].lower() == top.lower()
-        elif f[0].lower() == ".ends":
-            inside = False
-        elif inside and f[0][:1].upper() in "XM" and len(f) >= 6:
-            nodes_model = [t for t in f[1:] if "=" not in t]
-            model = nodes_model[4] if len(nodes_model) >= 5 else ""
-            kind = "nfet" if "nfet" in model else "pfet" if "pfet" in model else None
-            if kind:
-                d, g, s_, b = nodes_model[:4]
-                out.append({"name": f[0], "kind": kind, "d": d, "g": g, "s": s_, "b": b})
+    from capshare import spice as sp
+    try:
+        devs = sp.devices(sp.subckt_file(spice, top)["lines"])
+    except sp.SpiceError as e:
+        raise LayoutCheckError(f"{spice}: {e}") from e
+    out = []
+    for dv in devs:
+        kind = "nfet" if "nfet" in dv["model"] else "pfet" if "pfet" in dv["model"] else None
+        if kind and len(dv["nodes"]) >= 4:
+            d, g, s_, b = dv["nodes"][:4]
+            out.append({"name": dv["name"], "kind": kind, "d": d, "g": g, "s": s_, "b": b})
     if not out:
         raise LayoutCheckError(f"no nfet or pfet inside .subckt {top} of {spice}")
     return out

@@ -9,12 +9,12 @@ _SPEC_REL = Path("shared") / "specification" / "capshare-specification.md"
 
 def _find_spec_md() -> Path:
     """The specification's text: $CAPSHARE_SPEC_MD, else shared/ beside the project's root
-    (or beside a folder above it, for a clone made inside a temporary folder), else the
-    workplace's shared folder /work/shared. The first candidate is returned when none
-    exists, so that a check reading it fails on a missing file, never skips."""
+    or beside a folder above it (the workplace keeps shared/ beside the project, CI beside
+    its clone). The first candidate is returned when none exists, so that a check reading it
+    fails on a missing file, never skips."""
     if os.environ.get("CAPSHARE_SPEC_MD"):
         return Path(os.environ["CAPSHARE_SPEC_MD"])
-    cands = [p / _SPEC_REL for p in ROOT.parents] + [Path("/work") / _SPEC_REL]
+    cands = [p / _SPEC_REL for p in ROOT.parents]
     for c in cands:
         if c.is_file():
             return c

@@ -58,10 +58,14 @@ def parse(text: str) -> dict:
     """The one .subckt of a flattened extraction: name, ports, device lines (token lists),
     resistors and capacitors (node, node, value in ohm or F). Anything else inside the
     subckt raises; so does a second subckt."""
-    from .signoff import _logical_lines
+    from . import spice
     sub, ports, devs, res, caps = None, None, [], [], []
     inside = False
-    for line in _logical_lines(text):
+    try:
+        lines = spice.logical_lines(text)
+    except spice.SpiceError as exc:
+        raise ReduceError(str(exc)) from exc
+    for line in lines:
         f = line.split()
         key = f[0].lower()
         if key == ".subckt":

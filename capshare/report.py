@@ -131,6 +131,12 @@ def datasheet(rep: dict, spec: dict) -> str:
             L.append(f"- {VIEW_TITLE[v]} ({v}): not run")
     L += extraction_lines(rep.get("extraction"))
     L += runtime_lines(rep)
+    if rep.get("plots"):
+        L += ["", "## Output common mode", ""]
+        for name in rep["plots"]:
+            what = ("against Vod at every condition of the set" if name.endswith("-vocm.png")
+                    else "Monte Carlo histogram of its error")
+            L += [f"![{cell}: output common mode, {what}]({name})", ""]
     L += ["", "## Input pair", "", input_pair_text(cell), "", "## Rows", ""]
     L += [BARE_OTA_TEXT, ""]
     L += ["| row | kind | limit | sch | pex | status |", "|---|---|---|---|---|---|"]

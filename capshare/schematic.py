@@ -631,14 +631,11 @@ def read_spice(spice_path, cell: str) -> dict:
     if "IS MISSING" in text:
         miss = [ln.strip() for ln in text.splitlines() if "IS MISSING" in ln]
         raise SchematicError(f"{spice_path}: symbol missing: {miss}")
-    lines: list[str] = []
-    for raw in text.splitlines():
-        if raw.startswith("+"):
-            if not lines:
-                raise SchematicError(f"{spice_path}: continuation line first")
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    from . import spice
+    try:
+        lines = spice.logical_lines(text)
+    except spice.SpiceError as exc:
+        raise SchematicError(f"{spice_path}: {exc}") from exc
     ports = None
     devices: dict[str, dict] = {}
     inside = ended = False
@@ -646,7 +643,10 @@ def read_spice(spice_path, cell: str) -> dict:
         s = ln.strip()
         if not s or s.startswith("*"):
             continue
-        tok = _spice_tokens(s)
+        try:
+            tok = spice.tokens(s)
+        except spice.SpiceError as exc:
+            raise SchematicError(f"{spice_path}: {exc}") from exc
         head = tok[0].lower()
         if head == ".subckt":
             if inside or ports is not None or len(tok) < 2 or tok[1] != cell:
@@ -684,26 +684,6 @@ def read_spice(spice_path, cell: str) -> dict:
     if ports is None or not ended:
         raise SchematicError(f"{spice_path}: no complete .subckt {cell}")
     return {"ports": ports, "devices": devices}
-
-
-def _spice_tokens(s: str) -> list[str]:
-    """Split a SPICE line on blanks, keeping quoted 'expr' values (with spaces) whole."""
-    out, cur, q = [], "", False
-    for ch in s:
-        if ch == "'":
-            q = not q
-            cur += ch
-        elif ch.isspace() and not q:
-            if cur:
-                out.append(cur)
-            cur = ""
-        else:
-            cur += ch
-    if q:
-        raise SchematicError(f"unclosed quote in {s!r}")
-    if cur:
-        out.append(cur)
-    return out
 
 
 def subckt_ports(spice_path, cell: str) -> list[str]:

@@ -260,39 +260,13 @@ def drc_klayout(gds, top: str, run_dir) -> dict:
 
 # --------------------------------------------------------------------------- netlists
 
-def _logical_lines(text: str):
-    """SPICE lines with '+' continuations joined; comments dropped."""
-    out = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if not out:
-                raise SignoffError("SPICE continuation line with nothing before it")
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
-
-
 def subckt_ports(spice, name: str) -> list[str]:
     """Ports of `.subckt name` in a SPICE file, in order. Raises if absent or repeated."""
-    p = Path(spice)
-    if not p.is_file():
-        raise SignoffError(f"netlist missing: {p}")
-    found = []
-    for line in _logical_lines(p.read_text(errors="replace")):
-        f = line.split()
-        if f[0].lower() == ".subckt" and len(f) >= 2 and f[1].lower() == name.lower():
-            found.append([t for t in f[2:] if "=" not in t])
-    if not found:
-        raise SignoffError(f"no .subckt {name} in {p}")
-    if len(found) > 1:
-        raise SignoffError(f".subckt {name} appears {len(found)} times in {p}")
-    if not found[0]:
-        raise SignoffError(f".subckt {name} in {p} has no ports")
-    return found[0]
+    from . import spice as sp
+    try:
+        return sp.subckt_file(spice, name)["ports"]
+    except sp.SpiceError as e:
+        raise SignoffError(f"{spice}: {e}") from e
 
 
 # --------------------------------------------------------------------------- extraction
@@ -347,7 +321,8 @@ def pex(gds_or_mag, top: str, run_dir, out=None, expected_ports=None) -> Path:
 
 
 def pex_counts(pex_spice) -> dict:
-    lines = _logical_lines(Path(pex_spice).read_text())
+    from . import spice as sp
+    lines = sp.logical_lines(Path(pex_spice).read_text())
     return {"resistors": sum(1 for l in lines if l[:1].upper() == "R"),
             "capacitors": sum(1 for l in lines if l[:1].upper() == "C"),
             "devices": sum(1 for l in lines if l[:1].upper() in "XM")}

@@ -49,22 +49,54 @@ def test_signoff_reader_fails_on_missing_garbled_or_partial(cell, tmp_path):
     bad.write_text((B / "signoff.json").read_text()[:200])
     with pytest.raises(SignoffError):
         read_signoff(bad)
-    for mutate in (lambda d: d["steps"].pop("lvs"),
-                   lambda d: d["steps"]["drc_klayout"].update(errors=1),
-                   lambda d: d["steps"]["drc_magic"].update(errors=1),
-                   lambda d: d["steps"]["lvs"].update(properties=1),
-                   lambda d: d["steps"]["lvs"].update(port_order_match=False),
-                   lambda d: d["steps"]["layout_check"].update(devices_failed=1),
-                   lambda d: d["steps"]["pex"].pop("pass"),
-                   lambda d: d["steps"]["pex"].update(reduced_netlist="build/absent.pexr.spice"),
-                   lambda d: d.update(complete=False)):
+    # each damage and what the reader must make of it: raise (unreadable), a failed verdict
+    # (the step re-decided from its counts), or an incomplete record kept incomplete
+    cases = [
+        (lambda d: d["steps"].pop("lvs"), "raise"),
+        (lambda d: d["steps"]["drc_klayout"].update(errors=1), "fail"),
+        (lambda d: d["steps"]["drc_magic"].update(errors=1), "fail"),
+        (lambda d: d["steps"]["lvs"].update(properties=1), "fail"),
+        (lambda d: d["steps"]["lvs"].update(properties=None), "fail"),
+        (lambda d: d["steps"]["lvs"].update(port_order_match=False), "fail"),
+        (lambda d: d["steps"]["layout_check"].update(devices_failed=1), "fail"),
+        (lambda d: d["steps"]["pex"].pop("pass"), "raise"),
+        (lambda d: d["steps"]["pex"].update(reduced_netlist="build/absent.pexr.spice"), "fail"),
+        (lambda d: d["steps"]["lvs"].pop("final_result"), "raise"),
+        (lambda d: d.update(complete=False), "incomplete"),
+    ]
+    for i, (mutate, expect) in enumerate(cases):
         d = json.loads(json.dumps(src))
         mutate(d)
         f = tmp_path / "m.json"
         f.write_text(json.dumps(d))
-        v = None
-        try:
-            v = read_signoff(f)
-        except SignoffError:
+        if expect == "raise":
+            with pytest.raises(SignoffError):
+                read_signoff(f)
             continue
-        assert not (v["complete"] and v["pass"]), "a damaged signoff.json read as clean"
+        v = read_signoff(f)
+        if expect == "fail":
+            assert v["pass"] is False and v["failed_steps"], i
+        else:
+            assert v["complete"] is False and v["pass"] is True, i
+
+
+def test_no_tracked_file_holds_a_machine_path():
+    """Paths and run ids in tracked files are relative to the project's root."""
+    import re
+    import subprocess
+    files = subprocess.run(["git", "ls-files", "-z"], cwd=paths.ROOT, capture_output=True,
+                           text=True, check=True).stdout.split("\0")
+    pat = re.compile(r"(^|[^A-Za-z0-9_.$])/(work|tmp|root|home)/")
+    hits = []
+    for f in files:
+        p = paths.ROOT / f
+        if not f or not p.is_file() or f == ".gitignore":
+            continue
+        try:
+            text = p.read_text()
+        except UnicodeDecodeError:
+            continue
+        for i, line in enumerate(text.splitlines(), 1):
+            if pat.search(line):
+                hits.append(f"{f}:{i}")
+    assert not hits, hits[:10]

@@ -617,26 +617,14 @@ def test_stretch_rows_never_enter_the_ledger():
 
 # ---------------------------------------------------------------- stretch row: area
 
-GDS_WRITER = r"""
-import sys
-import klayout.db as db
-ly = db.Layout()
-ly.dbu = 0.001
-top = ly.create_cell(sys.argv[2])
-top.shapes(ly.layer(68, 20)).insert(db.DBox(0, 0, float(sys.argv[3]), float(sys.argv[4])))
-ly.write(sys.argv[1])
-"""
-
-
-def _layout(tmp_path, w, h, gw=None, gh=None, cell=CELL):
-    import os
-    import subprocess
-    gds = tmp_path / f"{cell}.gds"
-    subprocess.run([os.environ["PYTHON_EXE"], "-c", GDS_WRITER, str(gds), cell,
-                    str(gw if gw is not None else w), str(gh if gh is not None else h)], check=True)
+def _layout(tmp_path, w, h, gw=None, gh=None, cell=CELL, y0=0.0, gds_top=None):
+    """A layout step's record: Magic's box [0, y0, w, y0 + h] and the GDS's box."""
     lj = tmp_path / f"{cell}.layout.json"
-    lj.write_text(json.dumps({"cell": cell, "bbox_um": [0.0, 0.0, w, h], "area_um2": w * h}))
-    return lj, gds
+    gw = w if gw is None else gw
+    gh = h if gh is None else gh
+    lj.write_text(json.dumps({"cell": cell, "bbox_um": [0.0, y0, w, y0 + h], "area_um2": w * h,
+                              "gds_top": gds_top or cell, "gds_bbox_um": [0.0, y0, gw, y0 + gh]}))
+    return lj
 
 
 def _area_row(reading):
@@ -645,8 +633,7 @@ def _area_row(reading):
 
 @pytest.mark.parametrize("h,status", [(200.0, "met"), (200.1, "unmet")])    # 0.02 and 0.02001 mm2
 def test_area_just_past_the_limit(tmp_path, h, status):
-    lj, gds = _layout(tmp_path, 100.0, h)
-    a = judge.read_area(CELL, lj, gds)
+    a = judge.read_area(CELL, _layout(tmp_path, 100.0, h))
     assert a["ok"] and a["agree"], a
     assert a["area_mm2_gds"] == pytest.approx(100.0 * h * 1e-6, rel=1e-9)
     r = _area_row(a)
@@ -655,35 +642,56 @@ def test_area_just_past_the_limit(tmp_path, h, status):
     assert (r["worst"]["margin"] >= -1e-12) == (status == "met")
 
 
-def test_area_layout_and_gds_disagree_is_not_run(tmp_path):
-    lj, gds = _layout(tmp_path, 100.0, 100.0, gh=101.5)         # 1.5 % apart
-    r = _area_row(judge.read_area(CELL, lj, gds))
-    assert r["status"] == "not run" and "disagree" in r["reason"]
-    lj, gds = _layout(tmp_path, 100.0, 100.0, gh=100.9)         # 0.9 % apart: agree
-    assert _area_row(judge.read_area(CELL, lj, gds))["status"] == "met"
+def test_area_of_a_box_away_from_the_origin(tmp_path):
+    # the real GDS starts at y = -0.125 um: the area is width x height, not from the origin
+    a = judge.read_area(CELL, _layout(tmp_path, 54.89, 96.765, y0=-0.125))
+    assert a["ok"] and a["area_mm2"] == pytest.approx(54.89 * 96.765e-6, rel=1e-12)
+    assert a["area_mm2_gds"] == pytest.approx(54.89 * 96.765e-6, rel=1e-12)
+    lj = tmp_path / f"{CELL}.layout.json"
+    d = json.loads(lj.read_text())
+    d["bbox_um"] = [10.0, 20.0, 30.0, 70.0]
+    d["gds_bbox_um"] = [10.0, 20.0, 30.0, 70.0]
+    d["area_um2"] = 1000.0
+    lj.write_text(json.dumps(d))
+    a = judge.read_area(CELL, lj)
+    assert a["ok"] and a["area_mm2"] == pytest.approx(1e-3)
 
 
-@pytest.mark.parametrize("damage", ["no_json", "json_text", "json_bbox", "json_area", "no_gds",
-                                    "gds_garbled", "gds_other_top", "no_python_exe"])
-def test_area_missing_or_garbled_input_is_not_run(tmp_path, monkeypatch, damage):
-    lj, gds = _layout(tmp_path, 50.0, 100.0, cell="other_cell" if damage == "gds_other_top" else CELL)
-    if damage == "gds_other_top":
-        lj.write_text(json.dumps({"cell": CELL, "bbox_um": [0, 0, 50.0, 100.0]}))
+@pytest.mark.parametrize("gh,agree", [(100.99, True), (101.02, False), (99.01, True), (98.98, False)])
+def test_area_layout_and_gds_within_or_past_the_tolerance(tmp_path, gh, agree):
+    # 1 % apart at the edge, on each side: just inside agree, just past is not run
+    r = _area_row(judge.read_area(CELL, _layout(tmp_path, 100.0, 100.0, gh=gh)))
+    if agree:
+        assert r["status"] == "met"
+    else:
+        assert r["status"] == "not run" and "disagree" in r["reason"]
+
+
+@pytest.mark.parametrize("damage", ["no_json", "json_text", "json_bbox", "json_area", "no_gds_box",
+                                    "gds_box_garbled", "gds_other_top", "zero_height", "zero_width_gds"])
+def test_area_missing_or_garbled_input_is_not_run(tmp_path, damage):
+    lj = _layout(tmp_path, 50.0, 100.0, gds_top="other_cell" if damage == "gds_other_top" else None)
+    d = json.loads(lj.read_text())
     if damage == "no_json":
         lj.unlink()
     elif damage == "json_text":
         lj.write_text(lj.read_text()[:20])
     elif damage == "json_bbox":
-        lj.write_text(json.dumps({"cell": CELL, "bbox_um": [0, 0, "50", 100]}))
+        d["bbox_um"] = [0, 0, "50", 100]
     elif damage == "json_area":
-        lj.write_text(json.dumps({"cell": CELL, "bbox_um": [0, 0, 50.0, 100.0], "area_um2": 2500.0}))
-    elif damage == "no_gds":
-        gds.unlink()
-    elif damage == "gds_garbled":
-        gds.write_bytes(b"not a GDS stream\n")
-    elif damage == "no_python_exe":
-        monkeypatch.delenv("PYTHON_EXE")
-    a = judge.read_area(CELL, lj, gds)
+        d["area_um2"] = 2500.0
+    elif damage == "no_gds_box":
+        d.pop("gds_bbox_um")
+    elif damage == "gds_box_garbled":
+        d["gds_bbox_um"] = [0, 0, 50.0]
+    elif damage == "zero_height":
+        d["bbox_um"] = [0.0, 5.0, 50.0, 5.0]
+        d.pop("area_um2")
+    elif damage == "zero_width_gds":
+        d["gds_bbox_um"] = [3.0, 0.0, 3.0, 100.0]
+    if damage not in ("no_json", "json_text"):
+        lj.write_text(json.dumps(d))
+    a = judge.read_area(CELL, lj)
     assert a["ok"] is False and a["reason"]
     r = _area_row(a)
     assert r["status"] == "not run" and r["reason"] == a["reason"]
@@ -695,5 +703,59 @@ def test_area_reads_the_build_folder(tmp_path, monkeypatch):
     d = tmp_path / CELL
     d.mkdir()
     _layout(d, 60.0, 90.0)
+    assert judge.read_area(CELL)["layout_json"].endswith(f"{CELL}/{CELL}.layout.json")
     a = judge.read_area(CELL)
     assert a["ok"] and a["area_mm2"] == pytest.approx(0.0054)
+
+
+# ---------------------------------------------------------------- the datasheet as a reader reads it
+
+def _md_row(md, title_start):
+    import re
+    line = next(l for l in md.splitlines() if l.startswith(f"| {title_start}"))
+    return [c.strip() for c in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_datasheet_columns_hold_their_own_views(order):
+    """The schematic column shows the schematic's worst figure and the extracted column the
+    extracted view's, whichever view is the worse one."""
+    from capshare import report
+    v = both()
+    lo, hi = ("sch", "pex")[::order]
+    put(v[lo], PVT[1], "gain_db", 54.0)
+    put(v[hi], PVT[1], "gain_db", 58.0)
+    rep = judged(v)
+    md = report.datasheet(rep, SPEC)
+    cells = _md_row(md, "differential DC gain")
+    sch_cell, pex_cell = cells[3], cells[4]
+    assert ("worst 54" in sch_cell) == (lo == "sch") and ("worst 58" in sch_cell) == (hi == "sch")
+    assert ("worst 54" in pex_cell) == (lo == "pex") and ("worst 58" in pex_cell) == (hi == "pex")
+    assert sch_cell.startswith("unmet" if lo == "sch" else "met")
+    # the printed summary shows the same, per view
+    line = next(l for l in report.summary_lines(rep) if l.strip().startswith("gain"))
+    assert f"{lo}: unmet, worst 54 dB" in line and f"{hi}: met, worst 58 dB" in line
+
+
+def test_datasheet_measured_rows_are_not_called_not_built():
+    from capshare import report
+    rep = judged(both())
+    md = report.datasheet(rep, SPEC)
+    for title in ("differential DC gain", "phase margin", "output common mode", "OTA plus CMFB current"):
+        cells = _md_row(md, title)
+        assert cells[3].startswith("met: worst") and cells[4].startswith("met: worst"), cells
+        assert "not built" not in " ".join(cells)
+    for line in report.summary_lines(rep):
+        rid = line.split()[0]
+        if rid in ("gain", "phase_margin", "output_cm", "supply_current"):
+            assert "not built" not in line and "worst" in line, line
+    # the information rows (PVT conditions of the Monte Carlo rows) print their figures
+    info = [l for l in md.splitlines() if "(information, no mismatch)" in l]
+    assert info and not any("None" in l for l in info)
+
+
+def test_null_row_figure_with_every_term_reached_fails():
+    def f(r):
+        record(r, PVT[0])["figures"]["vocm_V"] = None
+        record(r, PVT[0]).setdefault("unreached", {})["vocm_V"] = "made up"
+    _garble(f)

@@ -160,10 +160,23 @@ def test_a_missing_ci_judge_report_is_listed_as_not_run(table, tmp_path):
     assert f"judge-ci/{cell}.json is missing" in nr[0]
 
 
-def test_cli_prints_the_list(capsys):
+def test_cli_prints_the_list(capsys, monkeypatch):
+    """As a reader sees it: the header counts the items, each item of the list is printed
+    once, and the 'empty' line appears only under an empty list."""
     assert unmet.cli([]) == 0
-    out = capsys.readouterr().out
-    assert "The list of unmet figures" in out
+    out = capsys.readouterr().out.splitlines()
+    lines, stretch = unmet.build_list()
+    head = next(l for l in out if l.startswith("==== The list of unmet figures"))
+    assert head == f"==== The list of unmet figures: {len(lines)} item(s) ===="
+    items = out[out.index(head) + 1: out.index(next(l for l in out if l.startswith("==== Stretch rows")))]
+    assert [l[2:] for l in items if l.startswith("- ")] == lines
+    assert not any(l.startswith("(empty") for l in out)
+    # an empty list says so, and only then
+    monkeypatch.setattr(unmet, "build_list", lambda *a, **k: ([], ["x"]))
+    assert unmet.cli([]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert "==== The list of unmet figures: 0 item(s) ====" in out
+    assert out[out.index("==== The list of unmet figures: 0 item(s) ====") + 1].startswith("(empty")
 
 
 def test_ci_judgement_is_listed_too(table, tmp_path):

@@ -34,9 +34,12 @@ sign-off, the same benches on the reduced extracted netlist, pexcheck, the judge
 ledger, and the planted faults. Both commands create `.venv` with the Python
 packages of `requirements.txt`. `.ci/run` installs what it uses (Debian packages and the
 venv), checks that each EDA tool is there, runs `make test`, prints the table of time per
-stage (`make budget`) and prints the list of unmet figures last. Every Python package the
-specification names (numpy, scipy, matplotlib, pytest, spicelib) is served by the registry
-and installed under its own name.
+stage (`make budget`) and prints the list of unmet figures last. Of the Python packages the
+specification names, capshare imports numpy, matplotlib (the datasheet's pictures) and
+pytest; `requirements.txt` lists those (and PyYAML). scipy and spicelib are served by the
+registry too, but nothing in capshare imports them, so they are not installed: the benches
+read ngspice's results as `echo` lines and `wrdata` text files, which spicelib's raw-file
+reader does not read, and numpy covers the fits.
 
 The cells: `make study` and `make test` run every cell that the specification's table
 `spec/specification.yaml` marks `built: true` (`python -m capshare cells` prints them;
