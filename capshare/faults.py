@@ -122,6 +122,14 @@ def row_verdict(cell: str, row_id: str) -> dict:
     res = judge.load_results(bench.results_path(cell, "sch"))
     if res is None:
         raise judge.JudgeInputError(f"no schematic results for {cell}")
+    if res.get("ok") is False and isinstance(res.get("conditions"), list):
+        # the bench ran but its figures failed their own checks somewhere (a planted short
+        # can leave no servo point or no agreement): the row is not met there
+        failed = [c.get("name") for c in res["conditions"] if not c.get("ok")]
+        if (res.get("monte_carlo") or {}).get("ok") is False:
+            failed.append((res["monte_carlo"] or {}).get("name"))
+        return {"pass": False, "status": "unmet", "worst": None,
+                "note": f"the bench failed at {failed}: the row is not met there"}
     judge.check_results(res, cell, "sch", spec)
     row = next((r for r in spec["rows"] if r["id"] == row_id and cell in r["applies_to"]), None)
     if row is None or row_id not in judge.TERMS:
