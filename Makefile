@@ -28,7 +28,7 @@ need-cell = $(if $(CELL),,$(error make $@: no CELL given; name a built cell, e.g
 # the cells a loop runs: CELLS when given (each must be a built cell), else every built cell
 cells-of-table = cells=$$($(PY) -m capshare cells $(CELLS)) || { echo "$@: no list of cells to run (see the line above)"; exit 1; }
 
-.PHONY: venv cells sweep size schematic layout signoff bench-sch bench-pex pexfull pexcheck judge faults \
+.PHONY: sysdeps venv cells sweep size schematic layout signoff bench-sch bench-pex pexfull pexcheck judge faults \
         ci-flow ci-cell tests test study study-cell unmet budget clean
 
 venv: .venv/.stamp
@@ -124,7 +124,10 @@ test: venv
 
 # the whole study: sizing from sweeps, full PVT grid and 40-run Monte Carlo on both views,
 # per built cell; then the time table and the list of unmet figures
-study: venv size
+sysdeps:
+	bash .ci/deps
+
+study: sysdeps venv size
 	@$(cells-of-table); failed=""; rc=0; \
 	for c in $$cells; do $(MAKE) study-cell CELL=$$c || failed="$$failed $$c"; done; \
 	$(MAKE) -s budget || { echo "study: the time table could not be made"; rc=1; }; \

@@ -102,6 +102,8 @@ def _gate_cmds(gate: str, cell: str) -> list[list[str]]:
         return [m + ["layout", "--cell", cell], m + ["signoff", "--cell", cell, "--steps", gate]]
     if gate == "judge_tests":
         return [[PY, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_judge.py"]]
+    if gate == "drawing":
+        return [m + ["schematic", "--cell", cell, "--no-svg"]]
     raise FaultError(f"no gate named {gate}")
 
 
@@ -162,6 +164,15 @@ def _verdict(copy_dir: Path, gate: str, last: subprocess.CompletedProcess, cell:
         if not isinstance(v.get("pass"), bool):
             return None, f"judge gave no verdict: {v}"
         return v["pass"], json.dumps(v)[:600]
+    if gate == "drawing":
+        # the schematic step: the drawing and its netlists agree with the table (exit 0), or
+        # the drawing joins a net through labels that the table does not allow (exit 1)
+        text = last.stdout + last.stderr
+        if last.returncode == 0 and "agree with the table" in text:
+            return True, "the drawing agrees with the table"
+        if last.returncode == 1 and "joined through labels" in text:
+            return False, "; ".join(l.strip() for l in text.splitlines() if "joined through labels" in l)[:600]
+        return None, f"schematic step exit {last.returncode}: {text[-400:]}"
     if gate == "judge_tests":
         # pytest: 0 all passed, 1 some failed; anything else (usage, interrupted, no tests) is undecided
         if last.returncode in (0, 1):
@@ -206,7 +217,7 @@ def run_gate(copy: Copy, gate: str, cell: str) -> dict:
 # Where each gate looks: a fault that must be planted differently for different gates (a
 # short drawn in the layout for LVS, in the schematic for the benches) has one patch per
 # side, <id>.<side>.patch; otherwise one patch, <id>.patch.
-GATE_SIDE = {"gain": "schematic", "output_cm": "schematic",
+GATE_SIDE = {"gain": "schematic", "output_cm": "schematic", "drawing": "schematic",
              "lvs": "layout", "layout_check": "layout", "drc_magic": "layout", "drc_klayout": "layout",
              "judge_tests": "code"}
 

@@ -651,11 +651,15 @@ def cli(argv) -> int:
                 rc = 1
                 print(f"judge {cell}: FAILED, {why}")
         a.reports.mkdir(parents=True, exist_ok=True)
-        from . import plots
+        from . import plots, schematic
         try:
             rep["plots"] = [x.name for x in plots.draw(cell, res, spec, a.reports)]
-        except (plots.PlotError, KeyError, TypeError, ValueError) as exc:
-            rep["plots"] = []
+            svg = paths.cell_build(cell) / f"{cell}.svg"
+            rep["schematic_picture"] = plots.schematic_picture(cell, svg, a.reports).name
+            rep["drawing"] = schematic.drawing_joins(
+                schematic.parse_sch(schematic.XSCHEM_DIR / f"{cell}.sch"))
+        except (plots.PlotError, schematic.SchematicError, KeyError, TypeError, ValueError) as exc:
+            rep.setdefault("plots", [])
             rc = 1
             print(f"judge {cell}: FAILED, the datasheet's pictures could not be drawn: {exc}")
         (a.reports / f"{cell}.json").write_text(json.dumps(rep, indent=1))

@@ -6,7 +6,10 @@
 - <cell>-mc.png: the Monte Carlo histogram of the output common-mode error (the row's
   figure less 0.9 V, in mV) per view, with the window's edges.
 
-Each picture is small (a PNG of a few tens of kB) and written beside the datasheet.
+- <cell>-schematic.png: the xschem drawing (the schematic step's SVG, exported with a
+  white background), rendered to PNG with rsvg-convert (Debian's librsvg2-bin).
+
+Each picture is small (a PNG of some tens of kB) and written beside the datasheet.
 """
 from __future__ import annotations
 
@@ -26,6 +29,28 @@ def _plt():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     return plt
+
+
+def schematic_picture(cell: str, svg: Path, out_dir: Path, timeout: float = 120.0) -> Path:
+    """The schematic step's SVG of a cell rendered to <cell>-schematic.png in out_dir."""
+    import shutil
+    import subprocess
+    svg = Path(svg)
+    if not svg.is_file():
+        raise PlotError(f"no schematic picture {svg} (the schematic step exports it)")
+    exe = shutil.which("rsvg-convert")
+    if not exe:
+        raise PlotError("rsvg-convert not found on PATH (Debian package librsvg2-bin)")
+    out = Path(out_dir) / f"{cell}-schematic.png"
+    out.unlink(missing_ok=True)
+    try:
+        p = subprocess.run([exe, "-b", "white", "-z", "1.2", str(svg), "-o", str(out)],
+                           capture_output=True, text=True, timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as exc:
+        raise PlotError(f"rsvg-convert did not run: {exc}") from exc
+    if p.returncode != 0 or not out.is_file() or out.stat().st_size == 0:
+        raise PlotError(f"rsvg-convert failed on {svg}: {p.stderr.strip()[-300:]}")
+    return out
 
 
 def cm_curves(res: dict, vodpk: float) -> list[dict]:

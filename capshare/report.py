@@ -131,6 +131,14 @@ def datasheet(rep: dict, spec: dict) -> str:
             L.append(f"- {VIEW_TITLE[v]} ({v}): not run")
     L += extraction_lines(rep.get("extraction"))
     L += runtime_lines(rep)
+    if rep.get("schematic_picture"):
+        dr = rep.get("drawing") or {}
+        nets = ", ".join(dr.get("label_joined_nets", {})) or "none"
+        L += ["", "## Schematic", "", f"![{cell}: the xschem drawing]({rep['schematic_picture']})", "",
+              f"Drawn in xschem (`xschem/{cell}.sch`), sized from `design/sizing.yaml` by instance name. "
+              f"Device pins joined by wires: {dr.get('wired_pins')}; joined only through net labels: "
+              f"{dr.get('label_only_pins')}, on the nets {nets} (the ports, the bias rails and the "
+              "inter-block nets the sizing table allows; every other connection is a wire)."]
     if rep.get("plots"):
         L += ["", "## Output common mode", ""]
         for name in rep["plots"]:

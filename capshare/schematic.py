@@ -50,6 +50,7 @@ KIT_MODELS = {
 }
 PORT_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 LABEL_SYMBOL = "lab_pin.sym"
+WIRE_LABEL_SYMBOL = "lab_wire.sym"     # a label drawn on a wire: names that wire's net
 TERMINALS = ("d", "g", "s", "b")
 # Attributes the schematic sets on a device instance; anything else is reported.
 DEVICE_ATTRS = ("name", "W", "L", "nf", "mult", "model", "spiceprefix")
@@ -347,7 +348,7 @@ def parse_sch(path) -> dict:
                 raise SchematicError(f"{path}: instance of {sym}: rotation {rot} / flip {flip}")
             props = parse_props(f[5])
             base = sym.split("/")[-1]
-            if base == LABEL_SYMBOL or base in port_kind:
+            if base in (LABEL_SYMBOL, WIRE_LABEL_SYMBOL) or base in port_kind:
                 lab = props.get("lab")
                 if not lab:
                     raise SchematicError(f"{path}: {sym} at ({x0}, {y0}) without lab=")
@@ -406,12 +407,46 @@ def parse_sch(path) -> dict:
     for p, lab in labels:
         names.setdefault(find(p), set()).add(lab)
     # A wire's own lab= is what xschem last computed for it, not a name source: labels name nets.
+    components: dict = {}
     for name, term, p in pinpoints:
         labs = names.get(find(p), set())
         if len(labs) > 1:
             raise SchematicError(f"{path}: {name}.{term} joins differently named nets {sorted(labs)}")
         devices[name][term] = next(iter(labs)) if labs else None
-    return {"devices": devices, "ports": ports, "others": others, "texts": texts}
+        components.setdefault(find(p), []).append(f"{name}.{term}")
+    return {"devices": devices, "ports": ports, "others": others, "texts": texts,
+            "components": [{"pins": sorted(v), "names": sorted(names.get(k, set()))}
+                           for k, v in components.items()]}
+
+
+def drawing_joins(parsed: dict) -> dict:
+    """How a drawing joins its device pins: the pins that share a wired piece of net with
+    another device pin, and, per net name, the pieces that only a label joins. A net drawn
+    in n > 1 pieces is joined through labels; the pins of every piece past the first count
+    as joined only through a label."""
+    by_net: dict[str, list[list[str]]] = {}
+    wired = 0
+    for c in parsed["components"]:
+        if len(c["pins"]) > 1:
+            wired += len(c["pins"])
+        for n in c["names"]:
+            by_net.setdefault(n, []).append(c["pins"])
+    label_nets = {n: pieces for n, pieces in by_net.items() if len(pieces) > 1}
+    label_only = sum(len(p) for pieces in label_nets.values() for p in sorted(pieces, key=len)[:-1])
+    return {"wired_pins": wired, "label_only_pins": label_only,
+            "label_joined_nets": {n: len(p) for n, p in sorted(label_nets.items())}}
+
+
+def check_drawing(cell: str, parsed: dict, entry: dict) -> list[str]:
+    """Differences between how the drawing joins its nets and what the table allows: a net
+    joined through labels must be a port, a bias rail or an inter-block net named in the
+    table's `drawing_label_nets`."""
+    allowed = entry.get("drawing_label_nets")
+    if not isinstance(allowed, list) or not allowed:
+        return [f"the sizing table gives {cell} no drawing_label_nets"]
+    j = drawing_joins(parsed)
+    return [f"net {n} is joined through labels in {k} pieces; the table allows labels only for "
+            f"{', '.join(allowed)}" for n, k in j["label_joined_nets"].items() if n not in allowed]
 
 
 # --------------------------------------------------------------------------- writers
@@ -543,16 +578,73 @@ def _esc(s: str) -> str:
     return s.replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}")
 
 
+SIZE_KEYS = ("W", "L", "nf", "mult", "model")
+
+
+def size_drawing(text: str, entry: dict, where: str = "schematic") -> str:
+    """The drawing's text with every kit device's W, L, nf, mult and model set from the
+    sizing table by instance name; placement, wires and labels stay as drawn. A device
+    drawn but not in the table, or in the table but not drawn, raises."""
+    lines = text.split("\n")
+    seen, out, i = set(), [], 0
+    head = re.compile(r"^C \{(sky130_fd_pr/[np]fet_01v8\.sym)\} (\S+ \S+ \S+ \S+) \{name=(\S+)$")
+    while i < len(lines):
+        m = head.match(lines[i])
+        if not m:
+            out.append(lines[i])
+            i += 1
+            continue
+        name = m.group(3)
+        if name not in entry["devices"]:
+            raise SchematicError(f"{where}: device {name} is drawn but not in the sizing table")
+        if name in seen:
+            raise SchematicError(f"{where}: device {name} drawn twice")
+        seen.add(name)
+        dev = entry["devices"][name]
+        sym = KIT_MODELS.get(dev["model"])
+        if sym != m.group(1):
+            raise SchematicError(f"{where}: {name} is drawn as {m.group(1)}, the table says {dev['model']}")
+        values = {"W": fmt_num(dev["w"]), "L": fmt_num(dev["l"]), "nf": fmt_num(dev["nf"]),
+                  "mult": fmt_num(dev["m"]), "model": dev["model"].split("__", 1)[1]}
+        out.append(lines[i])
+        i += 1
+        done = set()
+        while i < len(lines) and not lines[i].startswith("}"):
+            k = lines[i].split("=", 1)[0]
+            if k in values:
+                out.append(f"{k}={values[k]}")
+                done.add(k)
+            else:
+                out.append(lines[i])
+            i += 1
+        if i >= len(lines):
+            raise SchematicError(f"{where}: instance {name} is not closed")
+        for k in SIZE_KEYS:
+            if k not in done:
+                out.append(f"{k}={values[k]}")
+    missing = sorted(set(entry["devices"]) - seen)
+    if missing:
+        raise SchematicError(f"{where}: devices of the table not drawn: {missing}")
+    return "\n".join(out)
+
+
 def write_schematic(cell: str, sizing_path=None, out_dir=None) -> tuple[Path, Path]:
-    """Write xschem/CELL.sch and xschem/CELL.sym (or into out_dir) from the sizing table."""
+    """Size the drawing xschem/CELL.sch from the sizing table (W, L, nf, mult and model of
+    each device, by instance name; the drawing itself is kept) and write xschem/CELL.sym
+    from the table's ports. With out_dir, the sized copy and the symbol go there."""
     sizing_path = Path(sizing_path or paths.SIZING)
     entry = load_cell(cell, sizing_path)
+    drawing = XSCHEM_DIR / f"{cell}.sch"
+    if not drawing.is_file():
+        raise SchematicError(f"no drawing {drawing}: a cell's schematic is drawn once in xschem "
+                             "and committed; this step only writes its sizes")
     out_dir = Path(out_dir or XSCHEM_DIR)
     out_dir.mkdir(parents=True, exist_ok=True)
     sym = out_dir / f"{cell}.sym"
     sch = out_dir / f"{cell}.sch"
+    sized = size_drawing(drawing.read_text(), entry, str(drawing))
     sym.write_text(_sym_text(cell, entry))
-    sch.write_text(_sch_text(cell, entry, sizing_path))
+    sch.write_text(sized)
     return sch, sym
 
 
@@ -613,7 +705,9 @@ def check_schematic(cell: str, sizing_path=None, sch_dir=None) -> list[str]:
     """Compare xschem/CELL.sch and .sym with the table; raises if a file can't be read."""
     entry = load_cell(cell, sizing_path)
     sch_dir = Path(sch_dir or XSCHEM_DIR)
-    bad = compare_sch(parse_sch(sch_dir / f"{cell}.sch"), entry)
+    parsed = parse_sch(sch_dir / f"{cell}.sch")
+    bad = compare_sch(parsed, entry)
+    bad += check_drawing(cell, parsed, entry)
     bad += compare_sym(parse_sym(sch_dir / f"{cell}.sym"), entry)
     return bad
 
@@ -884,8 +978,9 @@ def export_svg(cell: str, sch_dir=None, out_dir=None) -> Path:
     target = (out_dir / f"{cell}.svg").resolve()
     if target.exists():
         target.unlink()
-    rc, out = _run_xschem(["--svg", "--plotfile", str(target), "--tcl", "set undo_type memory",
-                           str(sch.resolve())], run_dir)
+    # a light colour scheme: a white background and dark text, for a picture to be read
+    rc, out = _run_xschem(["--svg", "--plotfile", str(target), "--tcl",
+                           "set undo_type memory; set dark_colorscheme 0", str(sch.resolve())], run_dir)
     judge_run(rc, out, target, f"SVG of {sch}")
     return target
 

@@ -188,4 +188,5 @@ faults:
   lvs_l_below_tolerance: {what: one device's L just past the setup's tolerance on the short side, gate: [lvs], source: issue, built: true, expect_terms: {lvs: [properties]}}
   lvs_ports_swapped: {what: two ports swapped in the subcircuit line, gate: [lvs], source: specification, built: true, expect_terms: {lvs: [final_result]}}
   metal_spacing_cut: {what: a metal spacing cut in the layout, gate: [drc_magic, drc_klayout], source: issue, built: true}
+  drawing_wires_to_labels: {what: one stack's wires replaced by net labels in the schematic drawing, gate: [drawing], source: issue, built: true}
   guard_ring_removed: {what: a guard ring removed, gate: [layout_check], source: issue, built: true}

@@ -301,6 +301,9 @@ def _cli_setup(tmp_path, monkeypatch, sch, pex=None, pexcheck="pass"):
         d.mkdir(parents=True)
         (d / "results.json").write_text(res if isinstance(res, str) else json.dumps(res))
     (tmp_path / "build" / CELL).mkdir(parents=True, exist_ok=True)
+    (tmp_path / "build" / CELL / f"{CELL}.svg").write_text(
+        '<svg xmlns="http://www.w3.org/2000/svg" width="20" height="10">'
+        '<rect width="20" height="10" fill="#ffffff"/><path d="M1 5 L19 5" stroke="#000"/></svg>\n')
     rep = tmp_path / "reports"
     rep.mkdir(parents=True)
     _ledger(rep, [])
@@ -759,3 +762,12 @@ def test_null_row_figure_with_every_term_reached_fails():
         record(r, PVT[0])["figures"]["vocm_V"] = None
         record(r, PVT[0]).setdefault("unreached", {})["vocm_V"] = "made up"
     _garble(f)
+
+
+def test_cli_fails_without_the_schematic_picture(tmp_path, monkeypatch):
+    rep = _cli_setup(tmp_path, monkeypatch, base("sch"), base("pex"))
+    assert judge.cli(["--cell", CELL, "--reports", str(rep), "--require", "sch,pex"]) == 0
+    assert (rep / f"{CELL}-schematic.png").stat().st_size > 0
+    assert f"![{CELL}: the xschem drawing]({CELL}-schematic.png)" in (rep / f"{CELL}.md").read_text()
+    (tmp_path / "build" / CELL / f"{CELL}.svg").unlink()
+    assert judge.cli(["--cell", CELL, "--reports", str(rep), "--require", "sch,pex"]) != 0

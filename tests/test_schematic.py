@@ -395,3 +395,55 @@ def test_netlist_comparison_catches_one_w_changed(netlists, tmp_path):
     bad = S.compare_netlists(ours, theirs)
     # W and the junction geometry that follows from it
     assert bad and all(b.startswith(inst + ":") for b in bad) and any(": W=" in b for b in bad), bad
+
+
+# ---------------------------------------------------------------- the drawing stays a drawing
+
+def test_committed_drawing_joins_by_wires_and_labels_only_the_allowed_nets():
+    entry = S.load_cell(CELL)
+    parsed = S.parse_sch(S.XSCHEM_DIR / f"{CELL}.sch")
+    j = S.drawing_joins(parsed)
+    assert S.check_drawing(CELL, parsed, entry) == []
+    assert set(j["label_joined_nets"]) <= set(entry["drawing_label_nets"])
+    # the core's internal nets are wires: no label joins them
+    for net in ("FOLDN", "FOLDP", "SN", "SP", "TAIL", "CT1", "CT2", "CMS"):
+        assert net not in j["label_joined_nets"], net
+    assert j["wired_pins"] > j["label_only_pins"]
+
+
+def test_a_grid_of_labels_fails_the_drawing_check():
+    """The former drawing (each terminal a stub to a net label, no wire between devices),
+    kept as a test input: it netlists to the same circuit but is not a drawing."""
+    entry = S.load_cell(CELL)
+    parsed = S.parse_sch(CASES / "grid_drawing_ota_cmfb_gatepair.sch")
+    bad = S.check_drawing(CELL, parsed, entry)
+    named = {b.split()[1] for b in bad}
+    assert {"FOLDN", "FOLDP", "TAIL", "CMS", "CT1", "CT2", "SN", "SP"} <= named, bad
+    assert S.drawing_joins(parsed)["wired_pins"] == 0
+
+
+def test_drawing_check_needs_the_tables_allowed_list():
+    entry = dict(S.load_cell(CELL))
+    entry.pop("drawing_label_nets")
+    parsed = S.parse_sch(S.XSCHEM_DIR / f"{CELL}.sch")
+    assert S.check_drawing(CELL, parsed, entry) == [f"the sizing table gives {CELL} no drawing_label_nets"]
+
+
+def test_sizes_written_into_the_drawing_by_name(tmp_path):
+    entry = S.load_cell(CELL)
+    text = (S.XSCHEM_DIR / f"{CELL}.sch").read_text()
+    wrong = re.sub(r"(name=M3\nW=)[^\n]*", r"\g<1>99", text)
+    assert wrong != text
+    sized = S.size_drawing(wrong, entry)
+    assert sized == text                       # the table's W comes back; nothing else moves
+    with pytest.raises(S.SchematicError, match="not in the sizing table"):
+        S.size_drawing(text.replace("name=M3\n", "name=M99\n"), entry)
+    gone = re.sub(r"C \{sky130_fd_pr/nfet_01v8\.sym\} [^\n]*\{name=MD2\n(?:[^\n]*\n)*?\}\n", "", text)
+    with pytest.raises(S.SchematicError, match="not drawn"):
+        S.size_drawing(gone, entry)
+
+
+def test_svg_export_has_a_white_background(tmp_path):
+    svg = S.export_svg(CELL, out_dir=tmp_path).read_text()
+    m = re.search(r"\.l0\{\s*fill: (#[0-9a-fA-F]{6});", svg)
+    assert m and m.group(1).lower() == "#ffffff", svg[:400]

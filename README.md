@@ -17,7 +17,9 @@ On a fresh Debian machine with ngspice, xschem, Magic, netgen, KLayout and sky13
 
     make study
 
-runs the main job: gm/ID sweeps (5 corners) and sizing into `design/sizing.yaml`, then for
+installs the Debian packages the flow calls besides the EDA tools (`.ci/deps`: tcllib,
+librsvg2-bin and the like) and runs the main job: gm/ID sweeps (5 corners) and sizing into
+`design/sizing.yaml`, then for
 every built cell the xschem schematic and netlists, the Magic layout, sign-off (DRC on both
 decks, LVS, R+C extraction, layout check), the benches on the full PVT grid (5 corners x 3
 temperatures x 3 supplies) and the 40-run Monte Carlo on the schematic and on the reduced
@@ -175,6 +177,25 @@ The section names `sf` and `fs` are the combined library's: `sf` measures nfet f
 pfet slow, `fs` the reverse (the sweep records this per corner). Sign-off of the same
 layout: zero errors on Magic's `drc(full)` and on KLayout's deck, LVS clean with the port
 order checked, every one of the 41 drawn devices inside a guard ring tied to its body net.
+
+## Drawing a cell's schematic
+
+A cell's schematic is drawn once, as a circuit, and committed as `xschem/<cell>.sch`: VDD at
+the top and VSS at the bottom, the differential halves mirrored, each branch a vertical
+stack joined by wires, the bias network on one side and the CMFB on the other. Draw it in
+xschem (or write its records once with a throwaway script) with any W and L; then
+`python -m capshare schematic --cell <cell> --write` writes model, W, L, nf and mult of
+each device from `design/sizing.yaml` by instance name and keeps placement and wires, and
+writes the symbol `xschem/<cell>.sym` from the table's ports (inputs left, INP above INN;
+outputs right, OUTP above OUTN; VDD on top, VSS at the bottom; VCM and IBIAS on the left
+below the inputs). A net that the drawing joins through net labels (`lab_pin`, ports)
+rather than wires must be named in the cell's `drawing_label_nets` in
+`design/choices.yaml` (the ports, the bias rails and the nets between blocks); the
+schematic step fails otherwise (`capshare/schematic.py` `check_drawing`), and the planted
+fault `drawing_wires_to_labels` checks that it does. A wire label (`lab_wire`) names a net
+drawn as one wired piece. The schematic step exports the drawing as SVG with a white
+background; the judge renders it to PNG (rsvg-convert, Debian's librsvg2-bin) beside the
+datasheet, which shows it with the nets joined through labels.
 
 ## Design notes
 
