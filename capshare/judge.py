@@ -30,8 +30,6 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import os
-import subprocess
 from pathlib import Path
 
 import yaml
@@ -328,16 +326,21 @@ def runtime_summary(res: dict) -> dict:
             "fallbacks": fallbacks}
 
 
+def _json_file(path: Path, missing: str):
+    """A JSON file's content; a missing file raises `missing`, a garbled one says so."""
+    if not path.is_file():
+        raise JudgeInputError(missing)
+    try:
+        return json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as exc:
+        raise JudgeInputError(f"{paths.rel(path)} is not readable JSON ({exc})") from exc
+
+
 def load_pexcheck(path: Path) -> dict:
     """build/<cell>/pexcheck.json (capshare/pexcheck.py); a missing or garbled file raises."""
     path = Path(path)
-    if not path.is_file():
-        raise JudgeInputError(f"{paths.rel(path)} missing: the reduced extracted netlist was not "
-                              "checked against the full one (make pexcheck)")
-    try:
-        d = json.loads(path.read_text())
-    except ValueError as exc:
-        raise JudgeInputError(f"{paths.rel(path)} garbled: {exc}") from exc
+    d = _json_file(path, f"{paths.rel(path)} missing: the reduced extracted netlist was not "
+                         "checked against the full one (make pexcheck)")
     if not isinstance(d.get("pass"), bool):
         raise JudgeInputError(f"{paths.rel(path)} holds no verdict")
     if d["pass"] and not (isinstance(d.get("figures"), list) and d["figures"]
@@ -525,13 +528,8 @@ def load_ledger(path: Path) -> dict:
     A ledger that is missing or garbled raises: a missing ledger would switch off every
     'row once met' check."""
     path = Path(path)
-    if not path.is_file():
-        raise JudgeInputError(f"ledger {paths.rel(path)} is missing (it is committed; make study "
-                              "writes it)")
-    try:
-        led = json.loads(path.read_text())
-    except json.JSONDecodeError as exc:
-        raise JudgeInputError(f"ledger {paths.rel(path)} is not readable JSON ({exc})") from exc
+    led = _json_file(path, f"ledger {paths.rel(path)} is missing (it is committed; make study "
+                           "writes it)")
     if not isinstance(led, dict) or not isinstance(led.get("met"), list):
         raise JudgeInputError(f"ledger {paths.rel(path)} has no 'met' list")
     if not isinstance(led.get("studied"), dict):
