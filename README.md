@@ -157,26 +157,42 @@ and extraction output included).
 
 ## Results of the study
 
-From `make study` run on 2026-12-17 (schematic benches invocation 20261217T090344Z;
-extracted-netlist benches 20261217T090521Z, whose 40-run Monte Carlo was rerun as
-20261217T101446Z after the first one was killed for memory; datasheet
-`reports/ota_cmfb_gatepair.md`, each figure with its run id). Worst over the 45 PVT
-conditions (and the 40 Monte Carlo samples where the row says so), schematic / extracted:
+From one `make study` on 2026-12-17 at commit 4ec0aef, run 20261217T162507Z (every bench of
+both views, the full extraction's check and the datasheet `reports/ota_cmfb_gatepair.md`
+with its pictures; each figure there names its run). Worst over the 45 PVT conditions (and
+the 40 Monte Carlo samples where the row says so), schematic / extracted (the reduced R+C
+netlist; at TT it agrees with the full extraction within 0.111 dB of gain, 0.048 deg of
+phase margin, 2.0 mV of output common mode and 0.18 % of current):
 
 | row | the specification's limit | schematic | extracted | verdict |
 |---|---|---|---|---|
-| differential DC gain | >= 55 dB | 66.27 dB (ff 125 C 1.62 V) | 65.86 dB (ff 125 C 1.62 V) | met |
-| phase margin, 1 pF load | >= 60 deg | 76.68 deg (sf -40 C 1.62 V) | 71.0 deg (sf -40 C 1.8 V) | met |
-| output common mode at \|Vod\| = 0.8 V | 0.9 V +- 40 mV | 0.548 V (fs -40 C 1.62 V) | 0.549 V (fs -40 C 1.62 V) | not met |
-| OTA plus CMFB current | <= 400 uA | 260.1 uA (ss 125 C 1.98 V) | 260.3 uA (ss 125 C 1.98 V) | met |
-| CMRR (stretch, Monte Carlo) | >= 70 dB | 67.6 dB (sample 14) | 67.1 dB (sample 35) | not met |
-| PSRR at 1 kHz (stretch, Monte Carlo) | >= 60 dB | 87.9 dB | 87.4 dB | met |
+| differential DC gain | >= 55 dB | 66.27 dB (ff 125 C 1.62 V) | 65.94 dB (ff 125 C 1.62 V) | met |
+| phase margin, 1 pF load | >= 60 deg | 76.68 deg (sf -40 C 1.62 V) | 70.95 deg (sf -40 C 1.8 V) | met |
+| output common mode at \|Vod\| = 0.8 V | 0.9 V +- 40 mV | 0.548 V (fs -40 C 1.62 V) | 0.551 V (fs -40 C 1.62 V) | not met |
+| OTA plus CMFB current | <= 400 uA | 260.1 uA (ss 125 C 1.98 V) | 260.7 uA (ss 125 C 1.98 V) | met |
+| CMRR (stretch, Monte Carlo) | >= 70 dB | 67.8 dB (sample 28) | 67.8 dB (sample 38) | not met |
+| PSRR at 1 kHz (stretch, Monte Carlo) | >= 60 dB | sample 2 below the bench's resolution (no figure) | 91.6 dB (sample 19) | not met (sch: no figure) |
 | area (stretch) | <= 0.02 mm2 | 0.0053 mm2 (one layout) | | met |
 
-The section names `sf` and `fs` are the combined library's: `sf` measures nfet fast and
-pfet slow, `fs` the reverse (the sweep records this per corner). Sign-off of the same
-layout: zero errors on Magic's `drc(full)` and on KLayout's deck, LVS clean with the port
-order checked, every one of the 41 drawn devices inside a guard ring tied to its body net.
+The rows are measured on the bare OTA with 1 pF on each output; the specification binds
+them to each variant as an SC integrator, which is not built. The section names `sf` and
+`fs` are the combined library's: `sf` measures nfet fast and pfet slow, `fs` the reverse
+(the sweep records this per corner). The Monte Carlo draws sample k with the seed 8192 + k
+(since this run; the study before drew all samples from one seed), so its samples differ
+from the earlier datasheet's. Sign-off of the same layout: zero errors on Magic's
+`drc(full)` and on KLayout's deck, LVS clean on the one-instance wrapper with the port
+order checked, every one of the 41 drawn devices inside a guard ring tied to its own body
+net.
+
+Time and memory of that run, on this 8-core machine (JOBS = 8; `/usr/bin/time -v` and a
+sample of the machine's used memory every 2 s): 8 min 56 s of wall time, 37.4 CPU-minutes,
+the largest process 1.1 GB (the full extraction's bench) and at most 2.4 GB of the
+machine's memory in use (0.4 GB of it before the run). The extracted view's benches took
+23.7 s of CPU per condition against 6.5 s on the schematic (3.64x; the budget is 4x), with
+no operating point falling back to gmin or source stepping; the schematic's operating
+points, which start from nothing, needed dynamic gmin stepping and sometimes true gmin or
+source stepping (listed in the datasheet). Before this issue's work, the same study took
+2 h 42 min of wall time and 573 CPU-minutes (measured at commit cb2067b, JOBS = 4).
 
 ## Drawing a cell's schematic
 
