@@ -19,8 +19,9 @@ either side fails the step.
 
 The full extraction's bench takes minutes (some 7 CPU-minutes for ota_cmfb_gatepair, most
 of it in the AC analyses of a 6,000-node netlist). So on the CI set, when the committed
-datasheet reports/<cell>.json holds a passed comparison of the same two netlists (equal
-sha256), its full-extraction figures are the reference and only this run's reduced
+datasheet reports/<cell>.json holds a passed comparison made on the same full extraction
+(by fingerprint(): Magic orders, names and rounds its coupling capacitors differently from
+run to run), its full-extraction figures are the reference and only this run's reduced
 figures are new; when either netlist differs, or there is no such record, the full
 extraction is simulated here as on the study set.
 """
@@ -86,9 +87,43 @@ def sha256(path: Path) -> str:
     return bench.sha256(path)
 
 
-def study_reference(cell: str, full_sha: str, reduced_sha: str, reports: Path | None = None):
+FINGERPRINT_REL_TOL = 1e-5   # the last printed digit of one value moves from run to run
+
+
+def fingerprint(path: Path) -> dict:
+    """What identifies an extraction across runs: the sorted device lines (hashed), the
+    counts of resistors and capacitors, and the sums of their values. Magic writes the same
+    extraction's coupling capacitors in another order, under other names and now and then
+    with another last digit from run to run, so neither the file's sha256 nor its sorted
+    lines identify it; a layout change moves the counts or the sums by far more than
+    FINGERPRINT_REL_TOL."""
+    import hashlib
+    from . import pexreduce, spice
+    devs, n, s = [], {"R": 0, "C": 0}, {"R": 0.0, "C": 0.0}
+    for line in spice.logical_lines(Path(path).read_text()):
+        f = line.split()
+        kind = f[0][:1].upper()
+        if kind in "RC" and len(f) >= 4:
+            n[kind] += 1
+            s[kind] += pexreduce.value(f[3])
+        elif kind == "X":
+            devs.append(line)
+    return {"devices_sha256": hashlib.sha256("\n".join(sorted(devs)).encode()).hexdigest(),
+            "resistors": n["R"], "capacitors": n["C"], "r_sum_ohm": s["R"], "c_sum_F": s["C"]}
+
+
+def same_extraction(a: dict | None, b: dict | None) -> bool:
+    if not a or not b:
+        return False
+    if any(a.get(k) != b.get(k) for k in ("devices_sha256", "resistors", "capacitors")):
+        return False
+    return all(abs(a[k] - b[k]) <= FINGERPRINT_REL_TOL * max(abs(a[k]), abs(b[k]), 1e-30)
+               for k in ("r_sum_ohm", "c_sum_F"))
+
+
+def study_reference(cell: str, full_fp: dict, reports: Path | None = None):
     """The committed datasheet's full-extraction figures, when it holds a passed comparison
-    of exactly these two netlists; else None (with the reason)."""
+    made on the same full extraction (by fingerprint()); else None (with the reason)."""
     rep = Path(reports or paths.REPORTS) / f"{cell}.json"
     if not rep.is_file():
         return None, f"no committed datasheet {paths.rel(rep)}"
@@ -98,8 +133,8 @@ def study_reference(cell: str, full_sha: str, reduced_sha: str, reports: Path | 
         raise PexCheckError(f"garbled {paths.rel(rep)}: {exc}") from exc
     if not ext.get("pass") or ext.get("set") != "study":
         return None, f"{paths.rel(rep)} holds no passed comparison of the study set"
-    if ext["full"].get("sha256") != full_sha or ext["reduced"].get("sha256") != reduced_sha:
-        return None, "the netlists differ from those the study compared"
+    if not same_extraction(ext["full"].get("fingerprint"), full_fp):
+        return None, "the full extraction differs from the one the study compared"
     figs = {x["figure"]: x["full"] for x in ext["figures"]}
     return {"figures": figs, "run_id": ext["full"]["run_id"], "cpu_s": 0.0,
             "convergence": None, "from": paths.rel(rep)}, None
@@ -129,7 +164,7 @@ def simulate_full(cell: str, set_name: str, full_netlist: Path | None = None,
                               spec, out_root, bench.run_id_for(set_name, "pexfull", name,
                                                                bench.invocation_stamp()))
     doc = {"cell": cell, "set": set_name, "netlist": paths.rel(full_netlist),
-           "sha256": sha256(full_netlist), "condition": rec}
+           "sha256": sha256(full_netlist), "fingerprint": fingerprint(full_netlist), "condition": rec}
     out_root.mkdir(parents=True, exist_ok=True)
     (out_root / "full.json").write_text(json.dumps(doc, indent=1))
     if not rec.get("ok"):
@@ -156,7 +191,7 @@ def run(cell: str, set_name: str, full_netlist: Path | None = None,
     full_netlist = Path(full_netlist or b / f"{cell}.pex.spice")
     if not full_netlist.is_file():
         raise PexCheckError(f"full extraction {paths.rel(full_netlist)} missing")
-    full_sha, red_sha = sha256(full_netlist), res["netlist"]["sha256"]
+    full_sha, red_sha, full_fp = sha256(full_netlist), res["netlist"]["sha256"], fingerprint(full_netlist)
     ref, why = None, "no record of it"
     fr = full_record_path(cell)
     if fr.is_file():
@@ -164,14 +199,15 @@ def run(cell: str, set_name: str, full_netlist: Path | None = None,
             doc = json.loads(fr.read_text())
         except ValueError as exc:
             raise PexCheckError(f"garbled {paths.rel(fr)}: {exc}") from exc
-        if doc.get("sha256") == full_sha and doc.get("set") == set_name and doc["condition"].get("ok"):
+        if (same_extraction(doc.get("fingerprint"), full_fp) and doc.get("set") == set_name
+                and doc["condition"].get("ok")):
             c = doc["condition"]
             ref = {"figures": c["figures"], "run_id": c["run_id"], "cpu_s": c.get("cpu_s"),
                    "convergence": c.get("convergence"), "from": f"simulated by this run ({paths.rel(fr)})"}
         else:
             why = f"{paths.rel(fr)} is of another netlist or set, or its run failed"
     if ref is None and set_name == "ci":
-        ref, why = study_reference(cell, full_sha, red_sha, reports)
+        ref, why = study_reference(cell, full_fp, reports)
     if ref is None:
         doc = simulate_full(cell, set_name, full_netlist, out_root)
         c = doc["condition"]
@@ -185,7 +221,8 @@ def run(cell: str, set_name: str, full_netlist: Path | None = None,
     return {"cell": cell, "set": set_name, "condition": name,
             "reduced": {"netlist": res["netlist"]["path"], "sha256": red_sha, "run_id": red["run_id"],
                         "cpu_s": red.get("cpu_s"), "convergence": red.get("convergence")},
-            "full": {"netlist": paths.rel(full_netlist), "sha256": full_sha, "run_id": ref["run_id"],
+            "full": {"netlist": paths.rel(full_netlist), "sha256": full_sha, "fingerprint": full_fp,
+                     "run_id": ref["run_id"],
                      "cpu_s": ref["cpu_s"], "convergence": ref["convergence"], "from": ref["from"]},
             "reduction": reduction, "figures": rows,
             "pass": all(r["ok"] for r in rows)}

@@ -142,3 +142,36 @@ def test_a_reduction_that_shorts_real_resistors_fails_the_check(cell, tmp_path):
     assert rec["ok"], rec.get("error")
     rows = pexcheck.compare(rec["figures"], full)
     assert not all(x["ok"] for x in rows), rows
+
+
+# ---- when CI may reuse the study's comparison: the same full extraction ----------------------
+
+FULL = """.subckt t A B
+X0 A G B B sky130_fd_pr__nfet_01v8 w=1 l=0.5
+R0 A n1 12.5
+R1 n1 B 30
+C0 A B 1.23456f
+C1 n1 0 0.58476f
+.ends
+"""
+
+
+def test_fingerprint_ignores_order_names_and_last_digit(tmp_path):
+    a, b = tmp_path / "a.spice", tmp_path / "b.spice"
+    a.write_text(FULL)
+    # Magic's next run: capacitors in another order, renamed, one value's last digit moved
+    b.write_text(FULL.replace("C0 A B 1.23456f\nC1 n1 0 0.58476f",
+                              "C0 n1 0 0.58477f\nC1 B A 1.23456f"))
+    assert pexcheck.same_extraction(pexcheck.fingerprint(a), pexcheck.fingerprint(b))
+
+
+@pytest.mark.parametrize("old,new", [("C1 n1 0 0.58476f", "C1 n1 0 0.5854f"),      # +0.1 %
+                                     ("R1 n1 B 30", "R1 n1 B 30.1"),
+                                     ("w=1 l=0.5", "w=1.01 l=0.5"),
+                                     ("C1 n1 0 0.58476f\n", "")])
+def test_fingerprint_sees_a_changed_extraction(tmp_path, old, new):
+    a, b = tmp_path / "a.spice", tmp_path / "b.spice"
+    a.write_text(FULL)
+    b.write_text(FULL.replace(old, new))
+    assert not pexcheck.same_extraction(pexcheck.fingerprint(a), pexcheck.fingerprint(b))
+    assert not pexcheck.same_extraction(None, pexcheck.fingerprint(b))
