@@ -236,6 +236,11 @@ Seen while the benches were written (those runs were not kept; the figures are r
   B-source output, the loop-gain injection's nodes) fails with "The needed element doesn't
   exist in the matrix"; the benches set none there, and the runner treats that message as
   an error.
+- Magic's R+C extraction of the same GDS, run twice (2026-12-17, the study's and a CI
+  clone's), wrote the same resistors and devices but its coupling capacitors in another
+  order, under other names, and one value with another last digit: the file's sha256
+  does not identify an extraction. `capshare/pexcheck.py` compares a fingerprint instead
+  (device lines, element counts, value sums within 1e-5).
 - Cost of the extracted netlist (ota_cmfb_gatepair, runs of 2026-12-17 in build/proto,
   not kept): loading the combined library takes about 4 s of CPU per ngspice process,
   whatever the netlist; an AC point costs about 2 ms with the reduced netlist (537 nodes),
