@@ -230,7 +230,8 @@ def build_list(spec: dict | None = None, reports_dir: Path | None = None,
             raise UnmetError(f"garbled {findings}")
         for it in items:
             unmet.append(f"FINDING {it.get('id', '?')}: {it.get('text', it)}")
-    return unmet, stretch
+    # one item, one line: a recorded error's own line breaks are folded
+    return [" ".join(l.split()) for l in unmet], [" ".join(l.split()) for l in stretch]
 
 
 def cli(argv) -> int:

@@ -334,12 +334,21 @@ def test_rejection_agrees_with_the_servo_method(ci_run):
 def test_rejection_finite_under_mismatch(ci_run):
     # the Monte Carlo samples carry mismatch: CMRR and PSRR are numbers there, and PSRR at
     # 1 kHz matches the AC curve at 1 Hz (the dominant pole lies far above 1 kHz)
+    # (a sample whose mismatch happens to leave the VDD-to-differential gain below the
+    # bench's resolution has no PSRR figure, with that reason; most samples have one)
+    with_psrr = 0
     for s in ci_run["monte_carlo"]["samples"]:
         f, i = s["figures"], s["independent"]
-        assert f["cmrr_db"] is not None and f["psrr_db"] is not None, s["name"]
-        assert 20 < f["cmrr_db"] < 140 and 20 < f["psrr_db"] < 140
+        assert f["cmrr_db"] is not None, s["name"]
+        assert 20 < f["cmrr_db"] < 140
+        if f["psrr_db"] is None:
+            assert "resolution" in s["unreached"]["psrr_db"], s["name"]
+            continue
+        with_psrr += 1
+        assert 20 < f["psrr_db"] < 140
         assert abs(f["psrr_db"] - i["psrr_db_ac_1Hz"]) <= bench.REJ_TOL_DB
         assert i["psrr_freq_Hz"] == pytest.approx(1e3) and i["cmrr_freq_Hz"] == pytest.approx(1.0)
+    assert with_psrr >= len(ci_run["monte_carlo"]["samples"]) / 2
 
 
 def test_compare_ratio_catches_gross_errors():
