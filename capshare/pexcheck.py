@@ -91,12 +91,13 @@ FINGERPRINT_REL_TOL = 1e-5   # the last printed digit of one value moves from ru
 
 
 def fingerprint(path: Path) -> dict:
-    """What identifies an extraction across runs: the sorted device lines (hashed), the
-    counts of resistors and capacitors, and the sums of their values. Magic writes the same
-    extraction's coupling capacitors in another order, under other names and now and then
-    with another last digit from run to run, so neither the file's sha256 nor its sorted
-    lines identify it; a layout change moves the counts or the sums by far more than
-    FINGERPRINT_REL_TOL."""
+    """What identifies an extraction across runs: the sorted device lines with their nodes
+    as net names (hashed), the counts of resistors and capacitors, and the sums of their
+    values. Magic writes the same extraction's coupling capacitors in another order, under
+    other names and now and then with another last digit, and numbers the nodes of a net
+    (NET.tN) otherwise, from run to run, so neither the file's sha256 nor its sorted lines
+    identify it; a layout change moves the device lines, the counts or the sums by far more
+    than FINGERPRINT_REL_TOL."""
     import hashlib
     from . import pexreduce, spice
     devs, n, s = [], {"R": 0, "C": 0}, {"R": 0.0, "C": 0.0}
@@ -107,7 +108,8 @@ def fingerprint(path: Path) -> dict:
             n[kind] += 1
             s[kind] += pexreduce.value(f[3])
         elif kind == "X":
-            devs.append(line)
+            # name and node numbering (NET.tN) move from run to run: keep the nets and values
+            devs.append(" ".join([x.split(".")[0] for x in f[1:5]] + f[5:]))
     return {"devices_sha256": hashlib.sha256("\n".join(sorted(devs)).encode()).hexdigest(),
             "resistors": n["R"], "capacitors": n["C"], "r_sum_ohm": s["R"], "c_sum_F": s["C"]}
 
