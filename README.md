@@ -157,7 +157,7 @@ and extraction output included).
 
 ## Results of the study
 
-From one `make study` on 2026-12-17 at commit f0163b3, run 20261217T164430Z (every bench of
+From one `make study` on 2026-12-17 at commit b8faaf4, run 20261217T170240Z (every bench of
 both views, the full extraction's check and the datasheet `reports/ota_cmfb_gatepair.md`
 with its pictures; each figure there names its run). Worst over the 45 PVT conditions (and
 the 40 Monte Carlo samples where the row says so), schematic / extracted (the reduced R+C
@@ -185,11 +185,10 @@ order checked, every one of the 41 drawn devices inside a guard ring tied to its
 net.
 
 Time and memory of that run, on this 8-core machine (JOBS = 8; `/usr/bin/time -v` and a
-sample of the machine's used memory every 2 s): 9 min 45 s of wall time, 38.3 CPU-minutes,
-the largest process 1.1 GB (the full extraction's bench) and at most 2.7 GB of the
-machine's memory in use (0.7 GB of it before the run, by other work). The extracted view's
-benches took 24.7 s of CPU per condition against 7.0 s on the schematic (3.53x; the budget
-is 4x), with
+sample of the machine's used memory every 2 s): 8 min 58 s of wall time, 36.3 CPU-minutes,
+the largest process 1.1 GB (the full extraction's bench) and at most 2.4 GB of the
+machine's memory in use (0.6 GB of it before the run). The extracted view's benches took
+22.7 s of CPU per condition against 6.7 s on the schematic (3.40x; the budget is 4x), with
 no operating point falling back to gmin or source stepping; the schematic's operating
 points, which start from nothing, needed dynamic gmin stepping and sometimes true gmin or
 source stepping (listed in the datasheet). Before this issue's work, the same study took
