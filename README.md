@@ -65,6 +65,13 @@ CI CPU minutes of the cell (budget at most 15). The budget lines are information
 gates: the project's gates count runs and steps, never seconds. A missing or garbled
 `build/timing.jsonl` makes `make budget` fail.
 
+Time of `.ci/run` on a clean clone with an empty HOME (`/usr/bin/time -v`, at commit
+367c011): on this machine's 8 cores, run 20261217T171308Z, 6 min 54 s of wall time and
+10.1 CPU-minutes, 508 tests passed; held to 2 cores (`taskset -c 0,1`), run
+20261217T172120Z, 7 min 14 s of wall time and 9.0 CPU-minutes (the cell's stages 4.8,
+the sweep 0.5, the tests 3.4), 508 tests passed, the largest process 0.4 GB. Before this
+work (commit cb2067b) CI took about 17 min on 8 cores and 44 min on 2.
+
 The specification's text is read from `$CAPSHARE_SPEC_MD` when set, else from `shared/`
 beside the project's root (or beside a folder above it), else from the workplace's shared
 folder; a missing text fails the tests.
