@@ -7,14 +7,41 @@ BUILD = Path(os.environ.get("CAPSHARE_BUILD", ROOT / "build"))
 _SPEC_REL = Path("shared") / "specification" / "capshare-specification.md"
 
 
-def _find_spec_md() -> Path:
+def _origin_dir(root: Path) -> Path | None:
+    """The local folder a clone at root was made from (its git remote 'origin', read from
+    .git/config), or None when there is no such remote or it is not a local folder."""
+    cfg = root / ".git" / "config"
+    if not cfg.is_file():
+        return None
+    section = None
+    for line in cfg.read_text(errors="replace").splitlines():
+        s = line.strip()
+        if s.startswith("["):
+            section = s
+        elif section == '[remote "origin"]' and s.split("=", 1)[0].strip() == "url" and "=" in s:
+            url = s.split("=", 1)[1].strip()
+            if url.startswith("file://"):
+                url = url[len("file://"):]
+            if not url or "://" in url or (":" in url.split("/", 1)[0]):
+                return None  # a remote host, not a local folder
+            d = Path(url)
+            d = d if d.is_absolute() else (root / d)
+            return d.resolve() if d.is_dir() else None
+    return None
+
+
+def _find_spec_md(root: Path = ROOT) -> Path:
     """The specification's text: $CAPSHARE_SPEC_MD, else shared/ beside the project's root
-    or beside a folder above it (the workplace keeps shared/ beside the project, CI beside
-    its clone). The first candidate is returned when none exists, so that a check reading it
-    fails on a missing file, never skips."""
+    or beside a folder above it (the workplace keeps shared/ beside the project), else the
+    same beside the folder the clone was made from (a CI clone in a temporary folder). The
+    first candidate is returned when none exists, so that a check reading it fails on a
+    missing file, never skips."""
     if os.environ.get("CAPSHARE_SPEC_MD"):
         return Path(os.environ["CAPSHARE_SPEC_MD"])
-    cands = [p / _SPEC_REL for p in ROOT.parents]
+    cands = [p / _SPEC_REL for p in root.parents]
+    origin = _origin_dir(root)
+    if origin is not None:
+        cands += [p / _SPEC_REL for p in origin.parents]
     for c in cands:
         if c.is_file():
             return c

@@ -73,8 +73,9 @@ the sweep 0.5, the tests 3.4), 508 tests passed, the largest process 0.4 GB. Bef
 work (commit cb2067b) CI took about 17 min on 8 cores and 44 min on 2.
 
 The specification's text is read from `$CAPSHARE_SPEC_MD` when set, else from `shared/`
-beside the project's root (or beside a folder above it), else from the workplace's shared
-folder; a missing text fails the tests.
+beside the project's root (or beside a folder above it), else from `shared/` beside the
+folder a clone was made from (its git remote `origin`, for a CI clone in a temporary folder);
+a missing text fails the tests (`tests/test_paths.py`).
 
 ## The path
 
