@@ -11,7 +11,7 @@ One list, printed at the end of every CI run. It holds
   - planted faults not built;
   - every row, cell, bench and planted fault of the specification not built yet;
   - open findings recorded in reports/findings.yaml (things seen that could not be mended).
-Stretch rows are printed below the list, measured or not, and gate nothing.
+Stretch rows are printed above the list, measured or not, and gate nothing; the list comes last.
 The list is empty only when all is built and met. It never fails CI by itself; it exits
 non-zero only when it cannot be made (a missing or garbled table or report).
 """
@@ -243,14 +243,15 @@ def cli(argv) -> int:
     except (UnmetError, specmod.SpecError, OSError, yaml.YAMLError) as exc:
         print(f"unmet: cannot make the list: {exc}", file=sys.stderr)
         return 1
+    # the stretch rows first, so that the list of unmet figures is the last thing printed
+    print(f"==== Stretch rows (measured and printed; they gate nothing): {len(stretch)} ====")
+    for line in stretch:
+        print(f"- {line}")
     print(f"==== The list of unmet figures: {len(unmet)} item(s) ====")
     for line in unmet:
         print(f"- {line}")
     if not unmet:
         print("(empty: every row, cell, bench and fault of the specification is built and met)")
-    print(f"==== Stretch rows (measured and printed; they gate nothing): {len(stretch)} ====")
-    for line in stretch:
-        print(f"- {line}")
     if a.json:
         Path(a.json).write_text(json.dumps({"unmet": unmet, "stretch": stretch}, indent=1))
     return 0

@@ -168,8 +168,10 @@ def test_cli_prints_the_list(capsys, monkeypatch):
     lines, stretch = unmet.build_list()
     head = next(l for l in out if l.startswith("==== The list of unmet figures"))
     assert head == f"==== The list of unmet figures: {len(lines)} item(s) ===="
-    items = out[out.index(head) + 1: out.index(next(l for l in out if l.startswith("==== Stretch rows")))]
-    assert [l[2:] for l in items if l.startswith("- ")] == lines
+    # the list is printed last: everything after its header is its items
+    assert out.index(head) > out.index(next(l for l in out if l.startswith("==== Stretch rows")))
+    items = out[out.index(head) + 1:]
+    assert all(l.startswith("- ") for l in items) and [l[2:] for l in items] == lines
     assert not any(l.startswith("(empty") for l in out)
     # an empty list says so, and only then
     monkeypatch.setattr(unmet, "build_list", lambda *a, **k: ([], ["x"]))
