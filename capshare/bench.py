@@ -1,9 +1,12 @@
-"""OTA benches: one ngspice process per condition running all of that condition's analyses.
+"""OTA benches: per PVT condition, one ngspice process on the schematic (all three servo
+points) and three on the extracted netlist (one per point); one thread each.
 
     python -m capshare bench --cell C --view sch|pex --set ci|study --netlist PATH --jobs N
 
-Each PVT condition runs benches/ota_circuit.spice + benches/ota_corner.spice in its own run
-folder build/<cell>/bench/<view>/<condition>/ and gives, at that condition:
+Each PVT condition runs benches/ota_circuit.spice + benches/ota_corner.spice, with the blocks of
+its servo points (ota_point_zero, ota_point_ac, ota_rejection at Vod = 0; ota_point_side at
++-0.8 V) filled in, in its own run folder build/<cell>/bench/<view>/<condition>/ and gives, at
+that condition:
 
   figure          how                                         independent figure (how)
   gain_db         AC |Vod/Vid| at the lowest frequency, with   gain_db_dc (slope dVod/dVid of a
@@ -33,8 +36,8 @@ folder build/<cell>/bench/<view>/<condition>/ and gives, at that condition:
                                                               the part the servo's Vid change
                                                               brings, from the AC Vid-to-CM gain)
 
-CMRR and PSRR (benches/ota_rejection.spice, run last in a condition and in each Monte Carlo
-sample) are finite only through asymmetry: mismatch in the Monte Carlo samples, and the
+CMRR and PSRR (benches/ota_rejection.spice, run at the Vod = 0 point of a condition and of
+each Monte Carlo sample) are finite only through asymmetry: mismatch in the Monte Carlo samples, and the
 layout's parasitics in the extracted view. A symmetric circuit (the schematic at a PVT
 condition) gives a CM- or VDD-to-differential gain at the solver's round-off; below
 REJ_FLOOR (input-referred, i.e. a rejection above 140 dB; the DC servo method's own noise
@@ -42,22 +45,23 @@ measured on the symmetric schematic is about 2e-8) the figure is recorded as nul
 reason, never as inf or nan; the extracted view can fall there too when its layout asymmetry
 is that small. The signs of the two methods must agree too.
 
-The mismatch Monte Carlo (the `<corner>_mm` section, `setseed` once and `mc_source` per
-sample, benches/ota_mc.spice) runs the servo points and the sweeps per sample for the
-output common-mode row, and the rejection block for the CMRR and PSRR rows. Its samples may be split over several processes (--jobs): each
-process draws every sample up to its last in the same order and analyses only its own,
-so a sample does not depend on the split.
+The mismatch Monte Carlo (the `<corner>_mm` section, benches/ota_mc.spice: sample k is drawn
+after `setseed SEED+k` and `mc_source`) runs the servo points and the sweeps per sample for the
+output common-mode row, and the rejection block for the CMRR and PSRR rows. Its samples may
+be split over several processes (--jobs); since each sample has its own seed, a sample does
+not depend on the split.
 
 Convergence: an operating point solved from nothing needs gmin stepping (some 600 to 1,400
-Newton iterations); one that starts near its solution needs a handful. So the servo points
-at +-0.8 V are reached by continuation (a DC sweep of the servo's target from the Vod = 0
-point), the window sweeps run outwards from the Vod = 0 point, and on the extracted view
-every operating point starts from the schematic's solution at the same condition
-(`.nodeset` of every extracted node from build/<cell>/bench/sch/<condition>/op0.txt, mapped
-by net name; the extracted nets keep the schematic's names through the layout's labels).
-Each run's record says which methods ngspice needed (`convergence`: counts of dynamic gmin,
-true gmin, spice3 gmin and source stepping, and the total Newton iterations); a fallback is
-reported there and in the bench's summary, not hidden.
+Newton iterations); one that starts near its solution needs a handful. ngspice (hsa mode)
+solves every DC point from its starting values, so continuation along a sweep does not help.
+The schematic's operating points are plain `op` runs from nothing, each writing every node
+voltage to op_<point>.txt; on the extracted view each point runs in its own process and
+starts from the schematic's solution at the same point (`.nodeset` of every extracted node
+from build/<cell>/bench/sch/<condition>/op_<point>.txt, mapped by net name; the extracted
+nets keep the schematic's names through the layout's labels). Each run's record says which
+methods ngspice needed (`convergence`: counts of dynamic gmin, true gmin, spice3 gmin and
+source stepping, and the total Newton iterations); a fallback is reported there and in the
+progress line of the condition, not hidden.
 
 Each figure is held against its independent figure (CHECK_TOL); a disagreement, a failed
 ngspice run, a missing or unparsed result fails the run (non-zero exit), and results.json
@@ -68,11 +72,9 @@ from __future__ import annotations
 
 import argparse
 import concurrent.futures as cf
-import datetime as _dt
 import hashlib
 import json
 import math
-import os
 import re
 from pathlib import Path
 
@@ -132,7 +134,7 @@ REACH_TOL_V = 1e-3      # a servo point counts as reached when |Vod - target| <=
 SERVO_GAIN = 1e4
 SERVO_LIMIT_V = 0.3     # the servo's differential input stays within +-0.3 V
 AC = {"AC_PPD": "50", "AC_FSTART": "1", "AC_FSTOP": "10e9"}
-SWEEP = {"FINE_VOD": "0.1", "FINE_HALFSTEPS": "3", "WIN_FRAC": "0.2", "TGT_STEP": "0.1"}
+SWEEP = {"FINE_VOD": "0.1", "FINE_HALFSTEPS": "3", "WIN_FRAC": "0.2"}
 # ngspice's words for the ways it found an operating point after direct Newton failed
 CONVERGENCE_NOTES = {
     "dynamic_gmin": re.compile(r"Starting dynamic gmin stepping"),
@@ -196,8 +198,7 @@ def conditions_for(set_name: str, spec: dict) -> tuple[list[dict], dict]:
     for cd in conds:
         cd["section"] = cd["corner"]
         cd["name"] = cond_name(cd["corner"], cd["temp_C"], cd["vdd_V"])
-    if mc is not None:
-        mc["name"] = cond_name(mc["section"], mc["temp_C"], mc["vdd_V"]) + "_mc"
+    mc["name"] = cond_name(mc["section"], mc["temp_C"], mc["vdd_V"]) + "_mc"
     return conds, mc
 
 
@@ -295,7 +296,7 @@ def idd_from_devices(vals: dict, vdevs: list[dict], tag: str, ibias_A: float) ->
 # --------------------------------------------------------------------------- starting points
 
 def read_op_dump(path: Path) -> dict[str, float]:
-    """Node voltages written by `print all > op0.txt` (lines `name = value`); device
+    """Node voltages written by `print all > op_<point>.txt` (lines `name = value`); device
     quantities (m.*, names with #) are left out."""
     path = Path(path)
     if not path.is_file():
@@ -792,13 +793,6 @@ def run_id_for(set_name: str, view: str, cond: str, stamp: str) -> str:
     return f"{set_name}/{view}/{cond}/{stamp}"
 
 
-def invocation_stamp() -> str:
-    env = os.environ.get("CAPSHARE_RUN")
-    if env:
-        return env
-    return _dt.datetime.now(_dt.timezone.utc).strftime("%Y%m%dT%H%M%SZ")
-
-
 def start_dir(cell: str) -> Path:
     """Where the extracted view's benches find the schematic's solutions
     (op_zero.txt, op_pos.txt, op_neg.txt per condition)."""
@@ -996,7 +990,7 @@ def run_bench(cell: str, view: str, set_name: str, netlist: Path, jobs: int = 1,
     with_mc = with_mc and mc is not None
     out_root = Path(out_root) if out_root else paths.cell_build(cell) / "bench" / view
     out_root.mkdir(parents=True, exist_ok=True)
-    stamp = invocation_stamp()
+    stamp = paths.run_stamp()
     chunks = mc_chunks(mc["runs"], jobs) if with_mc else []
     total = len(conds) + len(chunks)
     done = 0

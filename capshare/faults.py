@@ -89,8 +89,9 @@ PY = sys.executable
 def _gate_cmds(gate: str, cell: str) -> list[list[str]]:
     """Commands that prepare and run one gate on one cell in a copy; each must exit 0 for
     the gate to have run (the gate's verdict is then read from what it wrote, see _verdict).
-    The netlists come from netlists() below, which skips the schematic-against-table check
-    that would stop a patched schematic before the benches or LVS could judge it."""
+    The netlists come from netlists() below, which skips the check of the drawing's devices
+    against the sizing table that would stop a patched schematic before the benches or LVS
+    could judge it (the netlister still holds the port order against the table)."""
     m = [PY, "-m", "capshare"]
     nets = [PY, "-c", f"from capshare import faults; faults.netlists({cell!r})"]
     if gate in ("gain", "output_cm"):
@@ -109,7 +110,8 @@ def _gate_cmds(gate: str, cell: str) -> list[list[str]]:
 
 def netlists(cell: str) -> None:
     """The fault harness's netlisting, run inside a copy: the simulation and LVS netlists of
-    the copy's schematic as it stands, not held against the sizing table."""
+    the copy's schematic as it stands; its devices are not compared with the sizing table
+    (its port order still is, by the netlister)."""
     from . import schematic
     for lvs in (False, True):
         schematic.netlist(cell, lvs=lvs)
@@ -140,44 +142,48 @@ def row_verdict(cell: str, row_id: str) -> dict:
     return {"pass": rv["status"] == "met", "status": rv["status"], "worst": rv["worst"]}
 
 
-def _verdict(copy_dir: Path, gate: str, last: subprocess.CompletedProcess, cell: str) -> tuple[bool | None, str]:
-    """The gate's own verdict: True (passes), False (fails), None (could not be decided)."""
+def _verdict(copy_dir: Path, gate: str, last: subprocess.CompletedProcess, cell: str) -> tuple[bool | None, str, list | None]:
+    """The gate's own verdict: True (passes), False (fails), None (could not be decided); a
+    short detail; and the terms the gate failed on where its step names them (sign-off steps
+    record `failed_terms`), else None."""
     b = copy_dir / "build" / cell
     if gate in ("lvs", "layout_check", "drc_magic", "drc_klayout"):
         f = b / "signoff.json"
         if not f.is_file():
-            return None, "signoff.json missing"
+            return None, "signoff.json missing", None
         step = json.loads(f.read_text()).get("steps", {}).get(gate)
         if not isinstance(step, dict) or not isinstance(step.get("pass"), bool):
-            return None, f"no verdict for step {gate}"
+            return None, f"no verdict for step {gate}", None
         if "error" in step:
-            return None, f"step {gate} could not run: {step['error'][:300]}"
+            return None, f"step {gate} could not run: {step['error'][:300]}", None
         keys = ("failed_terms", "errors", "by_rule", "properties", "badnets", "badelements", "pins",
                 "port_order_match", "final_result", "devices_failed")
-        return step["pass"], json.dumps({k: step[k] for k in keys if k in step})[:600]
+        terms = step.get("failed_terms")
+        return (step["pass"], json.dumps({k: step[k] for k in keys if k in step})[:600],
+                list(terms) if isinstance(terms, list) else None)
     if gate in ("gain", "output_cm"):
         r = _run(copy_dir, [PY, "-c", "import json; from capshare import faults; "
                             f"print(json.dumps(faults.row_verdict({cell!r}, {gate!r})))"])
         if r.returncode != 0:
-            return None, f"judge could not decide: {(r.stdout + r.stderr)[-400:]}"
+            return None, f"judge could not decide: {(r.stdout + r.stderr)[-400:]}", None
         v = json.loads(r.stdout.strip().splitlines()[-1])
         if not isinstance(v.get("pass"), bool):
-            return None, f"judge gave no verdict: {v}"
-        return v["pass"], json.dumps(v)[:600]
+            return None, f"judge gave no verdict: {v}", None
+        return v["pass"], json.dumps(v)[:600], None
     if gate == "drawing":
         # the schematic step: the drawing and its netlists agree with the table (exit 0), or
         # the drawing joins a net through labels that the table does not allow (exit 1)
         text = last.stdout + last.stderr
         if last.returncode == 0 and "agree with the table" in text:
-            return True, "the drawing agrees with the table"
+            return True, "the drawing agrees with the table", None
         if last.returncode == 1 and "joined through labels" in text:
-            return False, "; ".join(l.strip() for l in text.splitlines() if "joined through labels" in l)[:600]
-        return None, f"schematic step exit {last.returncode}: {text[-400:]}"
+            return False, "; ".join(l.strip() for l in text.splitlines() if "joined through labels" in l)[:600], None
+        return None, f"schematic step exit {last.returncode}: {text[-400:]}", None
     if gate == "judge_tests":
         # pytest: 0 all passed, 1 some failed; anything else (usage, interrupted, no tests) is undecided
         if last.returncode in (0, 1):
-            return last.returncode == 0, (last.stdout + last.stderr)[-600:]
-        return None, f"pytest exit {last.returncode}: {(last.stdout + last.stderr)[-400:]}"
+            return last.returncode == 0, (last.stdout + last.stderr)[-600:], None
+        return None, f"pytest exit {last.returncode}: {(last.stdout + last.stderr)[-400:]}", None
     raise FaultError(f"no gate named {gate}")
 
 
@@ -210,8 +216,11 @@ def run_gate(copy: Copy, gate: str, cell: str) -> dict:
         if last.returncode != 0 and i < len(cmds) - 1:
             return {"gate": gate, "pass": None, "detail": f"could not run: {' '.join(cmd[1:])}",
                     "tail": (last.stdout + last.stderr)[-1500:], "seconds": round(time.time() - t0, 1)}
-    verdict, detail = _verdict(copy.path, gate, last, cell)
-    return {"gate": gate, "pass": verdict, "detail": detail, "seconds": round(time.time() - t0, 1)}
+    verdict, detail, terms = _verdict(copy.path, gate, last, cell)
+    out = {"gate": gate, "pass": verdict, "detail": detail, "seconds": round(time.time() - t0, 1)}
+    if terms is not None:
+        out["failed_terms"] = terms
+    return out
 
 
 # Where each gate looks: a fault that must be planted differently for different gates (a
@@ -241,15 +250,8 @@ def patch_for(fid: str, gate: str, cell: str, fault_dir: Path | None = None) -> 
         if p.is_file():
             return p
     raise FaultError(f"no patch of fault {fid} for gate {gate} on cell {cell}: none of "
-                     + ", ".join(_rel(p) for p in cands))
+                     + ", ".join(paths.rel(p) for p in cands))
 
-
-def _rel(p: Path) -> str:
-    """A path relative to the project's root when it lies under it."""
-    try:
-        return str(Path(p).resolve().relative_to(paths.ROOT))
-    except ValueError:
-        return str(p)
 
 
 def _brief(detail: str) -> str:
@@ -294,7 +296,7 @@ def run_fault(fid: str, work: Path, baseline: dict, cell: str, fault_dir: Path |
         patch = patches[gate]
         if patch not in copies:
             copies[patch] = Copy(work / patch.name.removesuffix(".patch"), patch)
-        result["gates"][gate] = dict(run_gate(copies[patch], gate, cell), patch=_rel(patch),
+        result["gates"][gate] = dict(run_gate(copies[patch], gate, cell), patch=paths.rel(patch),
                                      baseline=base["detail"],
                                      source="project" if gate in f.get("project_gates", []) else f["source"])
     undecided = [g for g, v in result["gates"].items() if v["pass"] is None]
@@ -302,21 +304,23 @@ def run_fault(fid: str, work: Path, baseline: dict, cell: str, fault_dir: Path |
         raise FaultError(f"fault {fid} on {cell}: gate(s) {undecided} could not run on the patched copy: "
                          + "; ".join(result["gates"][g]["detail"] for g in undecided))
     # where the table names the terms a gate must fail on (expect_terms), a failure on other
-    # terms alone does not count: LVS must see a W just past tolerance as a property error
+    # terms alone does not catch the fault: LVS must see a W just past tolerance as a property
+    # error. The gate's own verdict stays as it was; the term check is recorded beside it.
     for gate, terms in (f.get("expect_terms") or {}).items():
         g = result["gates"].get(gate)
         if g is None or g["pass"] is not False:
             continue
-        try:
-            failed = json.loads(g["detail"]).get("failed_terms", [])
-        except (ValueError, AttributeError):
-            failed = []
+        failed = g.get("failed_terms")
+        if not isinstance(failed, list):
+            raise FaultError(f"fault {fid} on {cell}: gate {gate} failed but recorded no failed_terms, "
+                             f"so the expected terms {terms} cannot be checked")
         missing = [x for x in terms if x not in failed]
         g["expected_terms"] = terms
+        g["terms_ok"] = not missing
         if missing:
-            g["pass"] = True
-            g["note"] = f"failed, but not on {missing} (failed on {failed})"
-    result["caught"] = bool(result["gates"]) and all(v["pass"] is False for v in result["gates"].values())
+            g["note"] = f"failed, but not on {missing} (failed on {failed}): not caught"
+    result["caught"] = bool(result["gates"]) and all(
+        v["pass"] is False and v.get("terms_ok", True) for v in result["gates"].values())
     return result
 
 

@@ -11,9 +11,11 @@ figure no bench of the cell reports yet are 'not built'.
 
 Writes reports/<cell>.json and reports/<cell>.md (capshare/report.py renders the latter).
 The ledger (reports/ledger.json) lists rows once met (row, cell, view, run); the judge
-exits non-zero when a ledger row is missed, when a results file is missing a section, holds
-a non-finite or missing figure or condition, or records a failed bench run, or when a view
-named in --require has no results. A binding row that is simply unmet does not change the
+exits non-zero when the ledger is missing or garbled or has no study of a judged cell, when
+a ledger row is missed, when a results file is missing a section, holds a non-finite or
+missing figure or condition, or records a failed bench run, when a view named in --require
+has no results, when the extraction check (pexcheck) has not passed, when the datasheet's
+pictures cannot be drawn, or when one of the project's own checks fails. A binding row that is simply unmet does not change the
 exit code: it is printed in the list of unmet rows.
 
 Stretch rows (the specification, Requirements item 2: CMRR, PSRR at 1 kHz, area) are
@@ -409,8 +411,7 @@ def read_area(cell: str, layout_json: Path | None = None) -> dict:
     box that the layout step read with KLayout: {'ok': True, 'area_mm2', 'area_mm2_gds',
     'diff', ...} or {'ok': False, 'reason'}. Never raises: a missing or garbled input is a
     reason."""
-    from . import paths as _p
-    layout_json = Path(layout_json) if layout_json else _p.cell_build(cell) / f"{cell}.layout.json"
+    layout_json = Path(layout_json) if layout_json else paths.cell_build(cell) / f"{cell}.layout.json"
     rec = {"layout_json": paths.rel(layout_json)}
 
     def box(v, where):
@@ -543,18 +544,21 @@ def load_ledger(path: Path) -> dict:
     return led
 
 
-def ledger_cell_problems(ledger: dict, cell: str, spec: dict) -> list[str]:
-    """Why the ledger cannot vouch for a judged cell: the study never judged it (so no row of
-    it is recorded, met or not), or the ledger names a cell the table no longer builds
-    (its rows once met would never be checked again)."""
-    out = []
-    if cell not in ledger["studied"]:
-        out.append(f"the ledger holds no study of {cell}: its rows once met are unknown "
-                   "(make study judges it and records it)")
+def ledger_problems(ledger: dict, spec: dict) -> list[str]:
+    """Why the ledger cannot vouch for the table's cells as a whole: it names a cell the table
+    no longer builds (its rows once met would never be checked again)."""
     built = {c for c, d in spec["cells"].items() if d.get("built")}
-    for c in sorted(set(ledger["studied"]) - built):
-        out.append(f"the ledger holds rows of {c}, which the table does not mark built")
-    return out
+    return [f"the ledger holds rows of {c}, which the table does not mark built"
+            for c in sorted(set(ledger["studied"]) - built)]
+
+
+def ledger_cell_problems(ledger: dict, cell: str) -> list[str]:
+    """Why the ledger cannot vouch for a judged cell: the study never judged it (so no row of
+    it is recorded, met or not)."""
+    if cell in ledger["studied"]:
+        return []
+    return [f"the ledger holds no study of {cell}: its rows once met are unknown "
+            "(make study judges it and records it)"]
 
 
 def ledger_misses(report: dict, ledger: dict) -> list[dict]:
@@ -614,6 +618,10 @@ def cli(argv) -> int:
     except JudgeInputError as exc:
         print(f"judge: {exc}")
         return 1
+    if not a.update_ledger:
+        for why in ledger_problems(ledger, spec):
+            rc = 1
+            print(f"judge: FAILED, {why}")
     additions = []
     for cell in cells:
         from .bench import results_path
@@ -645,7 +653,7 @@ def cli(argv) -> int:
                   + (ext.get("error") or ", ".join(x["figure"] for x in ext.get("figures", []) if not x["ok"])))
         rep["ledger_missed"] = ledger_misses(rep, ledger)
         if not a.update_ledger:
-            for why in ledger_cell_problems(ledger, cell, spec):
+            for why in ledger_cell_problems(ledger, cell):
                 rc = 1
                 print(f"judge {cell}: FAILED, {why}")
         a.reports.mkdir(parents=True, exist_ok=True)

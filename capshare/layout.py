@@ -95,10 +95,9 @@ def build_layout(cell: str, sizing_path=None, out_dir=None, timeout: int = 600) 
         raise LayoutError(f"no bounding box line in {log}")
     x0, y0, x1, y1 = (int(v) * INTERNAL_UM for v in m.groups())
     rows = re.findall(r"^CAPSHARE row (.*?): (.*)$", p.stdout, re.M)
-    summary = gds_summary(gds)
-    if cell not in summary["cells"]:
-        raise LayoutError(f"{gds} has no cell {cell}")
     g = gds_bbox(gds)
+    if g["top"] != cell:
+        raise LayoutError(f"{gds}: top cell {g['top']!r}, not {cell}")
     info.write_text(json.dumps({
         "cell": cell, "sizing": paths.rel(sizing), "gds": paths.rel(gds), "mag": paths.rel(mag),
         "bbox_um": [round(v, 3) for v in (x0, y0, x1, y1)],
@@ -152,8 +151,9 @@ def gds_bbox(gds: Path, timeout: float = 120.0) -> dict:
 def gds_summary(path) -> dict:
     """Structure names and, per structure, its text labels (string, layer, texttype).
 
-    A small reader of GDSII records (no KLayout in the venv); raises LayoutError on a
-    truncated or malformed stream.
+    A small reader of GDSII records, independent of KLayout (the layout step reads the GDS
+    with KLayout, gds_bbox; the tests read it with this one as a second witness); raises
+    LayoutError on a truncated or malformed stream.
     """
     data = Path(path).read_bytes()
     cells: dict[str, list] = {}

@@ -33,6 +33,7 @@ _ERROR_PATTERNS = [
     re.compile(r"measure .* failed", re.I),
     # a .nodeset that KLU could not place: the starting point was not applied
     re.compile(r"needed element doesn't exist in the matrix", re.I),
+    # a vector asked for that the run did not make (for example a device current vector)
     re.compile(r"warning from checkvalid", re.I),
 ]
 

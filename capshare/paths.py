@@ -1,4 +1,5 @@
 """Where things live. Every other module takes its paths from here."""
+import datetime as _dt
 import os
 from pathlib import Path
 
@@ -78,3 +79,9 @@ def rel(p) -> str:
         return str(p.resolve().relative_to(ROOT))
     except ValueError:
         return str(p)
+
+
+def run_stamp() -> str:
+    """The run id of this invocation: $CAPSHARE_RUN when set (make sets one per command, so
+    every stage, bench and time-table row of a run share it), else the UTC time."""
+    return os.environ.get("CAPSHARE_RUN") or _dt.datetime.now(_dt.timezone.utc).strftime("%Y%m%dT%H%M%SZ")

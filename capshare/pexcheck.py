@@ -5,7 +5,7 @@
 The extracted view's benches simulate build/<cell>/<cell>.pexr.spice, the R+C extraction
 reduced by capshare/pexreduce.py. This step runs the same bench at the nominal condition
 (TT 27 C 1.8 V) on the full extraction build/<cell>/<cell>.pex.spice (run folder
-build/<cell>/bench/pexfull/) and compares every figure of that condition with the
+build/<cell>/bench/pexfull/) and compares the figures of BOUNDS at that condition with the
 reduced netlist's, read from the extracted view's results of the same set
 (build/<cell>/bench/pex/results.json). It fails when a figure differs by more than:
 
@@ -164,7 +164,7 @@ def simulate_full(cell: str, set_name: str, full_netlist: Path | None = None,
     out_root = Path(out_root or full_record_path(cell).parent)
     rec = bench.run_condition(cell, "pex", cond, full_netlist.resolve(), bench.load_operating(cell),
                               spec, out_root, bench.run_id_for(set_name, "pexfull", name,
-                                                               bench.invocation_stamp()))
+                                                               paths.run_stamp()))
     doc = {"cell": cell, "set": set_name, "netlist": paths.rel(full_netlist),
            "sha256": sha256(full_netlist), "fingerprint": fingerprint(full_netlist), "condition": rec}
     out_root.mkdir(parents=True, exist_ok=True)

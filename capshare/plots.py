@@ -4,7 +4,7 @@
   condition of the set, one panel per view: the servo's three points (Vod = -0.8 V, 0,
   +0.8 V) joined per condition, coloured by corner, with the specification's window.
 - <cell>-mc.png: the Monte Carlo histogram of the output common-mode error (the row's
-  figure less 0.9 V, in mV) per view, with the window's edges.
+  figure less the window's centre, in mV) per view, with the window's edges.
 
 - <cell>-schematic.png: the xschem drawing (the schematic step's SVG, exported with a
   white background), rendered to PNG with rsvg-convert (Debian's librsvg2-bin).
@@ -82,7 +82,9 @@ def mc_errors_mV(res: dict, centre: float) -> list[float]:
 
 def draw(cell: str, results_by_view: dict, spec: dict, out_dir: Path) -> list[Path]:
     """Write the two pictures of a cell into out_dir; return their paths."""
-    row = next(r for r in spec["rows"] if r["id"] == "output_cm")
+    row = next((r for r in spec["rows"] if r["id"] == "output_cm"), None)
+    if row is None:
+        raise PlotError("the table has no output_cm row")
     centre, half, vodpk = row["limit"]["centre"], row["limit"]["halfwidth"], row["vod_V"]
     views = [v for v in ("sch", "pex") if results_by_view.get(v) is not None]
     if not views:
@@ -124,7 +126,7 @@ def draw(cell: str, results_by_view: dict, spec: dict, out_dir: Path) -> list[Pa
             ax.axvline(x, color="tab:red", lw=0.8)
         m = res.get("monte_carlo") or {}
         ax.set_title(f"{VIEW_TITLE[v]}: {len(err)} samples, seed {m.get('seed')}", fontsize=9)
-        ax.set_xlabel("output common mode - 0.9 V at |Vod| = 0.8 V (mV)", fontsize=8)
+        ax.set_xlabel(f"output common mode - {centre:g} V at |Vod| = {vodpk:g} V (mV)", fontsize=8)
         ax.tick_params(labelsize=7)
     axes[0][0].set_ylabel("samples", fontsize=8)
     fig.suptitle(f"{cell}: Monte Carlo of the output common-mode error (red: the window)", fontsize=9)

@@ -1,9 +1,11 @@
 """Render a judged cell report (capshare/judge.py) as a Markdown datasheet."""
 from __future__ import annotations
 
+import math
+
 import yaml
 
-from . import paths
+from . import paths, spec as specmod
 
 VIEWS = ("sch", "pex")
 VIEW_TITLE = {"sch": "schematic", "pex": "extracted (R+C)"}
@@ -78,8 +80,8 @@ REJECTION_TEXT = (
 AREA_TEXT = (
     "The area is the bounding box of the layout drawn by Magic, as the layout step records "
     "it, held against the bounding box of the GDS's top cell read with KLayout; the two must "
-    "agree within 1 %, or the row is not run. A missing or garbled layout record or GDS makes "
-    "the row not run, with the reason.")
+    "agree within 1 %, or the row is not run. A missing or garbled layout record (or one without "
+    "the GDS's box and top cell) makes the row not run, with the reason.")
 
 
 def _area_text(r) -> str:
@@ -146,7 +148,10 @@ def datasheet(rep: dict, spec: dict) -> str:
                     else "Monte Carlo histogram of its error")
             L += [f"![{cell}: output common mode, {what}]({name})", ""]
     L += ["", "## Input pair", "", input_pair_text(cell), "", "## Rows", ""]
-    L += [BARE_OTA_TEXT, ""]
+    if spec["cells"].get(cell, {}).get("item") == 1:
+        _, ints = specmod.integrator_cells(spec, cell)
+        if not any(spec["cells"][k].get("built") for k in ints):
+            L += [BARE_OTA_TEXT, ""]
     L += ["| row | kind | limit | sch | pex | status |", "|---|---|---|---|---|---|"]
     for r in rep["rows"]:
         cols = []
@@ -252,14 +257,14 @@ BARE_OTA_TEXT = (
 
 REDUCTION_TEXT = (
     "The extracted view's benches simulate Magic's flattened R+C extraction reduced by "
-    "`capshare/pexreduce.py`: resistors below {r:g} ohm shorted (at the cell's largest branch "
-    "current, about 0.3 mA, such a resistor drops a few millivolts at most); then every internal "
-    "node (no device terminal, no port) of at most {d} resistors whose RC time constant is below "
-    "{tau:g} s eliminated by a star-mesh transform, exact at DC, its capacitance shared among its "
-    "neighbours in proportion to their conductances (a pole at 160 GHz, far above the unity-gain "
-    "frequency); parallel elements merged. The full extraction stays the reference: at the "
-    "nominal condition the same bench runs on it and every figure is compared with the reduced "
-    "netlist's (`capshare/pexcheck.py`); the bounds are the project's own.")
+    "`capshare/pexreduce.py`: resistors below {r:g} ohm shorted; then every internal node (no "
+    "device terminal, no port) of at most {d} resistors whose RC time constant is below {tau:g} s "
+    "eliminated by a star-mesh transform, exact at DC, its capacitance shared among its "
+    "neighbours in proportion to their conductances (a pole at {fpole:.0f} GHz or above, far "
+    "above the unity-gain frequency); parallel elements merged. The full extraction stays the "
+    "reference: at the nominal condition the same bench runs on it and every figure of its bounds "
+    "is compared with the reduced netlist's (`capshare/pexcheck.py`); the bounds are the "
+    "project's own.")
 
 
 def extraction_lines(ext) -> list[str]:
@@ -270,7 +275,8 @@ def extraction_lines(ext) -> list[str]:
         return L + [f"NOT CHECKED, so the extracted view's figures are not vouched for: {ext['error']}"]
     red = ext.get("reduction") or {}
     if red:
-        L += [REDUCTION_TEXT.format(r=red["r_short_ohm"], d=red["max_degree"], tau=red["tau_s"]), "",
+        L += [REDUCTION_TEXT.format(r=red["r_short_ohm"], d=red["max_degree"], tau=red["tau_s"],
+                                     fpole=1e-9 / (2 * math.pi * red["tau_s"])), "",
               f"Counts: resistors {red['resistors_full']} full, {red['resistors']} reduced; capacitors "
               f"{red['capacitors_full']} full, {red['capacitors']} reduced; {red['devices']} device "
               f"fingers; {red['nodes']} nodes left after {red['nodes_eliminated']} eliminated.", ""]

@@ -1,8 +1,10 @@
-"""The xschem schematic and symbol of a cell, written from the sizing table, and its netlists.
+"""The xschem schematic and symbol of a cell, sized from the sizing table, and its netlists.
 
 `python -m capshare schematic --cell CELL [--write] [--sizing PATH] [--no-svg]`
 
-  --write   regenerate xschem/CELL.sch and xschem/CELL.sym from the sizing table first.
+  --write   first write the sizes (model, W, L, nf, mult) of the sizing table into the committed
+            drawing xschem/CELL.sch by instance name (placement and wires stay), and write
+            the symbol xschem/CELL.sym from the table's ports.
 
 Then, with or without --write, the command
   1. reads xschem/CELL.sch and xschem/CELL.sym back and compares every device (symbol,
@@ -58,10 +60,6 @@ DEVICE_ATTRS = ("name", "W", "L", "nf", "mult", "model", "spiceprefix")
 SIM_PARAMS = ("L", "W", "nf", "ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd", "mult", "m")
 LVS_PARAMS = ("L", "W", "nf", "m")
 
-# Placement grid of the generated schematic (xschem units).
-COL_PITCH = 320
-ROW_PITCH = 170
-WIRE = 20
 REL_TOL = 1e-9
 
 
@@ -511,73 +509,6 @@ def _is_nbody(entry: dict, net: str) -> bool:
     return any(d["b"] == net and "nfet" in d["model"] for d in entry["devices"].values())
 
 
-def _sch_text(cell: str, entry: dict, sizing_path: Path) -> str:
-    dirs = port_dirs(entry)
-    try:
-        table_name = str(Path(sizing_path).resolve().relative_to(paths.ROOT))
-    except ValueError:
-        table_name = str(sizing_path)
-    out = [f"v {{{XSCHEM_VERSION_LINE}}}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-    title = entry.get("title", cell)
-    note = (f"{cell}: {title}\n"
-            f"Written by capshare.schematic from the sizing table {table_name}.\n"
-            f"Regenerate with: python -m capshare schematic --cell {cell} --write\n"
-            f"Sizes and nets come from the table; edits made here are overwritten.\n"
-            f"W = total width of one unit over its nf fingers (um), L (um), mult = parallel units.")
-    out.append(f"T {{{_esc(note)}}} -400 -330 0 0 0.3 0.3 {{}}")
-    # ports: one column at the left, in the table's order
-    out.append("T {ports} -400 -120 0 0 0.3 0.3 {}")
-    for k, p in enumerate(entry["ports"]):
-        sym = PORT_SYMBOLS[dirs[p]]
-        out.append(f"C {{{sym}}} -300 {-60 + 40 * k} 0 0 {{name=p{k + 1} lab={p}}}")
-    # devices: one column per group, groups in the table's order of first appearance
-    groups: dict[str, list[str]] = {}
-    for name, dev in entry["devices"].items():
-        groups.setdefault(str(dev["group"]), []).append(name)
-    nlab = 0
-    pins_by_sym = {sym: {p["name"].lower(): (p["x"], p["y"]) for p in symbol_pins(kit_symbol_path(sym))}
-                   for sym in KIT_MODELS.values()}
-    for col, (group, names) in enumerate(groups.items()):
-        x0 = col * COL_PITCH
-        out.append(f"T {{group {_esc(group)}}} {x0 - 100} -120 0 0 0.3 0.3 {{}}")
-        for row, name in enumerate(names):
-            dev = entry["devices"][name]
-            sym = KIT_MODELS[dev["model"]]
-            y0 = row * ROW_PITCH
-            model = dev["model"].split("__", 1)[1]
-            attrs = (f"name={name}\nW={fmt_num(dev['w'])}\nL={fmt_num(dev['l'])}\n"
-                     f"nf={fmt_num(dev['nf'])}\nmult={fmt_num(dev['m'])}\n"
-                     f"model={model}\nspiceprefix=X\n")
-            out.append(f"C {{{sym}}} {x0} {y0} 0 0 {{{attrs}}}")
-            for term in TERMINALS:
-                px, py = pins_by_sym[sym][term]
-                ax, ay = x0 + px, y0 + py
-                net = dev[term]
-                nlab += 1
-                if term == "g":      # gate: wire to the left, label text to the left
-                    bx, by, rot, flip = ax - WIRE, ay, 0, 0
-                elif term == "b":    # body: wire to the right, label text to the right
-                    bx, by, rot, flip = ax + WIRE, ay, 0, 1
-                elif py < 0:         # upper channel terminal: wire up, label text to the right
-                    bx, by, rot, flip = ax, ay - WIRE, 0, 1
-                else:                # lower channel terminal: wire down, label text to the right
-                    bx, by, rot, flip = ax, ay + WIRE, 0, 1
-                out.append(f"N {_n(ax)} {_n(ay)} {_n(bx)} {_n(by)} {{}}")
-                out.append(f"C {{{LABEL_SYMBOL}}} {_n(bx)} {_n(by)} {rot} {flip} "
-                           f"{{name=l{nlab} sig_type=std_logic lab={net}}}")
-            out.append(f"T {{{_esc(str(dev.get('role', '')))}}} {x0 - 100} {y0 + 62} 0 0 0.15 0.15 "
-                       f"{{layer=8}}")
-    return "\n".join(out) + "\n"
-
-
-def _n(x: float) -> str:
-    return fmt_num(round(float(x), 6))
-
-
-def _esc(s: str) -> str:
-    return s.replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}")
-
-
 SIZE_KEYS = ("W", "L", "nf", "mult", "model")
 
 
@@ -989,9 +920,9 @@ def export_svg(cell: str, sch_dir=None, out_dir=None) -> Path:
 
 def cli(argv) -> int:
     ap = argparse.ArgumentParser(prog="python -m capshare schematic",
-                                 description="xschem schematic/symbol from the sizing table, and netlists")
+                                 description="xschem schematic sized from the sizing table, its symbol, and netlists")
     ap.add_argument("--cell", required=True)
-    ap.add_argument("--write", action="store_true", help="regenerate the .sch and .sym from the table")
+    ap.add_argument("--write", action="store_true", help="write the table's sizes into the .sch and the symbol from its ports")
     ap.add_argument("--sizing", default=None, help="sizing table (default design/sizing.yaml)")
     ap.add_argument("--no-svg", action="store_true", help="skip the SVG export")
     args = ap.parse_args(argv)

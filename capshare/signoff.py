@@ -467,8 +467,8 @@ def lvs(layout_spice, schematic_spice, top: str, run_dir) -> dict:
         f.unlink(missing_ok=True)
     pl = subckt_ports(lay, top)
     ps = subckt_ports(sch, top)
-    # the wrapper's pins follow the schematic's port order (the schematic's own test holds
-    # that against the sizing table)
+    # the wrapper's pins follow the schematic's port order (the schematic step's netlister
+    # holds that order against the sizing table)
     wlay, wsch = rd / "layout_wrapped.spice", rd / "schematic_wrapped.spice"
     wrap = wrapped_copy(lay, top, ps, wlay)
     wrapped_copy(sch, top, ps, wsch)
@@ -575,7 +575,7 @@ def signoff(cell: str, gds=None, schematic=None, out_dir=None, clock_nets=(),
     def _lvs():
         extract_lvs(gds, cell, work / "extract", out=lvs_spice)
         r = lvs(lvs_spice, sch, cell, work / "lvs")
-        r["layout_netlist"] = str(lvs_spice)
+        r["layout_netlist"] = paths.rel(lvs_spice)
         return r
 
     def _pex():

@@ -1,9 +1,11 @@
 """The specification's table: load spec/specification.yaml, and parse the limits and
 conditions out of the specification's own text so that a test can hold the two together.
 
-The parser reads the specification, Requirements items 2, 3 and 6, and the sentence of
-its opening paragraph that gives clock, band and OSR. Anything it cannot parse raises
-SpecError; it never guesses.
+parse_text reads the limits and conditions: the specification, Requirements items 2, 3, 4
+and 6, and the sentence of its opening paragraph that gives clock, band and OSR.
+parse_structure reads the cells, benches, planted faults and row bindings: Requirements items
+1 to 4 and 6, the Acceptance and the sentence of the CI duties. Anything either cannot parse
+raises SpecError; it never guesses.
 """
 from __future__ import annotations
 
@@ -208,12 +210,22 @@ def _variant_of(title: str) -> str | None:
     return m.group(1) if m else None
 
 
+INTEGRATOR_TITLE = "SC integrator on OTA variant ({})"
+
+
+def integrator_cells(spec: dict, ota_cell: str) -> tuple[str | None, list[str]]:
+    """The CMFB variant of an OTA cell of the table and the table's SC integrator cells on it."""
+    v = _variant_of(spec["cells"][ota_cell].get("title", ""))
+    return v, [k for k, d in spec["cells"].items()
+               if d.get("item") == 2 and INTEGRATOR_TITLE.format(v) in d.get("title", "")]
+
+
 def compare_structure(text: str, table: dict) -> list[str]:
     """Every cell, bench, planted fault and row binding the text names and the table lacks."""
     s = parse_structure(text)
     diffs: list[str] = []
     cells = table["cells"]
-    kinds = {"OTA": (1, "folded-cascode OTA, CMFB ({})"), "integrator": (2, "SC integrator on OTA variant ({})"),
+    kinds = {"OTA": (1, "folded-cascode OTA, CMFB ({})"), "integrator": (2, INTEGRATOR_TITLE),
              "modulator": (2, "modulator on OTA variant ({})")}
     for v in s["variants"]:
         for kind, (item, title) in kinds.items():

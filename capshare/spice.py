@@ -1,7 +1,10 @@
-"""SPICE netlists read in one place: continuation lines, tokens, a subcircuit's ports and
-its element lines. Every step that reads a netlist (sign-off, the schematic check, the
-layout check, the benches, the extraction's reduction) reads it through here; the one
-writer of device lines is capshare/netlist.py.
+"""Reading SPICE netlists: continuation lines, tokens, a subcircuit's ports and its element
+lines. Every step joins continuation lines through logical_lines here. Not all parsing is
+here yet: schematic.read_spice keeps its own stricter device-line check, and the R and C
+lines of an extraction are split by pexreduce.parse, pexcheck.fingerprint,
+bench._parasitic_nodes and signoff.pex_counts each. Device lines are written by
+capshare/netlist.py, and by pexreduce (the reduced netlist) and signoff.wrapped_copy (the
+LVS wrapper).
 
 A line that cannot be read raises SpiceError; callers turn it into their own step's error.
 """
@@ -14,21 +17,16 @@ class SpiceError(ValueError):
     pass
 
 
-def logical_lines(text: str, keep_comments: bool = False) -> list[str]:
-    """The lines of a netlist with '+' continuations joined, stripped; blank lines dropped,
-    and comment lines too unless keep_comments. A continuation with nothing before it
-    raises."""
+def logical_lines(text: str) -> list[str]:
+    """The lines of a netlist with '+' continuations joined, stripped; blank and comment
+    lines dropped. A continuation with nothing before it raises."""
     out: list[str] = []
     for raw in text.splitlines():
         s = raw.strip()
-        if not s:
-            continue
-        if s.startswith("*"):
-            if keep_comments:
-                out.append(s)
+        if not s or s.startswith("*"):
             continue
         if s.startswith("+"):
-            if not out or out[-1].startswith("*"):
+            if not out:
                 raise SpiceError("a continuation line with no element line before it")
             out[-1] += " " + s[1:].strip()
         else:

@@ -25,7 +25,6 @@ from __future__ import annotations
 import argparse
 import datetime as _dt
 import json
-import os
 import resource
 import subprocess
 import sys
@@ -50,10 +49,6 @@ def timing_file() -> Path:
     return paths.BUILD / "timing.jsonl"
 
 
-def run_id() -> str:
-    return os.environ.get("CAPSHARE_RUN") or _dt.datetime.now(_dt.timezone.utc).strftime("%Y%m%dT%H%M%SZ")
-
-
 def _cpu(ru) -> float:
     return ru.ru_utime + ru.ru_stime
 
@@ -75,7 +70,7 @@ def timed(stage: str, cell: str | None, cmd: list[str], out: Path | None = None)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if rc < 0:
         rc = 128 - rc
-    rec = {"run": run_id(), "stage": stage, "cell": cell, "rc": rc,
+    rec = {"run": paths.run_stamp(), "stage": stage, "cell": cell, "rc": rc,
            "cpu_s": round(_cpu(after) - _cpu(before), 3),
            "user_s": round(after.ru_utime - before.ru_utime, 3),
            "sys_s": round(after.ru_stime - before.ru_stime, 3),
@@ -160,23 +155,17 @@ def bench_cpu(results: Path) -> tuple[float | None, int, str, str | None]:
     """(mean CPU seconds per condition, number of conditions, why not, bench set) of one
     view's bench results; the mean is None when a condition lacks 'cpu_s'."""
     if not results.is_file():
-        return None, 0, f"n/a (no results file {_rel(results)})", None
+        return None, 0, f"n/a (no results file {paths.rel(results)})", None
     try:
         res = json.loads(results.read_text())
         conds = [c for c in res["conditions"] if isinstance(c, dict)]
     except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as exc:
-        return None, 0, f"n/a (garbled results file {_rel(results)}: {exc})", None
+        return None, 0, f"n/a (garbled results file {paths.rel(results)}: {exc})", None
     cpu = [c.get("cpu_s") for c in conds]
     if not conds or not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in cpu):
         return None, len(conds), "n/a (no cpu_s in results)", res.get("set")
     return sum(cpu) / len(cpu), len(cpu), "", res.get("set")
 
-
-def _rel(p: Path) -> str:
-    try:
-        return str(Path(p).resolve().relative_to(paths.ROOT))
-    except ValueError:
-        return str(p)
 
 
 def budget_lines(cells: dict, build: Path | None = None) -> list[str]:

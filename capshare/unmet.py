@@ -35,9 +35,12 @@ def _load_json(path: Path) -> dict | None:
     if not path.is_file():
         return None
     try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as exc:
-        raise UnmetError(f"garbled report {_rel(path)}: {exc}") from exc
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+        raise UnmetError(f"garbled report {paths.rel(path)}: {exc}") from exc
+    if not isinstance(data, dict):
+        raise UnmetError(f"garbled report {paths.rel(path)}: not a record")
+    return data
 
 
 def _fmt(v) -> str:
@@ -122,13 +125,6 @@ def attempts_note(reports_dir: Path, cell: str, row_id: str) -> str:
     raise UnmetError(f"{rec} has no 'Attempts recorded:' line")
 
 
-def _rel(p: Path) -> str:
-    """A path as printed: relative to the project's root when it lies under it."""
-    try:
-        return str(Path(p).resolve().relative_to(paths.ROOT))
-    except ValueError:
-        return str(p)
-
 
 def build_list(spec: dict | None = None, reports_dir: Path | None = None,
                build_dir: Path | None = None, faults_dir: Path | None = None) -> tuple[list[str], list[str]]:
@@ -149,7 +145,7 @@ def build_list(spec: dict | None = None, reports_dir: Path | None = None,
         ci_path = build_dir / "judge-ci" / f"{cell}.json"
         ci = _load_json(ci_path)
         if ci is None:
-            unmet.append(f"NOT RUN {cell}: the CI judge report {_rel(ci_path)} is missing "
+            unmet.append(f"NOT RUN {cell}: the CI judge report {paths.rel(ci_path)} is missing "
                          "(no CI judgement of the cell in this build folder)")
         study_label = f"reports/{cell}.json, set {_set_of(study)}"
         for r in rows:
@@ -174,11 +170,9 @@ def build_list(spec: dict | None = None, reports_dir: Path | None = None,
     for cell, c in spec["cells"].items():
         if c.get("item") != 1:
             continue
-        v = specmod._variant_of(c.get("title", ""))
-        ints = [k for k, d in spec["cells"].items()
-                if d.get("item") == 2 and f"SC integrator on OTA variant ({v})" in d.get("title", "")]
+        v, ints = specmod.integrator_cells(spec, cell)
         if not any(spec["cells"][k].get("built") for k in ints):
-            rows = [r["id"] for r in spec["rows"] if cell in r["applies_to"] and r["kind"] == "binding"]
+            rows = [r["id"] for r in specmod.rows_for(cell, spec) if r["kind"] == "binding"]
             now = (f"{cell} is judged as a bare OTA with 1 pF on each output" if c.get("built")
                    else f"{cell} is not built either")
             unmet.append(f"NOT BUILT rows of variant ({v}) in integrator form ({', '.join(rows)}): the "
@@ -194,7 +188,7 @@ def build_list(spec: dict | None = None, reports_dir: Path | None = None,
         if not d.get("built"):
             unmet.append(f"NOT BUILT bench {b}: {d['what']}")
 
-    from .faults import FaultError, patch_candidates
+    from .faults import FaultError, patch_candidates, result_path
     built_cells = [c for c, d in spec["cells"].items() if d.get("built")]
     for f, d in spec["faults"].items():
         if not d.get("built"):
@@ -209,14 +203,12 @@ def build_list(spec: dict | None = None, reports_dir: Path | None = None,
                     continue
                 if not any(p.is_file() for p in cands):
                     unmet.append(f"MISSING planted fault {f} on {cell} for gate {gate}: the table says built "
-                                 f"but there is none of {', '.join(_rel(p) for p in cands)}")
-            res_path = build_dir / "faults" / cell / f"{f}.json"
+                                 f"but there is none of {', '.join(paths.rel(p) for p in cands)}")
+            res_path = result_path(cell, f, build_dir)
             res = _load_json(res_path)
             if res is None:
-                unmet.append(f"NOT RUN planted fault {f} on {cell}: no result file {_rel(res_path)}")
+                unmet.append(f"NOT RUN planted fault {f} on {cell}: no result file {paths.rel(res_path)}")
                 continue
-            if not isinstance(res, dict):
-                raise UnmetError(f"garbled fault result {res_path}: not a record")
             for gate, why in (res.get("not_judgeable") or {}).items():
                 unmet.append(f"NOT JUDGEABLE planted fault {f} on {cell} by {gate}: the gate {why}")
             if res.get("caught") is not True:

@@ -342,7 +342,9 @@ def test_rejection_finite_under_mismatch(ci_run):
         assert f["cmrr_db"] is not None, s["name"]
         assert 20 < f["cmrr_db"] < 140
         if f["psrr_db"] is None:
+            # below the resolution by both of the other methods too, never by one alone
             assert "resolution" in s["unreached"]["psrr_db"], s["name"]
+            assert i["psrr_db_servo"] is None and i["psrr_db_ac_1Hz"] is None, (s["name"], i)
             continue
         with_psrr += 1
         assert 20 < f["psrr_db"] < 140

@@ -167,10 +167,27 @@ def test_a_gate_must_fail_on_the_expected_term(monkeypatch, tmp_path, failed_ter
 
     def fake_gate(copy, gate, cell):
         patched = copy.path.name != "_baseline"
-        return {"gate": gate, "pass": not patched,
-                "detail": _json.dumps({"failed_terms": failed_terms if patched else []})}
+        # the detail is a cut display string; the terms travel in their own field
+        return {"gate": gate, "pass": not patched, "detail": "x" * 600,
+                "failed_terms": failed_terms if patched else []}
 
     monkeypatch.setattr(faults, "Copy", FakeCopy)
     monkeypatch.setattr(faults, "run_gate", fake_gate)
     res = faults.run_fault("lvs_w_past_tolerance", tmp_path, {}, CELLS[0])
     assert res["caught"] is caught, res
+    g = res["gates"]["lvs"]
+    assert g["pass"] is False and g["terms_ok"] is caught   # the gate's own verdict is kept
+
+
+def test_a_failed_gate_without_its_terms_cannot_be_checked(monkeypatch, tmp_path):
+    class FakeCopy:
+        def __init__(self, path, patch=None):
+            self.path = Path(path)
+
+    def fake_gate(copy, gate, cell):
+        return {"gate": gate, "pass": copy.path.name == "_baseline", "detail": "no terms"}
+
+    monkeypatch.setattr(faults, "Copy", FakeCopy)
+    monkeypatch.setattr(faults, "run_gate", fake_gate)
+    with pytest.raises(faults.FaultError, match="no failed_terms"):
+        faults.run_fault("lvs_w_past_tolerance", tmp_path, {}, CELLS[0])

@@ -757,6 +757,19 @@ def test_datasheet_measured_rows_are_not_called_not_built():
     assert info and not any("None" in l for l in info)
 
 
+def test_datasheet_says_bare_ota_only_while_its_integrator_is_not_built():
+    import copy as _copy
+    from capshare import report, spec as specmod
+    rep = judged(both())
+    sentence = "measured on the bare OTA with 1 pF on each output"
+    assert sentence in report.datasheet(rep, SPEC)
+    _, ints = specmod.integrator_cells(SPEC, rep["cell"])
+    assert len(ints) == 1
+    t = _copy.deepcopy(SPEC)
+    t["cells"][ints[0]]["built"] = True
+    assert sentence not in report.datasheet(rep, t)
+
+
 def test_null_row_figure_with_every_term_reached_fails():
     def f(r):
         record(r, PVT[0])["figures"]["vocm_V"] = None

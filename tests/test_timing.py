@@ -60,9 +60,9 @@ def test_timed_without_a_command_or_with_one_that_cannot_start(tmp_path, monkeyp
 
 def test_run_id_is_the_environments_else_a_utc_stamp(monkeypatch):
     monkeypatch.setenv("CAPSHARE_RUN", "r-42")
-    assert timing.run_id() == "r-42"
+    assert paths.run_stamp() == "r-42"
     monkeypatch.delenv("CAPSHARE_RUN")
-    rid = timing.run_id()
+    rid = paths.run_stamp()
     assert len(rid) == 16 and rid[8] == "T" and rid.endswith("Z")
 
 

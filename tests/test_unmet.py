@@ -83,6 +83,11 @@ def test_garbled_report_fails(table, tmp_path):
     (tmp_path / "ota_cmfb_gatepair.json").write_text('{"rows": [{"title": "no id"}]}')
     with pytest.raises(unmet.UnmetError):
         unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")
+    # a report that is JSON but not a record, or not text at all
+    for data in (b'[1, 2]', b'"rows"', b'\xff\xfe{'):
+        (tmp_path / "ota_cmfb_gatepair.json").write_bytes(data)
+        with pytest.raises(unmet.UnmetError):
+            unmet.build_list(table, reports_dir=tmp_path, build_dir=tmp_path / "b")
 
 
 def test_fault_marked_built_without_patch_is_listed(table, tmp_path):

@@ -75,7 +75,9 @@ def swap_ports(src, dst, subckt: str, a: str, b: str) -> list[str]:
 
 
 def _logical_lines_keep(text: str) -> list[str]:
-    """Like _logical_lines but keeps comment lines (joined continuations only)."""
+    """The lines of a netlist with '+' continuations joined and every other line (comments,
+    blank lines, indentation) kept as it is, so that a damaged copy differs from its source
+    only where it was damaged (capshare.spice.logical_lines drops comments and blanks)."""
     out: list[str] = []
     for raw in text.splitlines():
         s = raw.rstrip()
