@@ -310,7 +310,8 @@ def runtime_summary(res: dict) -> dict:
     needed a fallback (gmin or source stepping), with the counts."""
     conds = res.get("conditions") or []
     cpu = [c.get("cpu_s") for c in conds]
-    known = [x for x in cpu if isinstance(x, (int, float))]
+    known = [x for x in cpu if isinstance(x, (int, float)) and not isinstance(x, bool)]
+    whole = bool(conds) and len(known) == len(conds)   # a mean over every condition, or none
     fallbacks = []
     for c in conds:
         conv = c.get("convergence") or {}
@@ -322,7 +323,7 @@ def runtime_summary(res: dict) -> dict:
             fallbacks.append({"where": conv.get("run_dir"), **{k: v for k, v in conv.items()
                                                                if k not in ("fallback", "run_dir")}})
     return {"conditions": len(conds), "cpu_s_known": len(known),
-            "cpu_s_per_condition": (sum(known) / len(known)) if known else None,
+            "cpu_s_per_condition": (sum(known) / len(known)) if whole else None,
             "cpu_s_greatest": max(known) if known else None,
             "mc_cpu_s": mc.get("cpu_s"), "mc_samples": mc.get("runs"),
             "fallbacks": fallbacks}

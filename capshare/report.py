@@ -317,10 +317,13 @@ def runtime_lines(rep: dict) -> list[str]:
                 f"{k} x{f[k]}" for k in ("dynamic_gmin", "true_gmin", "spice3_gmin", "source_stepping")
                 if f.get(k)))
     s, x = (rep["views"][v].get("runtime") or {} for v in VIEWS)
-    if s.get("cpu_s_per_condition") and x.get("cpu_s_per_condition"):
+    same_set = rep["views"]["sch"].get("set") == rep["views"]["pex"].get("set")
+    if same_set and s.get("cpu_s_per_condition") and x.get("cpu_s_per_condition"):
+        from .timing import PEX_OVER_SCH_MAX
         L.append(f"- extracted over schematic, CPU per condition: "
                  f"{x['cpu_s_per_condition'] / s['cpu_s_per_condition']:.2f} (the project's budget: at "
-                 "most 4; information, not a gate: gates count runs and steps, never seconds)")
+                 f"most {PEX_OVER_SCH_MAX:g}; information, not a gate: gates count runs and steps, "
+                 "never seconds)")
     return L
 
 

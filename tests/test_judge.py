@@ -784,3 +784,27 @@ def test_cli_fails_without_the_schematic_picture(tmp_path, monkeypatch):
     assert f"![{CELL}: the xschem drawing]({CELL}-schematic.png)" in (rep / f"{CELL}.md").read_text()
     (tmp_path / "build" / CELL / f"{CELL}.svg").unlink()
     assert judge.cli(["--cell", CELL, "--reports", str(rep), "--require", "sch,pex"]) != 0
+
+
+def test_cpu_per_condition_only_over_every_condition_and_ratio_only_within_one_set():
+    from capshare import report
+    r = base("sch")
+    for k, c in enumerate(r["conditions"]):
+        c["cpu_s"] = 2.0 + k
+    n = len(r["conditions"])
+    assert judge.runtime_summary(r)["cpu_s_per_condition"] == pytest.approx(2.0 + (n - 1) / 2)
+    for bad in (None, True, "3"):
+        r2 = json.loads(json.dumps(r))
+        r2["conditions"][-1]["cpu_s"] = bad
+        assert judge.runtime_summary(r2)["cpu_s_per_condition"] is None, bad
+    # the ratio is the extracted view's over the schematic's, in that order, within one set
+    for xs, ss in ((8.0, 2.0), (2.0, 8.0)):
+        views = both()
+        for v, cpu in (("sch", ss), ("pex", xs)):
+            for c in views[v]["conditions"]:
+                c["cpu_s"] = cpu
+        rep = judged(views)
+        lines = [l for l in report.runtime_lines(rep) if "extracted over schematic" in l]
+        assert len(lines) == 1 and f": {xs / ss:.2f} " in lines[0], lines
+        rep["views"]["pex"]["set"] = "study" if rep["views"]["sch"]["set"] == "ci" else "ci"
+        assert not [l for l in report.runtime_lines(rep) if "extracted over schematic" in l]
