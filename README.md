@@ -165,7 +165,7 @@ and extraction output included).
 
 ## Results of the study
 
-From one `make study` on 2026-12-17 at commit b8faaf4, run 20261217T170240Z (every bench of
+From one `make study` on 2026-12-17 at commit b467a2b, run 20261217T180851Z (every bench of
 both views, the full extraction's check and the datasheet `reports/ota_cmfb_gatepair.md`
 with its pictures; each figure there names its run). Worst over the 45 PVT conditions (and
 the 40 Monte Carlo samples where the row says so), schematic / extracted (the reduced R+C
@@ -186,17 +186,18 @@ The rows are measured on the bare OTA with 1 pF on each output; the specificatio
 them to each variant as an SC integrator, which is not built. The section names `sf` and
 `fs` are the combined library's: `sf` measures nfet fast and pfet slow, `fs` the reverse
 (the sweep records this per corner). The Monte Carlo draws sample k with the seed 8192 + k
-(since this run; the study before drew all samples from one seed), so its samples differ
-from the earlier datasheet's. Sign-off of the same layout: zero errors on Magic's
+(the datasheet before commit e33411d drew all samples from one seed, so its samples differ
+from this one's). The same figures, to the last printed digit, came from the study before
+this one (run 20261217T170240Z at commit b8faaf4). Sign-off of the same layout: zero errors on Magic's
 `drc(full)` and on KLayout's deck, LVS clean on the one-instance wrapper with the port
 order checked, every one of the 41 drawn devices inside a guard ring tied to its own body
 net.
 
 Time and memory of that run, on this 8-core machine (JOBS = 8; `/usr/bin/time -v` and a
-sample of the machine's used memory every 2 s): 8 min 58 s of wall time, 36.3 CPU-minutes,
+sample of the machine's used memory every 2 s): 8 min 6 s of wall time, 32.2 CPU-minutes,
 the largest process 1.1 GB (the full extraction's bench) and at most 2.4 GB of the
-machine's memory in use (0.6 GB of it before the run). The extracted view's benches took
-22.7 s of CPU per condition against 6.7 s on the schematic (3.40x; the budget is 4x), with
+machine's memory in use (0.4 GB of it before the run). The extracted view's benches took
+20.0 s of CPU per condition against 6.0 s on the schematic (3.35x; the budget is 4x), with
 no operating point falling back to gmin or source stepping; the schematic's operating
 points, which start from nothing, needed dynamic gmin stepping and sometimes true gmin or
 source stepping (listed in the datasheet). Before this issue's work, the same study took

@@ -6,16 +6,16 @@ Written by `python -m capshare judge` from the bench results; each figure is hel
 
 ## Runs
 
-- schematic (sch): set `study`, invocation 20261217T170240Z, DUT netlist `build/ota_cmfb_gatepair/ota_cmfb_gatepair.spice` (sha256 d634c3714fd2850b...); Monte Carlo run `study/sch/tt_mm_27C_1.8V_mc/20261217T170240Z`
-- extracted (R+C) (pex): set `study`, invocation 20261217T170240Z, DUT netlist `build/ota_cmfb_gatepair/ota_cmfb_gatepair.pexr.spice` (sha256 c0d3e8e04c027cc2...); Monte Carlo run `study/pex/tt_mm_27C_1.8V_mc/20261217T170240Z`
+- schematic (sch): set `study`, invocation 20261217T180851Z, DUT netlist `build/ota_cmfb_gatepair/ota_cmfb_gatepair.spice` (sha256 4b2165212447a9d0...); Monte Carlo run `study/sch/tt_mm_27C_1.8V_mc/20261217T180851Z`
+- extracted (R+C) (pex): set `study`, invocation 20261217T180851Z, DUT netlist `build/ota_cmfb_gatepair/ota_cmfb_gatepair.pexr.spice` (sha256 c0d3e8e04c027cc2...); Monte Carlo run `study/pex/tt_mm_27C_1.8V_mc/20261217T180851Z`
 
 ## Extracted netlist: the reduction and its check
 
-The extracted view's benches simulate Magic's flattened R+C extraction reduced by `capshare/pexreduce.py`: resistors below 10 ohm shorted (at the cell's largest branch current, about 0.3 mA, such a resistor drops a few millivolts at most); then every internal node (no device terminal, no port) of at most 6 resistors whose RC time constant is below 1e-12 s eliminated by a star-mesh transform, exact at DC, its capacitance shared among its neighbours in proportion to their conductances (a pole at 160 GHz, far above the unity-gain frequency); parallel elements merged. The full extraction stays the reference: at the nominal condition the same bench runs on it and every figure is compared with the reduced netlist's (`capshare/pexcheck.py`); the bounds are the project's own.
+The extracted view's benches simulate Magic's flattened R+C extraction reduced by `capshare/pexreduce.py`: resistors below 10 ohm shorted; then every internal node (no device terminal, no port) of at most 6 resistors whose RC time constant is below 1e-12 s eliminated by a star-mesh transform, exact at DC, its capacitance shared among its neighbours in proportion to their conductances (a pole at 159 GHz or above, far above the unity-gain frequency); parallel elements merged. The full extraction stays the reference: at the nominal condition the same bench runs on it and every figure of its bounds is compared with the reduced netlist's (`capshare/pexcheck.py`); the bounds are the project's own.
 
 Counts: resistors 9287 full, 1964 reduced; capacitors 2812 full, 1111 reduced; 92 device fingers; 537 nodes left after 1489 eliminated.
 
-Comparison at tt_27C_1.8V (set study): reduced `build/ota_cmfb_gatepair/ota_cmfb_gatepair.pexr.spice` (run `study/pex/tt_27C_1.8V/20261217T170240Z`, 19.28 s CPU) against full `build/ota_cmfb_gatepair/ota_cmfb_gatepair.pex.spice` (run `study/pexfull/tt_27C_1.8V/20261217T170240Z`, 443.4 s CPU): every figure within its bound.
+Comparison at tt_27C_1.8V (set study): reduced `build/ota_cmfb_gatepair/ota_cmfb_gatepair.pexr.spice` (run `study/pex/tt_27C_1.8V/20261217T180851Z`, 21.52 s CPU) against full `build/ota_cmfb_gatepair/ota_cmfb_gatepair.pex.spice` (run `study/pexfull/tt_27C_1.8V/20261217T180851Z`, 403.9 s CPU): every figure within its bound.
 
 | figure | reduced | full | difference | bound | verdict |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Comparison at tt_27C_1.8V (set study): reduced `build/ota_cmfb_gatepair/ota_cmfb
 
 Each operating point of the extracted view starts from the schematic's solution at the same condition and servo point (`.nodeset` of every extracted node, mapped by net name); ngspice's fallbacks (dynamic, true or spice3 gmin stepping, source stepping) are counted from its own notes. The schematic's operating points start from nothing and are listed as information. CPU seconds are each ngspice process's own, from the kernel.
 
-- schematic: 45 conditions, 6.665 s CPU per condition on average (greatest 9.235 s); Monte Carlo 40 samples in 75.51 s CPU; operating points that needed a fallback: 53:
+- schematic: 45 conditions, 5.954 s CPU per condition on average (greatest 8.329 s); Monte Carlo 40 samples in 70.91 s CPU; operating points that needed a fallback: 53:
   - ss_m40C_1.62V: dynamic_gmin x2
   - ss_m40C_1.8V: dynamic_gmin x24
   - ss_m40C_1.98V: dynamic_gmin x24
@@ -87,8 +87,8 @@ Each operating point of the extracted view starts from the schematic's solution 
   - build/ota_cmfb_gatepair/bench/sch/tt_mm_27C_1.8V_mc_25_29: dynamic_gmin x80
   - build/ota_cmfb_gatepair/bench/sch/tt_mm_27C_1.8V_mc_30_34: dynamic_gmin x80
   - build/ota_cmfb_gatepair/bench/sch/tt_mm_27C_1.8V_mc_35_39: dynamic_gmin x80
-- extracted (R+C): 45 conditions, 22.68 s CPU per condition on average (greatest 29.61 s); Monte Carlo 40 samples in 258.6 s CPU; operating points that needed a fallback: 0.
-- extracted over schematic, CPU per condition: 3.40 (the project's budget: at most 4; information, not a gate: gates count runs and steps, never seconds)
+- extracted (R+C): 45 conditions, 19.96 s CPU per condition on average (greatest 22.95 s); Monte Carlo 40 samples in 216.2 s CPU; operating points that needed a fallback: 0.
+- extracted over schematic, CPU per condition: 3.35 (the project's budget: at most 4; information, not a gate: gates count runs and steps, never seconds)
 
 ## Schematic
 
@@ -173,8 +173,8 @@ Judged figure per condition: the worst of gain_db.
 | tt_125C_1.8V | 68.4 pass | 68.05 pass |
 | tt_125C_1.98V | 69.6 pass | 69.25 pass |
 
-- schematic: met; worst condition ff_125C_1.62V (gain_db) = 66.27 dB, margin +11.27 dB, run `study/sch/ff_125C_1.62V/20261217T170240Z`
-- extracted (R+C): met; worst condition ff_125C_1.62V (gain_db) = 65.94 dB, margin +10.94 dB, run `study/pex/ff_125C_1.62V/20261217T170240Z`
+- schematic: met; worst condition ff_125C_1.62V (gain_db) = 66.27 dB, margin +11.27 dB, run `study/sch/ff_125C_1.62V/20261217T180851Z`
+- extracted (R+C): met; worst condition ff_125C_1.62V (gain_db) = 65.94 dB, margin +10.94 dB, run `study/pex/ff_125C_1.62V/20261217T180851Z`
 
 ### phase margin (deg), limit >= 60 deg
 
@@ -228,8 +228,8 @@ Judged figure per condition: the worst of pm_deg.
 | tt_125C_1.8V | 77.96 pass | 71.98 pass |
 | tt_125C_1.98V | 77.99 pass | 71.98 pass |
 
-- schematic: met; worst condition sf_m40C_1.62V (pm_deg) = 76.68 deg, margin +16.68 deg, run `study/sch/sf_m40C_1.62V/20261217T170240Z`
-- extracted (R+C): met; worst condition sf_m40C_1.8V (pm_deg) = 70.95 deg, margin +10.95 deg, run `study/pex/sf_m40C_1.8V/20261217T170240Z`
+- schematic: met; worst condition sf_m40C_1.62V (pm_deg) = 76.68 deg, margin +16.68 deg, run `study/sch/sf_m40C_1.62V/20261217T180851Z`
+- extracted (R+C): met; worst condition sf_m40C_1.8V (pm_deg) = 70.95 deg, margin +10.95 deg, run `study/pex/sf_m40C_1.8V/20261217T180851Z`
 
 ### output common mode (V), limit 0.9 +- 0.04 V
 
@@ -323,8 +323,8 @@ Judged figure per condition: the worst of vocm_pos_V, vocm_neg_V.
 | tt_mm_27C_1.8V_mc38 | 0.641 fail | 0.6368 fail |
 | tt_mm_27C_1.8V_mc39 | 0.64 fail | 0.6155 fail |
 
-- schematic: unmet; worst condition fs_m40C_1.62V (vocm_pos_V) = 0.5478 V, margin -0.3122 V, run `study/sch/fs_m40C_1.62V/20261217T170240Z`
-- extracted (R+C): unmet; worst condition fs_m40C_1.62V (vocm_pos_V) = 0.5512 V, margin -0.3088 V, run `study/pex/fs_m40C_1.62V/20261217T170240Z`
+- schematic: unmet; worst condition fs_m40C_1.62V (vocm_pos_V) = 0.5478 V, margin -0.3122 V, run `study/sch/fs_m40C_1.62V/20261217T180851Z`
+- extracted (R+C): unmet; worst condition fs_m40C_1.62V (vocm_pos_V) = 0.5512 V, margin -0.3088 V, run `study/pex/fs_m40C_1.62V/20261217T180851Z`
 
 ### OTA plus CMFB current (uA), limit <= 400 uA
 
@@ -378,8 +378,8 @@ Judged figure per condition: the worst of idd0_uA, idd_pos_uA, idd_neg_uA.
 | tt_125C_1.8V | 258 pass | 257.9 pass |
 | tt_125C_1.98V | 258.7 pass | 258.6 pass |
 
-- schematic: met; worst condition ss_125C_1.98V (idd0_uA) = 260.1 uA, margin +139.9 uA, run `study/sch/ss_125C_1.98V/20261217T170240Z`
-- extracted (R+C): met; worst condition ss_125C_1.98V (idd0_uA) = 260.7 uA, margin +139.3 uA, run `study/pex/ss_125C_1.98V/20261217T170240Z`
+- schematic: met; worst condition ss_125C_1.98V (idd0_uA) = 260.1 uA, margin +139.9 uA, run `study/sch/ss_125C_1.98V/20261217T180851Z`
+- extracted (R+C): met; worst condition ss_125C_1.98V (idd0_uA) = 260.7 uA, margin +139.3 uA, run `study/pex/ss_125C_1.98V/20261217T180851Z`
 
 ### CMRR (dB), limit >= 70 dB (stretch: gates nothing)
 
@@ -475,8 +475,8 @@ Judged per Monte Carlo sample (samples: sch 40, pex 40; the worst of a short Mon
 | tt_125C_1.8V (information, no mismatch) | null (below the bench's resolution: no figure without mismatch) | 107.3 |
 | tt_125C_1.98V (information, no mismatch) | null (below the bench's resolution: no figure without mismatch) | 107.2 |
 
-- schematic: unmet; worst condition tt_mm_27C_1.8V_mc28 (cmrr_db) = 67.8 dB, margin -2.2 dB, run `study/sch/tt_mm_27C_1.8V_mc/20261217T170240Z`
-- extracted (R+C): unmet; worst condition tt_mm_27C_1.8V_mc38 (cmrr_db) = 67.83 dB, margin -2.166 dB, run `study/pex/tt_mm_27C_1.8V_mc/20261217T170240Z`
+- schematic: unmet; worst condition tt_mm_27C_1.8V_mc28 (cmrr_db) = 67.8 dB, margin -2.2 dB, run `study/sch/tt_mm_27C_1.8V_mc/20261217T180851Z`
+- extracted (R+C): unmet; worst condition tt_mm_27C_1.8V_mc38 (cmrr_db) = 67.83 dB, margin -2.166 dB, run `study/pex/tt_mm_27C_1.8V_mc/20261217T180851Z`
 
 ### PSRR (dB), limit >= 60 dB (stretch: gates nothing)
 
@@ -572,12 +572,12 @@ Judged per Monte Carlo sample (samples: sch 40, pex 40; the worst of a short Mon
 | tt_125C_1.8V (information, no mismatch) | null (below the bench's resolution: no figure without mismatch) | 130 |
 | tt_125C_1.98V (information, no mismatch) | null (below the bench's resolution: no figure without mismatch) | 131.6 |
 
-- schematic: unmet; worst condition tt_mm_27C_1.8V_mc02 (psrr_db) = unreached dB, margin n/a, run `study/sch/tt_mm_27C_1.8V_mc/20261217T170240Z`
-- extracted (R+C): met; worst condition tt_mm_27C_1.8V_mc19 (psrr_db) = 91.56 dB, margin +31.56 dB, run `study/pex/tt_mm_27C_1.8V_mc/20261217T170240Z`
+- schematic: unmet; worst condition tt_mm_27C_1.8V_mc02 (psrr_db) = unreached dB, margin n/a, run `study/sch/tt_mm_27C_1.8V_mc/20261217T180851Z`
+- extracted (R+C): met; worst condition tt_mm_27C_1.8V_mc19 (psrr_db) = 91.56 dB, margin +31.56 dB, run `study/pex/tt_mm_27C_1.8V_mc/20261217T180851Z`
 
 ### area (mm2), limit <= 0.02 mm2 (stretch: gates nothing)
 
-The area is the bounding box of the layout drawn by Magic, as the layout step records it, held against the bounding box of the GDS's top cell read with KLayout; the two must agree within 1 %, or the row is not run. A missing or garbled layout record or GDS makes the row not run, with the reason.
+The area is the bounding box of the layout drawn by Magic, as the layout step records it, held against the bounding box of the GDS's top cell read with KLayout; the two must agree within 1 %, or the row is not run. A missing or garbled layout record (or one without the GDS's box and top cell) makes the row not run, with the reason.
 
 - layout record `build/ota_cmfb_gatepair/ota_cmfb_gatepair.layout.json`, GDS `build/ota_cmfb_gatepair/ota_cmfb_gatepair.gds`
 - Magic bounding box [0.0, 0.0, 54.89, 96.64] um: 0.005305 mm2; KLayout top cell ota_cmfb_gatepair bounding box [0.0, -0.125, 55.015, 96.64] um: 0.005324 mm2; 0.356 % apart (tolerance 1 %)
@@ -586,8 +586,8 @@ The area is the bounding box of the layout drawn by Magic, as the layout step re
 ## Project checks (not rows of the specification; they gate CI)
 
 - output common mode at Vod = 0 (project check of the CMFB loop; not a row of the specification), window 0.9 +- 0.04 V: met
-  - schematic: worst fs_m40C_1.62V = 0.8664 V, margin +0.006419 V, run `study/sch/fs_m40C_1.62V/20261217T170240Z`
-  - extracted (R+C): worst fs_m40C_1.62V = 0.8685 V, margin +0.008457 V, run `study/pex/fs_m40C_1.62V/20261217T170240Z`
+  - schematic: worst fs_m40C_1.62V = 0.8664 V, margin +0.006419 V, run `study/sch/fs_m40C_1.62V/20261217T180851Z`
+  - extracted (R+C): worst fs_m40C_1.62V = 0.8685 V, margin +0.008457 V, run `study/pex/fs_m40C_1.62V/20261217T180851Z`
 
 ## Rows of other cells (not built here)
 
