@@ -204,7 +204,7 @@ def reduce(text: str, r_short: float = R_SHORT_OHM, tau: float = TAU_S,
                 lines.append(f"C{nc} {a} {b} {c[a][b]:.6g}")
                 nc += 1
     lines.append(f".ends {n['name']}")
-    nodes = {x for l in lines[3:-1] for x in l.split()[1:5 if l[0] == "X" else 3]}
+    nodes = {x for l in lines[3:-1] for x in l.split()[1:5 if l[0] in "Xx" else 3]}
     counts = {"resistors_full": len(n["resistors"]), "capacitors_full": len(n["capacitors"]),
               "devices": len(n["devices"]), "resistors": nr, "capacitors": nc,
               "nodes": len(nodes), "nodes_eliminated": eliminated,
