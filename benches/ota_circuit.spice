@@ -20,13 +20,17 @@ VCMSTEP vcm vcm0 dc 0 ac 0 pulse(0 @@CMSTEP_V@@ @@CMSTEP_T@@ @@CMSTEP_TR@@ @@CMS
 IB vdd ibias @@IBIAS_A@@
 * --- open-loop instance X1 with a DC-only servo ---
 * The servo sets the differential input so that Vod = v(tgt). Ven = 1 switches it on.
+* Its gain is the voltage of Vsg, which each point's block sets: @@SERVO_GAIN@@ at Vod = 0
+* (the rejection figures' resolution), @@SERVO_GAIN_SIDE@@ at the side points (see
+* capshare/bench.py, SERVO_GAIN_SIDE).
 * Its output ve reaches the input through a huge inductor to vs, held by a huge
 * capacitor: at DC L is a short and C open (the servo acts), at AC vs is an AC ground.
 * The servo output is limited to +-@@SERVO_LIMIT@@ V (tanh) so an unreachable target
 * shows as a large Vod error, not as a run-away input.
 Ven en 0 1
 Vtgt tgt 0 0
-Bserr ve 0 v = @@SERVO_LIMIT@@*tanh(@@SERVO_GAIN@@*v(en)*(v(tgt) - v(outp,outn))/@@SERVO_LIMIT@@)
+Vsg sg 0 @@SERVO_GAIN@@
+Bserr ve 0 v = @@SERVO_LIMIT@@*tanh(v(sg)*v(en)*(v(tgt) - v(outp,outn))/@@SERVO_LIMIT@@)
 Lservo ve vs 1e9
 Cservo vs 0 1e9
 * Vsw adds a fixed differential input when the servo is off (DC sweeps, transients).

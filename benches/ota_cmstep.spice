@@ -1,10 +1,15 @@
-* capshare common-mode step block, at the Vod = 0 point of a PVT condition (after the
-* common-mode loop block). The servo's input vs is frozen in a transient (its huge L and C).
+* capshare common-mode step block, at the Vod = 0 point of a PVT condition: the last block
+* of a condition's deck (it sets the servo's state itself, and its transient's node shunts
+* reach no other analysis). The servo's input vs is frozen in a transient (its huge L and C).
 * 1. AC from the reference VCM to X1's output common mode (the step's linear prediction).
 * 2. One transient: VCM steps by CMSTEP_V at CMSTEP_T (X1 and X2 both see it); then both
 *    outputs of X1 and of X2 are pulled toward VSS by a current pulse, released, and later
 *    pulled toward VDD and released (capshare/bench.py reads the windows). X2's recovery
 *    times are measured here by ngspice (meas), X1's by capshare/bench.py from the data file.
+alter ven dc=1
+alter vsw dc=0
+alter vsg dc=@@SERVO_GAIN@@
+alter vtgt dc=0
 alter @vacp[acmag]=0
 alter @vacn[acmag]=0
 alter @vcmstep[acmag]=1
@@ -15,6 +20,8 @@ wrdata cmstep_ac.dat hr hi
 alter @vcmstep[acmag]=0
 alter @vacp[acmag]=0.5
 alter @vacn[acmag]=0.5
+* a 1e15 ohm shunt from every node to ground for the transient (capshare/bench.py, TR_RSHUNT)
+option rshunt=@@TR_RSHUNT@@
 tran @@TR_STEP@@ @@TR_STOP@@ 0 @@TR_MAX@@
 let voc1 = (v(outp)+v(outn))/2
 let voc2 = (v(outpl)+v(outnl))/2

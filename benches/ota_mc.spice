@@ -8,6 +8,10 @@
 .control
 set wr_singlescale
 set wr_vecnames
+* 15 significant digits in data files: the common-mode loop's current runs give the sense
+* side's current as the injection less the driving side's (1 - iy), which at 9 digits lost
+* every digit where iy is 1 to within 1e-6 (ota_cmfb_divider, extracted, at Vod = +-0.8 V)
+set numdgt=15
 let k = @@FIRST@@
 dowhile k < @@LAST@@
 * free the previous circuit before mc_source reads a new one (ngspice keeps every circuit

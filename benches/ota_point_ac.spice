@@ -2,6 +2,7 @@
 * Vod = 0 (servo on, vs held at AC ground), the loop gain of the closed-loop instance X2,
 * and a fine DC sweep of Vid around the Vod = 0 point (servo off) for the gain's
 * independent figure. Leaves the servo on at Vod = 0.
+alter vsg dc=@@SERVO_GAIN@@
 alter vtgt dc=0
 ac dec @@AC_PPD@@ @@AC_FSTART@@ @@AC_FSTOP@@
 let g = db(v(outp)-v(outn))

@@ -6,6 +6,7 @@
 * ota_point_zero.spice. Leaves the servo on.
 alter ven dc=1
 alter vsw dc=0
+alter vsg dc=@@SERVO_GAIN_SIDE@@
 alter vtgt dc=@@SGN@@@@VODPK@@
 op
 set op@@SIDE@@ = $curplot

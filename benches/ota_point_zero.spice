@@ -4,6 +4,7 @@
 * mc<k>_ for a sample). The block sets the servo's state itself.
 alter ven dc=1
 alter vsw dc=0
+alter vsg dc=@@SERVO_GAIN@@
 alter vtgt dc=0
 op
 set op0 = $curplot

@@ -7,6 +7,7 @@
 *    differential input (Vacp +0.5, Vacn -0.5), input common mode (both +1), and VDD (+1).
 *    capshare/bench.py reads the differential output, and for the differential input and
 *    VDD also the output common mode, at the lowest frequency and at 1 kHz.
+alter vsg dc=@@SERVO_GAIN@@
 alter vtgt dc=0
 ac dec @@REJ_PPD@@ @@REJ_FSTART@@ @@REJ_FSTOP@@
 let vdr = real(v(outp)-v(outn))

@@ -47,7 +47,12 @@ a 0 V ammeter in its bulk lead. At DC and with the injections at 0 it is the DUT
   cm_<pt>_ugf_Hz,  at each servo point pt (zero, pos, neg):   voltage and current injections
   cm_<pt>_pm_deg;  det(Ycl)/det(Y0) - 1 from the probe's      combined on each side alone,
   cm_pm_deg the    admittance matrix, solved from four AC    composed as one control node
-  least PM         runs (benches/ota_cmloop.spice; loop_mimo) carrying the loop implies)
+  least PM         runs (benches/ota_cmloop.spice; loop_mimo) carrying the loop implies);
+                                                              for cm_<pt>_gain_db where the
+                                                              sense draws little current:
+                                                              cm_<pt>_gain_db_vmat (the loop
+                                                              matrix from the two voltage
+                                                              runs; gain_independent)
                    information: cm_<pt>_*_cminj, Middlebrook on the common-mode injection
                    (equal to the figure at Vod = 0; at +-0.8 V it can misdescribe the loop)
   cm_step_         VCM steps by 5 mV at Vod = 0 (transient,   *_ac (the response predicted
@@ -92,7 +97,8 @@ from build/<cell>/bench/sch/<condition>/op_<point>.txt, mapped by net name; the 
 nets keep the schematic's names through the layout's labels). Each run's record says which
 methods ngspice needed (`convergence`: counts of dynamic gmin, true gmin, spice3 gmin and
 source stepping, and the total Newton iterations); a fallback is reported there and in the
-progress line of the condition, not hidden.
+progress line of the condition, not hidden. The servo's gain is SERVO_GAIN at Vod = 0 and
+SERVO_GAIN_SIDE at the side points (the reasons are written at those constants).
 
 Each figure is held against its independent figure (CHECK_TOL); a disagreement, a failed
 ngspice run, a missing or unparsed result fails the run (non-zero exit), and results.json
@@ -162,14 +168,20 @@ REJ_SYMMETRIC = ("no figure: the {what}-to-differential gain is below the bench'
                  "figure is not resolved")
 
 REACH_TOL_V = 1e-3      # a servo point counts as reached when |Vod - target| <= this
-# The servo's gain. At 1e4 the loop holds Vod within a fraction of a microvolt of its
-# target and resolves the rejection figures to the floor REJ_FLOOR is set at. Lower gains
-# (1e3, 200) let ota_cmfb_divider's operating points converge where 1e4 did not, but at 200
-# ota_cmfb_gatepair's extracted PSRR by the servo method (138.7 dB) no longer agreed with the
-# AC figure (134.9 dB) at sf -40 C 1.62 V (study of 2026-12-17, stopped): the servo method's
-# resolution falls with the gain. The gain stays 1e4 until the rejection floor is derived
-# for a lower one; ota_cmfb_divider is not built meanwhile.
+# The servo's gain, set by each point's block (the bench's source Vsg). At Vod = 0 it is
+# SERVO_GAIN: at 1e4 the loop holds Vod within a fraction of a microvolt of its target and
+# resolves the rejection figures (measured there only) to the floor REJ_FLOOR is set at; at
+# 200 ota_cmfb_gatepair's extracted PSRR by the servo method (138.7 dB) no longer agreed with
+# the AC figure (134.9 dB) at sf -40 C 1.62 V (study of 2026-12-17, stopped): that method's
+# resolution falls with the gain. At the side points (Vod = +-0.8 V) it is SERVO_GAIN_SIDE:
+# there the figures are the output common mode, the current and the common-mode loop, none of
+# which depends on the servo's residual (|Vod - target| = |Vid| / gain, some 1.4 uV at a Vid of
+# 0.27 mV, against the row's millivolts and REACH_TOL_V). At 1e4 ngspice's convergence test
+# on the servo's output (some 1e-6 V) asks for Vod to 1e-10 V, and ota_cmfb_divider's side
+# points at ss -40 C 1.62 V failed every method and landed on the servo's limit (a run of
+# 2026-12-17, schematic); at 200 they converged with dynamic gmin stepping alone.
 SERVO_GAIN = 1e4
+SERVO_GAIN_SIDE = 200.0
 SERVO_LIMIT_V = 0.3     # the servo's differential input stays within +-0.3 V
 AC = {"AC_PPD": "50", "AC_FSTART": "1", "AC_FSTOP": "10e9"}
 # the common-mode loop's four AC runs per point: 20 points per decade (the crossing is
@@ -614,7 +626,7 @@ def circuit_subs(cell: str, cond: dict, dut: Path, op: dict, spec: dict, lib_pat
         "DUT": dut.name, "VDD": fmt_num(cond["vdd_V"]), "VOCM": fmt_num(op["vocm_V"]),
         "IBIAS_A": fmt_num(op["ibias_uA"] * 1e-6), "VICM": fmt_num(op["vicm_V"]),
         "CLOAD": fmt_num(_row(spec, "phase_margin")["load_pF"] * 1e-12),
-        "SERVO_GAIN": fmt_num(SERVO_GAIN), "SERVO_LIMIT": fmt_num(SERVO_LIMIT_V),
+        "SERVO_GAIN": fmt_num(SERVO_GAIN), "SERVO_GAIN_SIDE": fmt_num(SERVO_GAIN_SIDE), "SERVO_LIMIT": fmt_num(SERVO_LIMIT_V),
         "VODPK": fmt_num(_row(spec, "output_cm")["vod_V"]), "NODESETS": output_nodesets(op),
         **step_subs(),
     }
@@ -645,7 +657,15 @@ SIDE_SIGN = {"pos": "", "neg": "-"}
 CMSTEP = {"STEP_V": 0.005, "STEP_T": 20e-9, "STEP_TR": 1e-9, "STEP_END": 520e-9,
           "DN_T": 550e-9, "PULL_TR": 5e-9, "PULL_W": 200e-9, "DN_END": 1.76e-6,
           "UP_T": 1.8e-6, "UP_END": 3.01e-6, "IPULL_A": 1e-3,
-          "TR_STEP": 1e-9, "TR_MAX": 0.5e-9}
+          "TR_STEP": 1e-9, "TR_MAX": 0.5e-9, "TR_RSHUNT": 1e15}
+# TR_RSHUNT: ngspice's rshunt (a resistor from every node to ground; 1e15 ohm carries 1 fA
+# per volt) for the transient only, the deck's last analysis. Without it the transient of
+# ota_cmfb_divider with its divider bypass capacitors stopped at 10 ps ("timestep too small")
+# on the schematic at every condition of the CI set, in the bench copy X1 only (its probe
+# puts ideal voltage sources into the loop of capacitors through the outputs, the followers,
+# the bypasses and the Miller capacitors); with the shunts, or with one 1e15 ohm resistor
+# from any of six nodes tried to ground, or with a 1 ohm resistor for the probe's 0 V
+# ammeters, it ran (runs of 2026-12-18 on a copy of the deck).
 CMSTEP["DN_REL"] = CMSTEP["DN_T"] + CMSTEP["PULL_TR"] + CMSTEP["PULL_W"] + CMSTEP["PULL_TR"]
 CMSTEP["UP_REL"] = CMSTEP["UP_T"] + CMSTEP["PULL_TR"] + CMSTEP["PULL_W"] + CMSTEP["PULL_TR"]
 # The step and pull transients run on the schematic view only: on the reduced extracted
@@ -678,7 +698,8 @@ def step_subs() -> dict:
             "TR_MAX": fmt_num(c["TR_MAX"]), "DN_REF_T": fmt_num(c["DN_T"] - 10e-9),
             "UP_REF_T": fmt_num(c["UP_T"] - 10e-9), "DN_END_T": fmt_num(c["DN_END"]),
             "UP_END_T": fmt_num(c["UP_END"]), "DN_REL_T": fmt_num(c["DN_REL"]),
-            "UP_REL_T": fmt_num(c["UP_REL"]), "PULL_BAND_V": fmt_num(PULL_BAND_V)}
+            "UP_REL_T": fmt_num(c["UP_REL"]), "PULL_BAND_V": fmt_num(PULL_BAND_V),
+            "TR_RSHUNT": fmt_num(c["TR_RSHUNT"])}
 
 
 def _block(name: str, prefix: str) -> str:
@@ -686,15 +707,12 @@ def _block(name: str, prefix: str) -> str:
 
 
 def point_blocks(point: str, prefix: str = "", dev_lines: str = "", opdump: bool = False,
-                 vs0: str = "{$op0}.vs0", with_ac: bool = True, with_step: bool = True) -> str:
+                 vs0: str = "{$op0}.vs0", with_ac: bool = True) -> str:
     """point_blocks_core, and on a PVT condition (with_ac) the common-mode loop block after
-    the point and, at Vod = 0 and with_step, the common-mode step block (the schematic view
-    only: see STEP_VIEWS)."""
+    the point. (The common-mode step block comes last in a condition's deck: corner_deck.)"""
     text = point_blocks_core(point, prefix, dev_lines, opdump, vs0, with_ac)
     if with_ac:
         text += _block("ota_cmloop.spice", prefix).replace("@@PT@@", point)
-        if point == "zero" and with_step:
-            text += _block("ota_cmstep.spice", prefix)
     return text
 
 
@@ -726,9 +744,12 @@ def corner_deck(subs: dict, points=POINTS, dev_blocks: dict | None = None, opdum
     three on the schematic; one on the extracted netlist). dev_blocks: per point, the lines
     that print the VDD-net devices' drain currents (device_current_blocks). with_step: the
     common-mode step transient at Vod = 0."""
-    body = "\n".join(point_blocks(pt, "", (dev_blocks or {}).get(pt, ""), opdump, vs0,
-                                   with_step=with_step)
+    body = "\n".join(point_blocks(pt, "", (dev_blocks or {}).get(pt, ""), opdump, vs0)
                       for pt in points)
+    if with_step and "zero" in points:
+        # the deck's last analyses: the step block sets its own servo state, and the
+        # transient's node shunts (TR_RSHUNT) reach no other figure
+        body += "\n" + _block("ota_cmstep.spice", "")
     text = (BENCHES / "ota_circuit.spice").read_text() + (BENCHES / "ota_corner.spice").read_text()
     return fill(text.replace("@@POINTS@@", body), {**subs, **AC, **CM_AC, **SWEEP, **rejection_subs(subs)})
 
@@ -929,6 +950,58 @@ def loop_sides(runs: dict) -> np.ndarray:
     return (t["p"] + t["n"] + 2.0 * t["p"] * t["n"]) / (1.0 - t["p"] * t["n"])
 
 
+def loop_voltage_matrix(runs: dict) -> np.ndarray:
+    """The loop gain from the two voltage-injection runs alone, for any number of control
+    nodes: with the injection on side j the sense voltages x and the driving sides' voltages
+    y; the loop matrix L = -Y X^-1 (y = -L x when the probe is closed) and T = det(I + L) - 1.
+    Exact where the sense terminals draw no current (Middlebrook's current injection then
+    gives Ti = iy/ix without bound); otherwise in error by about |T / Ti| (sense_ti)."""
+    X = np.moveaxis(np.stack([runs["vp"]["x"], runs["vn"]["x"]], axis=1), -1, 0)   # (N, 2, 2)
+    Y = np.moveaxis(np.stack([runs["vp"]["y"], runs["vn"]["y"]], axis=1), -1, 0)
+    try:
+        L = -Y @ np.linalg.inv(X)
+    except np.linalg.LinAlgError as exc:
+        raise BenchError("the probe's voltage runs do not determine the loop matrix") from exc
+    return np.linalg.det(np.eye(2) + L) - 1.0
+
+
+def sense_ti(runs: dict) -> np.ndarray:
+    """Middlebrook's Ti = iy / ix on each side (rows p, n) from that side's current run: how
+    little current the sense terminals draw against the driving side (at each frequency)."""
+    return np.array([runs["ip"]["iy"][0] / runs["ip"]["ix"][0],
+                     runs["in"]["iy"][1] / runs["in"]["ix"][1]])
+
+
+def vmat_error_db(runs: dict, t0: complex) -> float:
+    """The error of loop_voltage_matrix at the lowest frequency, in dB, as Middlebrook's
+    single-break formula gives it (T = Tv Ti / (Tv + Ti) for large Tv, Ti): the greatest over
+    the two sides of |20 log10 |1 + T / Ti||. A capacitive sense (Ti imaginary) errs in the
+    second order of T / Ti, a conducting one (Ti real) in the first."""
+    ti = sense_ti(runs)[:, 0]
+    return max(abs(20.0 * math.log10(abs(1.0 + t0 / x))) if x != 0 else math.inf for x in ti)
+
+
+# The DC loop gain's independent figure: loop_sides assumes one control node carries the loop
+# (a rank-1 loop matrix), and errs by det(L) where a second path exists: on ota_cmfb_divider's
+# extracted netlist at Vod = +-0.8 V (a loop gain of some 90 dB) it was 0.3 to 5.3 dB from
+# loop_mimo (bench run 20261218T000010Z of the CI set; the Sparse 1.3 solver in place of KLU
+# gave the same figures), while loop_voltage_matrix agreed with loop_mimo within 0.01 dB at
+# every point of every gate-sensed cell. So where loop_voltage_matrix's own error
+# (vmat_error_db) is at most VMAT_MAX_ERR_DB, a quarter of CM_TOL's 1 dB, the DC gain is
+# checked against it; elsewhere (the bulk-driven sense, whose junctions conduct) against
+# loop_sides. The unity-gain frequency and phase margin are checked against loop_sides, where
+# |T| is near 1 and the rank-1 error is small.
+VMAT_MAX_ERR_DB = 0.25
+
+
+def gain_independent(runs: dict, t_sides: np.ndarray) -> tuple[np.ndarray, str]:
+    """The DC loop gain's independent loop gain and its method's name (vmat or sides)."""
+    tv = loop_voltage_matrix(runs)
+    if vmat_error_db(runs, tv[0]) <= VMAT_MAX_ERR_DB:
+        return tv, "vmat"
+    return t_sides, "sides"
+
+
 def loop_figures(f: np.ndarray, t: np.ndarray) -> tuple[dict, str | None]:
     """DC loop gain (dB, at the lowest frequency), unity-gain frequency and phase margin of
     a return ratio T(f); figures None and a reason when the loop does not regulate (|T| <= 1
@@ -963,15 +1036,23 @@ def analyse_cmloop(run_dir: Path, points=POINTS) -> dict:
         runs = probe_runs(run_dir, pt)
         f = runs["f"]
         a, why_a = loop_figures(f, loop_mimo(runs))
-        b, _ = loop_figures(f, loop_sides(runs))
+        t_sides = loop_sides(runs)
+        b, _ = loop_figures(f, t_sides)
         c, why_c = loop_figures(f, loop_middlebrook(cm_probe_data(runs)))
+        tg, how = gain_independent(runs, t_sides)
+        g = {"gain_db": 20.0 * math.log10(abs(tg[0])) if abs(tg[0]) > 0 else None}
+        ind[f"cm_{pt}_gain_db_vmat"] = (20.0 * math.log10(abs(tg[0])) if how == "vmat" else None)
+        ind[f"cm_{pt}_gain_db_method"] = how
         for k in LOOP_FIGS:
             fig[f"cm_{pt}_{k}"] = a[k]
             ind[f"cm_{pt}_{k}_sides"] = b[k]
             ind[f"cm_{pt}_{k}_cminj"] = c[k]
             if a[k] is None:
                 unreached[f"cm_{pt}_{k}"] = why_a or "no value"
-            checks.append(compare_cm(f"cm_{pt}_{k}", a[k], b[k], k))
+            if k == "gain_db":
+                checks.append(compare_cm(f"cm_{pt}_{k}", a[k], g[k], k, how))
+            else:
+                checks.append(compare_cm(f"cm_{pt}_{k}", a[k], b[k], k))
         if why_c:
             ind[f"cm_{pt}_cminj_note"] = why_c
     pms = [fig[f"cm_{pt}_pm_deg"] for pt in points]
@@ -994,9 +1075,9 @@ def least_of(vals):
 CM_TOL = {"gain_db": ("abs", 1.0), "ugf_Hz": ("rel", 0.05), "pm_deg": ("abs", 3.0)}
 
 
-def compare_cm(fig: str, a, b, kind_of: str) -> dict:
+def compare_cm(fig: str, a, b, kind_of: str, method: str = "sides") -> dict:
     kind, tol = CM_TOL[kind_of]
-    return agreement(fig, a, fig + "_sides", b, kind, tol)
+    return agreement(fig, a, f"{fig}_{method}", b, kind, tol)
 
 
 # --------------------------------------------------------------------------- common-mode step
@@ -1535,47 +1616,64 @@ def start_nodesets(deck_subs: dict, cell: str, dut: Path, op_file: Path) -> str:
 
 def joint_estimates(dut: Path, cell: str) -> dict:
     """For each resistor joint (resistor_joints): a function of (instance, outer port map,
-    schematic solution) giving its starting value, the mean of the nearest nodes that have a
-    schematic voltage through resistors (kit resistors and parasitic R): at Vod = 0 the two
-    ends of the divider's halves are at one voltage, so the joints start there."""
-    from collections import deque
+    schematic solution) giving its starting value, interpolated along the resistance between
+    the nearest nodes that have a schematic voltage: the weighted mean of their voltages, each
+    weighted by the inverse of its resistance from the joint (through kit resistor segments,
+    the kit model's value at tt, and parasitic R). On one chain of segments
+    between two named nodes this is the linear interpolation of the divider's voltage along
+    the chain, which the schematic (one device per resistor) would give at that tap."""
+    import heapq
     from . import spice as _sp
+    from .pexreduce import ReduceError, value as _value
+    from .size import res_value
     joints = resistor_joints(dut, cell)
-    adj: dict[str, set[str]] = {}
+    adj: dict[str, dict[str, float]] = {}
     for line in _sp.subckt_file(dut, cell)["lines"]:
         tok = line.split()
         if not tok:
             continue
         k = tok[0][:1].lower()
-        if k == "r" and len(tok) >= 3:
+        if k == "r" and len(tok) >= 4:
             a, b = tok[1].lower(), tok[2].lower()
+            try:
+                ohm = abs(_value(tok[3]))
+            except ReduceError as exc:
+                raise BenchError(f"{dut}: resistor line {line!r}: {exc}") from exc
         elif k == "x" and "res_high_po" in line.lower() and len(tok) >= 3:
             a, b = tok[1].lower(), tok[2].lower()
+            par = dict(t.lower().split("=", 1) for t in tok if "=" in t)
+            try:
+                ohm = res_value(_value(par["w"]), _value(par["l"]))
+            except (KeyError, ReduceError) as exc:
+                raise BenchError(f"{dut}: kit resistor line {line!r} has no readable w and l") from exc
         else:
             continue
-        adj.setdefault(a, set()).add(b)
-        adj.setdefault(b, set()).add(a)
+        ohm = max(ohm, 1e-6)
+        for x, y in ((a, b), (b, a)):
+            adj.setdefault(x, {})
+            adj[x][y] = min(adj[x].get(y, ohm), ohm)
 
     def make(j):
         def est(inst, outer, op):
-            seen, q, found = {j}, deque([(j, 0)]), []
-            depth = None
-            while q:
-                n, d = q.popleft()
-                if depth is not None and d > depth:
-                    break
+            dist, heap, found = {j: 0.0}, [(0.0, j)], {}
+            while heap:
+                d, n = heapq.heappop(heap)
+                if d > dist.get(n, float("inf")):
+                    continue
                 if n not in joints:
                     b = _base(n)
                     key = outer[b] if b in outer else f"{inst}.{b}"
                     if key in op:
-                        found.append(op[key])
-                        depth = d
-                        continue
-                for m in adj.get(n, ()):
-                    if m not in seen:
-                        seen.add(m)
-                        q.append((m, d + 1))
-            return sum(found) / len(found) if found else None
+                        found[n] = (d, op[key])
+                        continue                     # a named node: the walk stops there
+                for m, r in adj.get(n, {}).items():
+                    if d + r < dist.get(m, float("inf")):
+                        dist[m] = d + r
+                        heapq.heappush(heap, (d + r, m))
+            if not found:
+                return None
+            w = [(1.0 / max(d, 1e-9), v) for d, v in found.values()]
+            return sum(a * v for a, v in w) / sum(a for a, _ in w)
         return est
     return {j: make(j) for j in joints}
 

@@ -37,7 +37,7 @@ if {[catch {
         {eamp}
         {pcas pbias}
         {ptop}
-        {ccomp}
+        {ccomp cbyp}
     }
     # the driver removes stale views first, so this starts an empty cell
     load $cell -silent

@@ -138,16 +138,9 @@ rows:
 
 # Every cell the specification names. built: whether capshare has it yet.
 cells:
-  # ota_cmfb_divider is drawn, laid out, signed off and benched on the schematic (CI set and
-  # study set); its extracted view's operating points still fall back to gmin and source
-  # stepping at some 400 s of CPU per condition, so it has not run through a study: not
-  # built until it does.
-  ota_cmfb_divider: {title: "folded-cascode OTA, CMFB (a): resistive divider with source-follower buffers and error amplifier", item: 1, built: false}
+  ota_cmfb_divider: {title: "folded-cascode OTA, CMFB (a): resistive divider with source-follower buffers and error amplifier", item: 1, built: true}
   ota_cmfb_gatepair: {title: "folded-cascode OTA, CMFB (b): two gate-driven differential pairs", item: 1, built: true}
-  # ota_cmfb_bulk runs through every step (sign-off, benches on both views in the CI set,
-  # every planted fault caught in a run on main), but no `make study` of it completed in
-  # this stop, so it has no datasheet and no row in the ledger: not built until one does.
-  ota_cmfb_bulk: {title: "folded-cascode OTA, CMFB (c): bulk-driven pfet_01v8 pairs in their own n-wells, weak inversion", item: 1, built: false}
+  ota_cmfb_bulk: {title: "folded-cascode OTA, CMFB (c): bulk-driven pfet_01v8 pairs in their own n-wells, weak inversion", item: 1, built: true}
   int_cmfb_divider: {title: "SC integrator on OTA variant (a)", item: 2, built: false}
   int_cmfb_gatepair: {title: "SC integrator on OTA variant (b)", item: 2, built: false}
   int_cmfb_bulk: {title: "SC integrator on OTA variant (c)", item: 2, built: false}
@@ -166,7 +159,7 @@ benches:
   ota_supply_current: {what: OTA plus CMFB current, row: supply_current, built: true}
   ota_cmrr: {what: CMRR, row: cmrr, built: true}
   ota_psrr: {what: PSRR at 1 kHz, row: psrr, built: true}
-  ota_bulk_junction_current: {what: "bulk junction current of the bulk-driven CMFB (variant c)", row: null, built: false}
+  ota_bulk_junction_current: {what: "bulk junction current of the bulk-driven CMFB (variant c)", row: null, built: true}
   int_settling: {what: settling of a 0.5 V differential step to 0.1%, row: settling, built: false}
   mod_sndr_behavioural: {what: "numpy behavioural modulator fed by post-extraction capacitor ratios, gain and settling; CV-C driven with 42 fF sine on a 60 fF range at the coherent bin nearest 869 Hz", row: sndr, built: false}
   mod_bitstream_dc: {what: "short transistor-level run: the bitstream mean follows a DC input", row: null, built: false}

@@ -229,6 +229,31 @@ def test_op_dump_and_nodesets(tmp_path):
         bench.read_op_dump(tmp_path / "bad.txt")
 
 
+def test_joint_estimates_interpolate_along_the_divider(tmp_path):
+    # a divider half drawn as three equal segments from FP to CMX: the joints start at the
+    # schematic's voltage one and two thirds of the way along (not both at the ends' mean),
+    # in both directions of the voltage drop; a parasitic R of a few ohm adds nothing
+    # visible; a joint that reaches no named node gets no estimate
+    dut = tmp_path / "dut.spice"
+    dut.write_text(
+        ".subckt cell VDD VSS FP CMX\n"
+        "X1 FP.t1 J1 VSS sky130_fd_pr__res_high_po w=0.5 l=28\n"
+        "X2 J1 J2.t0 VSS sky130_fd_pr__res_high_po w=0.5 l=28\n"
+        "R1 J2.t0 J2 2.5\n"
+        "X3 J2 CMX VSS sky130_fd_pr__res_high_po w=0.5 l=28\n"
+        "R2 FP FP.t1 1.0\n"
+        "X4 FP VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+        "X5 CMX VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+        ".ends\n")
+    est = bench.joint_estimates(dut, "cell")
+    assert {"j1", "j2"} <= set(est)
+    for fp, cmx in ((1.2, 0.6), (0.6, 1.2)):
+        op = {"x1.fp": fp, "x1.cmx": cmx}
+        assert est["j1"]("x1", {}, op) == pytest.approx(fp + (cmx - fp) / 3, abs=1e-4)
+        assert est["j2"]("x1", {}, op) == pytest.approx(fp + 2 * (cmx - fp) / 3, abs=1e-4)
+    assert est["j1"]("x1", {}, {}) is None
+
+
 def test_convergence_counts_each_fallback():
     out = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
            "Note: Starting true gmin stepping\nTotal iterations = 1234\n")

@@ -152,6 +152,47 @@ def test_loop_sides_differs_when_two_control_nodes_carry_the_loop():
     assert not np.allclose(bench.loop_sides(runs), _bode(P, A), rtol=1e-2)
 
 
+def _quiet_sense(Y, P, factor):
+    """The network with every admittance at the sense nodes (to ground and to the outputs)
+    scaled by factor: gates that draw ever less current."""
+    Y, P = Y.copy(), P.copy()
+    for M in (Y, P):
+        for k in range(2):
+            c = P[:, k, k + 2].copy()                       # sense-to-output coupling (negative)
+            M[:, k, k] = (M[:, k, k] + c) * factor - c * factor
+            M[:, k, k + 2] *= factor
+            M[:, k + 2, k] -= c * (1 - factor)
+            M[:, k + 2, k + 2] += c * (1 - factor)
+    return Y, P
+
+
+def test_loop_voltage_matrix_is_exact_for_two_control_nodes_when_the_sense_draws_no_current():
+    Y, P, A = _network(False, rank2=True)
+    Yq, Pq = _quiet_sense(Y, P, 1e-6)
+    runs = _runs(Yq)
+    want = _bode(Pq, A)
+    assert np.allclose(bench.loop_mimo(runs), want, rtol=1e-6)
+    assert abs(bench.loop_voltage_matrix(runs)[0] / want[0] - 1) < 1e-3
+    assert abs(bench.loop_sides(runs)[0] / want[0] - 1) > 1e-2        # rank 1 assumed: wrong
+    t, how = bench.gain_independent(runs, bench.loop_sides(runs))
+    assert how == "vmat" and abs(t[0] / want[0] - 1) < 1e-3
+    # with the sense terminals drawing their full current the voltage runs alone are not the
+    # loop: the rule falls back to the sides' figure
+    runs = _runs(Y)
+    assert bench.vmat_error_db(runs, bench.loop_voltage_matrix(runs)[0]) > bench.VMAT_MAX_ERR_DB
+    t, how = bench.gain_independent(runs, bench.loop_sides(runs))
+    assert how == "sides"
+
+
+def test_loop_voltage_matrix_catches_a_swapped_sign():
+    Y, P, A = _network(False)
+    Yq, Pq = _quiet_sense(Y, P, 1e-6)
+    runs = _runs(Yq)
+    for r in ("vp", "vn"):
+        runs[r]["y"] = -runs[r]["y"]
+    assert abs(bench.loop_voltage_matrix(runs)[0] / _bode(Pq, A)[0] - 1) > 0.5
+
+
 def test_loop_mimo_catches_a_swapped_current_sign():
     Y, P, A = _network(False)
     runs = _runs(Y)

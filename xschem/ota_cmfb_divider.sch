@@ -389,6 +389,24 @@ mult=1
 N 640 -240 780 -240 {}
 N 780 -180 780 -120 {}
 N 780 -60 900 -60 {}
+N 900 -60 990 -60 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 990 -210 2 1 {name=CB1
+W=14
+L=14
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+N 780 -240 990 -240 {}
+N 990 -180 990 -150 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 990 -90 0 1 {name=CB2
+W=14
+L=14
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+N 990 -150 990 -120 {}
 N 760 -210 730 -210 {}
 C {lab_pin.sym} 730 -210 0 0 {name=l50 sig_type=std_logic lab=VSS}
 N 760 -90 730 -90 {}
@@ -409,7 +427,8 @@ mult=2
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 780 -150 1080 -150 {}
+N 780 -150 990 -150 {}
+N 990 -150 1080 -150 {}
 C {lab_wire.sym} 830 -150 0 0 {name=l52 sig_type=std_logic lab=CMX}
 C {sky130_fd_pr/pfet_01v8.sym} 1210 -380 0 0 {name=MTE
 W=14.46
@@ -515,4 +534,4 @@ T {CMC to OUTN} -500 -15 0 0 0.2 0.2 {}
 T {Miller capacitors} 500 -30 0 0 0.2 0.2 {}
 T {CMC to OUTP} 500 -15 0 0 0.2 0.2 {}
 T {CMFB (a): source followers, a resistive divider and an error amplifier} 560 -600 0 0 0.4 0.4 {}
-T {MF1, MF2 follow OUTP, OUTN (lvt, weak inversion); RD1, RD2 (res_high_po) give CMX; MF3 shifts VCM alike to FR} 560 -570 0 0 0.25 0.25 {}
+T {MF1, MF2 follow OUTP, OUTN (lvt, weak inversion); RD1, RD2 (res_high_po) give CMX, bypassed by CB1, CB2; MF3 shifts VCM alike to FR} 560 -570 0 0 0.25 0.25 {}
