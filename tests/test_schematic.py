@@ -124,7 +124,7 @@ def test_every_device_attribute_and_net_as_table(cell):
         else:
             assert int(s["nf"]) == dev["nf"] and int(s["mult"]) == dev["m"] and s["MF"] is None
             assert [s[k] for k in "dgsb"] == [dev[k] for k in "dgsb"]
-    assert caps == (0 if cell == CELL else 2)
+    assert caps == {CELL: 0, DIV: 4}.get(cell, 2)    # the divider's Miller and bypass capacitors
     assert res == (2 if cell == DIV else 0)
     assert parsed["others"] == []  # no element other than kit devices, labels and ports
 
@@ -812,9 +812,11 @@ def test_divider_drawing_wires_the_followers_the_divider_and_the_error_amplifier
     assert {"MF1.g", "M7.d", "M9.d", "CC1.c1"} <= set(_component(parsed, "MF1.g")["pins"])
     assert {"MF2.g", "M6.d", "M8.d", "CC2.c1"} <= set(_component(parsed, "MF2.g")["pins"])
     # the followers' sources into the divider, its midpoint to ME1's gate, the replica to ME2's
-    assert _component(parsed, "RD1.r0")["pins"] == ["MF1.s", "MS1.d", "RD1.r0"]
-    assert _component(parsed, "RD2.r0")["pins"] == ["MF2.s", "MS2.d", "RD2.r0"]
-    assert _component(parsed, "ME1.g")["pins"] == ["ME1.g", "RD1.r1", "RD2.r1"]
+    # (each divider half wired in parallel with its bypass capacitor, bottom plate c1 on the
+    # follower's side)
+    assert _component(parsed, "RD1.r0")["pins"] == ["CB1.c1", "MF1.s", "MS1.d", "RD1.r0"]
+    assert _component(parsed, "RD2.r0")["pins"] == ["CB2.c1", "MF2.s", "MS2.d", "RD2.r0"]
+    assert _component(parsed, "ME1.g")["pins"] == ["CB1.c0", "CB2.c0", "ME1.g", "RD1.r1", "RD2.r1"]
     assert _component(parsed, "ME2.g")["pins"] == ["ME2.g", "MF3.s", "MS3.d"]
     assert _component(parsed, "MF3.g")["names"] == ["VCM"]
     # the pair's sources and bodies on the tail; the mirror load
