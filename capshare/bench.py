@@ -47,7 +47,9 @@ a 0 V ammeter in its bulk lead. At DC and with the injections at 0 it is the DUT
   cm_<pt>_ugf_Hz,  at each servo point pt (zero, pos, neg):   voltage and current injections
   cm_<pt>_pm_deg;  det(Ycl)/det(Y0) - 1 from the probe's      combined on each side alone,
   cm_pm_deg the    admittance matrix, solved from four AC    composed as one control node
-  least PM         runs (benches/ota_cmloop.spice; loop_mimo) carrying the loop implies);
+  least PM         runs (benches/ota_cmloop.spice; loop_mimo) carrying the loop implies; its
+                                                              UGF and PM at its last unity
+                                                              crossing, loop_figures_last);
                                                               for cm_<pt>_gain_db where the
                                                               sense draws little current:
                                                               cm_<pt>_gain_db_vmat (the loop
@@ -986,12 +988,16 @@ def vmat_error_db(runs: dict, t0: complex) -> float:
 # extracted netlist at Vod = +-0.8 V (a loop gain of some 90 dB) it was 0.3 to 5.3 dB from
 # loop_mimo (bench run 20261218T000010Z of the CI set; the Sparse 1.3 solver in place of KLU
 # gave the same figures), while loop_voltage_matrix agreed with loop_mimo within 0.01 dB at
-# every point of every gate-sensed cell. So where loop_voltage_matrix's own error
-# (vmat_error_db) is at most VMAT_MAX_ERR_DB, a quarter of CM_TOL's 1 dB, the DC gain is
-# checked against it; elsewhere (the bulk-driven sense, whose junctions conduct) against
-# loop_sides. The unity-gain frequency and phase margin are checked against loop_sides, where
-# |T| is near 1 and the rank-1 error is small.
-VMAT_MAX_ERR_DB = 0.25
+# every point of every gate-sensed cell. So where loop_voltage_matrix's estimated error
+# (vmat_error_db) is at most VMAT_MAX_ERR_DB, CM_TOL's 1 dB, the DC gain is checked against
+# it; elsewhere (the bulk-driven sense, whose junctions conduct: estimates of 7.7 to 124 dB
+# in the CI set) against loop_sides. The estimate is pessimistic for a gate sense: over the
+# 135 points of ota_cmfb_divider's extracted view in a study (2026-12-18, stopped) it reached
+# 0.47 dB while loop_voltage_matrix and loop_mimo agreed within 0.005 dB at every point. The
+# unity-gain frequency and phase margin are checked against loop_sides at its last unity
+# crossing (loop_figures_last), where |T| is near 1 and the rank-1 error is small: in that
+# study within 0.22 % and 0.23 deg of loop_mimo's at every point.
+VMAT_MAX_ERR_DB = 1.0
 
 
 def gain_independent(runs: dict, t_sides: np.ndarray) -> tuple[np.ndarray, str]:
@@ -1022,6 +1028,32 @@ def loop_figures(f: np.ndarray, t: np.ndarray) -> tuple[dict, str | None]:
     return fig, None
 
 
+def loop_figures_last(f: np.ndarray, t: np.ndarray) -> dict:
+    """The DC loop gain (dB, at the lowest frequency), and the unity-gain frequency and phase
+    margin at the last unity crossing of |T| (the highest frequency at which it falls
+    through 1), its phase from the two points around it (PM within -180..180 deg); None
+    where |T| never falls through 1. The independent figure's form (loop_sides): its
+    composition divides by 1 - Tp Tn, which where the loop gain is high (near 100 dB) is some
+    1e-4 and may change sign at the lowest frequencies without touching the crossing (on
+    ota_cmfb_divider's extracted netlist at Vod = +-0.8 V at -40 C: study run of 2026-12-18,
+    stopped), so no condition is put on the low end here."""
+    t = np.asarray(t)
+    mag = np.abs(t)
+    fig = {"gain_db": 20.0 * math.log10(mag[0]) if mag[0] > 0 else None, "ugf_Hz": None, "pm_deg": None}
+    above = np.where(mag > 1.0)[0]
+    if len(above) == 0 or above[-1] == len(f) - 1:
+        return fig
+    i = int(above[-1]) + 1
+    lf = np.log10(f[i - 1:i + 1])
+    lm = np.log10(mag[i - 1:i + 1])
+    lf0 = lf[0] + (0.0 - lm[0]) * (lf[1] - lf[0]) / (lm[1] - lm[0])
+    ph = np.degrees(np.unwrap(np.angle(t[i - 1:i + 1])))
+    ph0 = ph[0] + (lf0 - lf[0]) * (ph[1] - ph[0]) / (lf[1] - lf[0])
+    fig["ugf_Hz"] = float(10 ** lf0)
+    fig["pm_deg"] = float((180.0 + ph0 + 180.0) % 360.0 - 180.0)
+    return fig
+
+
 def analyse_cmloop(run_dir: Path, points=POINTS) -> dict:
     """The common-mode loop figures of a condition at each servo point, from the probe's
     four runs: figures cm_<point>_<gain_db|ugf_Hz|pm_deg> (loop_mimo, the two sense breaks
@@ -1037,7 +1069,7 @@ def analyse_cmloop(run_dir: Path, points=POINTS) -> dict:
         f = runs["f"]
         a, why_a = loop_figures(f, loop_mimo(runs))
         t_sides = loop_sides(runs)
-        b, _ = loop_figures(f, t_sides)
+        b = loop_figures_last(f, t_sides)
         c, why_c = loop_figures(f, loop_middlebrook(cm_probe_data(runs)))
         tg, how = gain_independent(runs, t_sides)
         g = {"gain_db": 20.0 * math.log10(abs(tg[0])) if abs(tg[0]) > 0 else None}

@@ -193,6 +193,28 @@ def test_loop_voltage_matrix_catches_a_swapped_sign():
     assert abs(bench.loop_voltage_matrix(runs)[0] / _bode(Pq, A)[0] - 1) > 0.5
 
 
+def test_loop_figures_last_crossing_matches_and_ignores_the_low_end():
+    Y, P, A = _network(False)
+    t = _bode(P, A)
+    a, why = bench.loop_figures(F, t)
+    b = bench.loop_figures_last(F, t)
+    assert why is None and b["ugf_Hz"] == pytest.approx(a["ugf_Hz"], rel=1e-9)
+    assert b["pm_deg"] == pytest.approx(a["pm_deg"], abs=1e-6)
+    assert b["gain_db"] == pytest.approx(a["gain_db"], abs=1e-9)
+    # the low end turned negative (as the sides' composition can do where 1 - Tp Tn changes
+    # sign): the first-crossing figures give up, the last crossing is unchanged
+    bad = t.copy()
+    bad[:5] = -bad[:5]
+    assert bench.loop_figures(F, bad)[1] is not None
+    c = bench.loop_figures_last(F, bad)
+    assert c["ugf_Hz"] == pytest.approx(a["ugf_Hz"], rel=1e-9) and c["pm_deg"] == pytest.approx(a["pm_deg"], abs=1e-6)
+    # a loop whose gain never falls to 1 in the band has no crossing; a loop with 10 deg less
+    # phase at the crossing has 10 deg less margin (the sense of the phase kept)
+    assert bench.loop_figures_last(F, t * 1e12)["ugf_Hz"] is None
+    d = bench.loop_figures_last(F, t * np.exp(-1j * np.radians(10.0)))
+    assert d["pm_deg"] == pytest.approx(a["pm_deg"] - 10.0, abs=1e-6)
+
+
 def test_loop_mimo_catches_a_swapped_current_sign():
     Y, P, A = _network(False)
     runs = _runs(Y)

@@ -269,15 +269,44 @@ datasheet, which shows it with the nets joined through labels.
   a 0.5 V output, and the datasheet's bulk junction current table gives that current per
   condition (the models have no parasitic vertical PNP, so its share into the substrate is
   not simulated).
+- Variant (a)'s divider midpoint sees some 150 kohm and, once drawn, the poly resistors'
+  own capacitance to the substrate (the kit's resistor model has none): without a bypass
+  its common-mode loop had 19.6 to 23.0 deg of phase margin on the extracted netlist of the
+  CI set (64.7 deg on the schematic). MIM capacitors of some 0.4 pF across each divider
+  half (CB1, CB2) keep the midpoint on the outputs' mean above the divider's RC corner;
+  the design analysis in its datasheet gives the figures and their runs.
 - Starting estimates: the schematic's operating points start from the nodes a cell's
-  `operating.nodeset` names (variants (a) and (c): outputs, CMC, and (a)'s followers'
-  sources); without them some of those cells' operating points failed every gmin and source
-  stepping method. A point that still needed ngspice's transient fallback is counted and
-  listed in the datasheet and stands only through the servo's and the figures' checks.
+  `operating.nodeset` names (variants (a) and (c): the outputs and CMC); without them some
+  of those cells' operating points failed every gmin and source stepping method. A point
+  that still needed ngspice's transient fallback is counted and listed in the datasheet and
+  stands only through the servo's and the figures' checks. The extracted view starts from
+  the schematic's solution; the joints of a divider resistor drawn as series segments
+  start from the schematic's voltages interpolated along the resistance.
 
 ## Tool facts found here
 
 Seen while the benches were written (those runs were not kept; the figures are rough):
+
+- The benches' DC servo (a B-source of gain G driving the differential input) makes ngspice
+  test its output node's convergence to some 1e-6 V, that is Vod to 1e-6 / G: at G = 1e4
+  variant (a)'s points at Vod = +-0.8 V at ss -40 C 1.62 V failed every gmin and source
+  stepping method and landed on the servo's limit; at 200 they converged with dynamic gmin
+  stepping alone. The side points run at 200, the Vod = 0 point (whose rejection figures
+  need the resolution) at 1e4 (`capshare/bench.py`, SERVO_GAIN and SERVO_GAIN_SIDE).
+- `wrdata` writes 9 significant digits unless `numdgt` is set; the common-mode loop's
+  current runs take the sense side's current as the injection less the driving side's,
+  which lost every digit at 9; the benches set 15.
+- The transient of variant (a) with its divider bypass capacitors stopped at 10 ps
+  ("timestep too small") in the bench copy X1, whose probe puts ideal voltage sources in the
+  loop of capacitors through the outputs, the followers and the bypasses; ngspice's
+  `rshunt` at 1e15 ohm (1 fA per volt) for the transient alone let it run. The step
+  transient is the last analysis of a deck, so no other figure sees the shunts.
+- The common-mode loop's per-side Middlebrook composition assumes one control node carries
+  the loop; on variant (a)'s extracted netlist at Vod = +-0.8 V (a loop gain near 90 dB) it
+  was up to 5.3 dB from the exact two-break figure, the same with the Sparse 1.3 solver in
+  place of KLU, while the loop matrix from the two voltage runs agreed within 0.01 dB: the
+  DC gain is checked against the latter where the sense terminals draw little current
+  (`capshare/bench.py`, gain_independent).
 
 - ngspice with `ngbehavior=hsa` solves every `.dc` sweep point like a new operating point
   from its starting values (with `set wnflag=1` in place of hsa, continuation works, but
