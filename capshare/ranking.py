@@ -35,6 +35,7 @@ from pathlib import Path
 
 from . import paths, spec as specmod
 from .judge import least
+from .report import _lim, _v
 from .unmet import UnmetError
 
 VIEWS = ("sch", "pex")
@@ -295,28 +296,12 @@ def rank(summaries: list[dict]) -> list[dict]:
 
 # --------------------------------------------------------------------------- text
 
-def _v(x, nd=4) -> str:
-    if x is None:
-        return "unreached"
-    return f"{x:.{nd}g}" if abs(x) >= 1e-3 or x == 0 else f"{x:.3e}"
-
-
 def _m(x) -> str:
     return "n/a" if x is None else f"{x:+.4g}"
 
 
 def _md(*cells) -> str:
     return "| " + " | ".join(str(c).replace("|", "\\|") for c in cells) + " |"
-
-
-def _lim(limit, unit) -> str:
-    if not limit:
-        return "no value given"
-    if "min" in limit:
-        return f">= {limit['min']:g} {unit}"
-    if "max" in limit:
-        return f"<= {limit['max']:g} {unit}"
-    return f"{limit['centre']:g} +- {limit['halfwidth']:g} {unit}"
 
 
 def _wcell(w, unit, reason=None) -> str:
