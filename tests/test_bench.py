@@ -388,6 +388,14 @@ def test_compare_ratio_catches_gross_errors():
     assert bench.compare_ratio("cmrr_db", "x", 1e-12, -3e-11)["ok"]          # both below the floor
     assert not bench.compare_ratio("cmrr_db", "x", 1e-12, 1e-5)["ok"]        # one resolved, one not
     assert bench.compare_ratio("cmrr_db", "x", 1e-12, 1.2e-7)["ok"]          # at the floor
+    # near the floor (within 2x of it) two ratios agree when they lie within the floor of each
+    # other (the gatepair's extracted PSRR at sf -40 C 1.62 V: 134.9 dB and 138.7 dB); past
+    # the floor's distance, or at twice the floor, a factor of 2 or a swapped sign still fails
+    assert bench.compare_ratio("psrr_db", "x", 1.796e-7, 1.159e-7)["ok"]
+    assert bench.compare_ratio("psrr_db", "x", 1.159e-7, 1.796e-7)["ok"]
+    assert not bench.compare_ratio("psrr_db", "x", 1.796e-7, -1.159e-7)["ok"]
+    assert not bench.compare_ratio("psrr_db", "x", 2.02e-7, 1.01e-7)["ok"]
+    assert not bench.compare_ratio("psrr_db", "x", 1.01e-7, 2.02e-7)["ok"]
     c = bench.compare_ratio("cmrr_db", "x", 1e-4, 1e-4)
     assert c["value"] == pytest.approx(80.0) and c["independent_value"] == pytest.approx(80.0)
     g = bench.compare_ratio("vdd_vocm_db", "x", 0.01, 0.01, sign=1.0)

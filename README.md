@@ -5,17 +5,15 @@ Fully differential switched-capacitor front ends for a capacitive (MEMS) sensor 
 the workplace's shared folder (the specification); its table is `spec/specification.yaml`,
 held against the specification's text by `tests/test_spec.py`.
 
-Built so far: `ota_cmfb_gatepair`, the folded-cascode fully differential OTA with CMFB
-variant (b) of the specification, Requirements item 1 (two gate-driven differential pairs),
-from gm/ID sweep to post-extraction figures, and the report that ranks the built variants
-(`reports/ranking.md`, written by `make study`). On the same core, variant (c)
-`ota_cmfb_bulk` (bulk-driven pfet pairs, each sense device in its own n-well) runs through
-every step on the CI set (sign-off, benches on both views, planted faults), and variant (a)
-`ota_cmfb_divider` (source followers, a poly-resistor divider, a replica and an error
-amplifier) is drawn, sized, laid out and signed off with its schematic benches and planted
-faults; neither has completed a `make study` yet (no datasheet, no ledger row), so the
-specification's table keeps both not built. Everything else the specification names is on
-the list of unmet figures (`make unmet`), marked NOT BUILT.
+Built so far: the folded-cascode fully differential OTA of the specification's
+Requirements item 1 with each of its three CMFB loops, from gm/ID sweep to post-extraction
+figures: `ota_cmfb_divider`, variant (a) (source followers, a poly-resistor divider with
+bypass capacitors, a replica and an error amplifier), `ota_cmfb_gatepair`, variant (b) (two
+gate-driven differential pairs), and `ota_cmfb_bulk`, variant (c) (bulk-driven pfet pairs,
+each sense device in its own n-well, with the bench of its bulk junction current); and the
+report that ranks them (`reports/ranking.md`, written by `make study` from the three
+datasheets of that invocation). Everything else the specification names is on the list of
+unmet figures (`make unmet`), marked NOT BUILT.
 
 ## Set-up and the two commands
 
