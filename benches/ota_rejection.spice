@@ -38,6 +38,10 @@ alter @vacn[acphase]=180
 * 2. Independent DC figures: the servo holds Vod = 0 while the input common mode steps by
 *    +-CM_STEP (Vacp and Vacn DC together) and then VDD by +-VDD_STEP; the change of the
 *    servo's differential input vs is the input-referred rejection (central differences).
+* The servo's input vs changes by some 1e-9 to 1e-6 V here, below ngspice's default node
+* tolerance (vntol 1e-6 V): these operating points are solved to REJ_VNTOL and REJ_RELTOL
+* (capshare/bench.py), and the deck's tolerances are restored after them.
+option vntol=@@REJ_VNTOL@@ reltol=@@REJ_RELTOL@@
 alter vacp dc=@@CM_STEP@@
 alter vacn dc=@@CM_STEP@@
 op
@@ -75,4 +79,6 @@ let rj_dvoc = {$rjvp}.rjvp_voc - {$rjvm}.rjvm_voc
 echo "CAPSHARE @@P@@rej_vdd_dvid_V = $&rj_dvid"
 echo "CAPSHARE @@P@@rej_vdd_dvoc_V = $&rj_dvoc"
 alter vdd dc=@@VDD@@
+* back to the deck's tolerances (ngspice's default vntol; reltol as ota_circuit.spice sets it)
+option vntol=1e-6 reltol=1e-5
 echo "CAPSHARE @@P@@rej_ok = 1"

@@ -162,6 +162,14 @@ REJ_CHECKS = (("cmrr_db", "cmrr_db_servo"), ("psrr_db", "psrr_db_servo"),
 REJ_TOL_DB = 3.0        # dB: catches a factor of 2 (6 dB); a swapped sign fails on its own
 REJ_FLOOR = 1e-7        # input-referred CM/VDD-to-differential gain the bench resolves (140 dB)
 REJ = {"REJ_PPD": "10", "REJ_FSTART": "1", "REJ_FSTOP": "1e4"}
+# The servo method's operating points are solved to these tolerances (ngspice's defaults,
+# and the deck's, are vntol 1e-6 V and reltol 1e-5): the servo's input moves by 1e-9 to
+# 1e-6 V between them. At the defaults ota_cmfb_bulk's extracted PSRR at tt 125 C 1.98 V by
+# the servo came out at 102.1 dB against 95.8 dB by AC, of the other sign (study of
+# 2026-12-18); at 1e-9 V and 1e-7 the servo's figure was 95.8 dB, of the AC's sign (a run
+# of that condition's deck by hand).
+REJ_VNTOL = 1e-9
+REJ_RELTOL = 1e-7
 REJ_CM_STEP_V = 0.02    # input common-mode step, each side (central difference)
 REJ_VDD_STEP_V = 0.02   # VDD step, each side
 REJ_SYMMETRIC = ("no figure: the {what}-to-differential gain is below the bench's resolution "
@@ -644,7 +652,8 @@ def psrr_freq_hz(spec: dict) -> float:
 def rejection_subs(subs: dict) -> dict:
     vdd = float(subs["VDD"])
     return {**REJ, "CM_STEP": fmt_num(REJ_CM_STEP_V), "VDD_HI": fmt_num(vdd + REJ_VDD_STEP_V),
-            "VDD_LO": fmt_num(vdd - REJ_VDD_STEP_V)}
+            "VDD_LO": fmt_num(vdd - REJ_VDD_STEP_V), "REJ_VNTOL": fmt_num(REJ_VNTOL),
+            "REJ_RELTOL": fmt_num(REJ_RELTOL)}
 
 
 POINTS = ("zero", "pos", "neg")       # the servo's three operating points
