@@ -140,7 +140,13 @@ rows:
 cells:
   ota_cmfb_divider: {title: "folded-cascode OTA, CMFB (a): resistive divider with source-follower buffers and error amplifier", item: 1, built: true}
   ota_cmfb_gatepair: {title: "folded-cascode OTA, CMFB (b): two gate-driven differential pairs", item: 1, built: true}
-  ota_cmfb_bulk: {title: "folded-cascode OTA, CMFB (c): bulk-driven pfet_01v8 pairs in their own n-wells, weak inversion", item: 1, built: true}
+  # ota_cmfb_bulk runs through every step, and its study set ran on both views in the study
+  # of 2026-12-18 (run 20261218T005524Z), but one of its 50 extracted runs failed a bench
+  # check there (tt 125 C 1.98 V: the PSRR by the DC servo, solved at ngspice's default
+  # tolerances, 102.1 dB of the other sign against 95.8 dB by AC), so that study wrote no
+  # datasheet for it: not built until a study of it completes (the servo's operating points
+  # are now solved to tighter tolerances; a study of the cell alone was started on that).
+  ota_cmfb_bulk: {title: "folded-cascode OTA, CMFB (c): bulk-driven pfet_01v8 pairs in their own n-wells, weak inversion", item: 1, built: false}
   int_cmfb_divider: {title: "SC integrator on OTA variant (a)", item: 2, built: false}
   int_cmfb_gatepair: {title: "SC integrator on OTA variant (b)", item: 2, built: false}
   int_cmfb_bulk: {title: "SC integrator on OTA variant (c)", item: 2, built: false}
@@ -159,7 +165,7 @@ benches:
   ota_supply_current: {what: OTA plus CMFB current, row: supply_current, built: true}
   ota_cmrr: {what: CMRR, row: cmrr, built: true}
   ota_psrr: {what: PSRR at 1 kHz, row: psrr, built: true}
-  ota_bulk_junction_current: {what: "bulk junction current of the bulk-driven CMFB (variant c)", row: null, built: true}
+  ota_bulk_junction_current: {what: "bulk junction current of the bulk-driven CMFB (variant c)", row: null, built: false}
   int_settling: {what: settling of a 0.5 V differential step to 0.1%, row: settling, built: false}
   mod_sndr_behavioural: {what: "numpy behavioural modulator fed by post-extraction capacitor ratios, gain and settling; CV-C driven with 42 fF sine on a 60 fF range at the coherent bin nearest 869 Hz", row: sndr, built: false}
   mod_bitstream_dc: {what: "short transistor-level run: the bitstream mean follows a DC input", row: null, built: false}

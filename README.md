@@ -6,14 +6,18 @@ the workplace's shared folder (the specification); its table is `spec/specificat
 held against the specification's text by `tests/test_spec.py`.
 
 Built so far: the folded-cascode fully differential OTA of the specification's
-Requirements item 1 with each of its three CMFB loops, from gm/ID sweep to post-extraction
+Requirements item 1 with two of its three CMFB loops, from gm/ID sweep to post-extraction
 figures: `ota_cmfb_divider`, variant (a) (source followers, a poly-resistor divider with
-bypass capacitors, a replica and an error amplifier), `ota_cmfb_gatepair`, variant (b) (two
-gate-driven differential pairs), and `ota_cmfb_bulk`, variant (c) (bulk-driven pfet pairs,
-each sense device in its own n-well, with the bench of its bulk junction current); and the
-report that ranks them (`reports/ranking.md`, written by `make study` from the three
-datasheets of that invocation). Everything else the specification names is on the list of
-unmet figures (`make unmet`), marked NOT BUILT.
+bypass capacitors, a replica and an error amplifier), and `ota_cmfb_gatepair`, variant (b)
+(two gate-driven differential pairs). Variant (c), `ota_cmfb_bulk` (bulk-driven pfet pairs,
+each sense device in its own n-well, with the bench of its bulk junction current), runs
+through every step and through the study set on both views, but one of its 50 extracted
+runs failed a bench check in the study (the PSRR by AC and by the DC servo at tt 125 C
+1.98 V disagree in sign), so it has no datasheet and the specification's table keeps it not
+built. The report that ranks the variants (`reports/ranking.md`, written by `make study`
+from the datasheets of one invocation) is built but has not been made from three
+datasheets. Everything else the specification names is on the list of unmet figures
+(`make unmet`), marked NOT BUILT.
 
 ## Set-up and the two commands
 
@@ -181,48 +185,69 @@ and extraction output included).
 
 ## Results of the study
 
-The figures below, and `reports/ota_cmfb_gatepair.md`, are of variant (b) as it was before
-commit da927ba (which doubled its CMFB current and set its top sources and CMFB loads to
-L = 0.25 um so that its common-mode loop keeps 45 deg of phase margin after extraction); no
-study of the changed design completed in the stop that made it.
+Each datasheet comes from one `make study` invocation; no study of all three variants
+completed in one invocation yet, so `reports/ranking.md` is not made (the list of unmet
+figures holds it as MISSING). Worst over the 45 PVT conditions and the 40 Monte Carlo
+samples, schematic / extracted (the reduced R+C netlist, checked against the full
+extraction at TT); each figure in a datasheet names its run.
 
-From one `make study` on 2026-12-17 at commit b467a2b, run 20261217T180851Z (every bench of
-both views, the full extraction's check and the datasheet `reports/ota_cmfb_gatepair.md`
-with its pictures; each figure there names its run). Worst over the 45 PVT conditions (and
-the 40 Monte Carlo samples where the row says so), schematic / extracted (the reduced R+C
-netlist; at TT it agrees with the full extraction within 0.111 dB of gain, 0.048 deg of
-phase margin, 2.0 mV of output common mode and 0.18 % of current):
+Variant (a), `reports/ota_cmfb_divider.md`: run 20261218T005524Z (`make study JOBS=8` at
+commit 89e3ab6, over all three cells; the other two failed one extracted check each, see
+below). The reduced extraction agrees with the full one at TT within 0.12 dB of gain,
+0.10 deg of phase margin, 0.14 mV of output common mode and 0.59 % of current (the full
+extraction's bench took 4,732 s of CPU against 62 s for the reduced one).
 
 | row | the specification's limit | schematic | extracted | verdict |
 |---|---|---|---|---|
-| differential DC gain | >= 55 dB | 66.27 dB (ff 125 C 1.62 V) | 65.94 dB (ff 125 C 1.62 V) | met |
-| phase margin, 1 pF load | >= 60 deg | 76.68 deg (sf -40 C 1.62 V) | 70.95 deg (sf -40 C 1.8 V) | met |
-| output common mode at \|Vod\| = 0.8 V | 0.9 V +- 40 mV | 0.548 V (fs -40 C 1.62 V) | 0.551 V (fs -40 C 1.62 V) | not met |
-| OTA plus CMFB current | <= 400 uA | 260.1 uA (ss 125 C 1.98 V) | 260.7 uA (ss 125 C 1.98 V) | met |
-| CMRR (stretch, Monte Carlo) | >= 70 dB | 67.8 dB (sample 28) | 67.8 dB (sample 38) | not met |
-| PSRR at 1 kHz (stretch, Monte Carlo) | >= 60 dB | sample 2 below the bench's resolution (no figure) | 91.6 dB (sample 19) | not met (sch: no figure) |
-| area (stretch) | <= 0.02 mm2 | 0.0053 mm2 (one layout) | | met |
+| differential DC gain, Vod = 0 | >= 55 dB | 69.65 dB (sf 125 C 1.62 V) | 69.51 dB (fs 125 C 1.62 V) | met |
+| phase margin, 1 pF load | >= 60 deg | 79.96 deg (ss -40 C 1.62 V) | 75.85 deg (sf -40 C 1.62 V) | met |
+| output common mode | 0.9 V +- 40 mV | 0.8760 V (sample 39) | 0.8783 V (sample 29) | met |
+| OTA plus CMFB current | <= 400 uA | 239.9 uA (sf 125 C 1.98 V) | 239.4 uA (ff 125 C 1.98 V) | met |
+| CMRR (stretch) | >= 70 dB | 65.96 dB (sample 28) | 65.07 dB (sample 32) | unmet |
+| PSRR (stretch), 1 kHz | >= 60 dB | 74.17 dB (sample 28) | 72.58 dB (sample 32) | met |
+| area (stretch), layout bounding box | <= 0.02 mm2 | 0.02023 mm2 (one layout) |  | unmet |
+
+Every binding row is met after extraction, the output common mode with some 18 mV of its
+40 mV left at its worst Monte Carlo sample; the CMRR row (stretch) is unmet on Monte Carlo
+samples. The area exceeds the
+stretch limit by 0.23 % since the divider's bypass capacitors joined the capacitor row.
+
+Variant (b), `reports/ota_cmfb_gatepair.md`: run 20261218T022103Z (`make study
+CELLS=ota_cmfb_gatepair JOBS=8` at commit 3cb4b71), the design after commit da927ba. The
+reduced extraction (1 ohm) agrees with the full one at TT within 0.05 dB, 0.05 deg, 2.4 mV
+and 0.06 %.
+
+| row | the specification's limit | schematic | extracted | verdict |
+|---|---|---|---|---|
+| differential DC gain, Vod = 0 | >= 55 dB | 61.98 dB (ff 125 C 1.62 V) | 61.8 dB (ff 125 C 1.62 V) | met |
+| phase margin, 1 pF load | >= 60 deg | 78.39 deg (sf -40 C 1.8 V) | 73.27 deg (sf -40 C 1.98 V) | met |
+| output common mode | 0.9 V +- 40 mV | 0.5776 V (fs -40 C 1.62 V) | 0.5668 V (fs -40 C 1.62 V) | unmet |
+| OTA plus CMFB current | <= 400 uA | 309.4 uA (ss 125 C 1.98 V) | 308.9 uA (ss 125 C 1.98 V) | met |
+| CMRR (stretch) | >= 70 dB | no figure (sample 31) | 64.31 dB (sample 32) | unmet |
+| PSRR (stretch), 1 kHz | >= 60 dB | 90.13 dB (sample 37) | 86.82 dB (sample 8) | met |
+| area (stretch), layout bounding box | <= 0.02 mm2 | 0.00540 mm2 (one layout) |  | met |
+
+Its output common mode at |Vod| = 0.8 V stays unmet: at full swing one output sits at 0.5 V,
+where a gate-driven nfet sense device is off (analysis and three recorded attempts in
+`reports/attempts-ota_cmfb_gatepair-output_cm.md`). One Monte Carlo sample's CMRR on the
+schematic is below the bench's resolution (no figure), which fails the row for that view.
+
+Variant (c), `ota_cmfb_bulk`: in run 20261218T005524Z its schematic benches passed, and 49
+of its 50 extracted runs (45 conditions and 5 Monte Carlo batches) passed their checks; at tt 125 C 1.98 V the PSRR by the DC servo
+(solved at ngspice's default tolerances) came out at 102.1 dB of the other sign against
+95.8 dB by AC, so the run wrote no datasheet. Solved to tighter tolerances the same deck
+gives 95.8 dB of the AC's sign (commit 53b7036).
 
 The rows are measured on the bare OTA with 1 pF on each output; the specification binds
 them to each variant as an SC integrator, which is not built. The section names `sf` and
 `fs` are the combined library's: `sf` measures nfet fast and pfet slow, `fs` the reverse
-(the sweep records this per corner). The Monte Carlo draws sample k with the seed 8192 + k
-(the datasheet before commit e33411d drew all samples from one seed, so its samples differ
-from this one's). The same figures, to the last printed digit, came from the study before
-this one (run 20261217T170240Z at commit b8faaf4). Sign-off of the same layout: zero errors on Magic's
-`drc(full)` and on KLayout's deck, LVS clean on the one-instance wrapper with the port
-order checked, every one of the 41 drawn devices inside a guard ring tied to its own body
-net.
+(the sweep records this per corner). The Monte Carlo draws sample k with the seed 8192 + k.
 
-Time and memory of that run, on this 8-core machine (JOBS = 8; `/usr/bin/time -v` and a
-sample of the machine's used memory every 2 s): 8 min 6 s of wall time, 32.2 CPU-minutes,
-the largest process 1.1 GB (the full extraction's bench) and at most 2.4 GB of the
-machine's memory in use (0.4 GB of it before the run). The extracted view's benches took
-20.0 s of CPU per condition against 6.0 s on the schematic (3.35x; the budget is 4x), with
-no operating point falling back to gmin or source stepping; the schematic's operating
-points, which start from nothing, needed dynamic gmin stepping and sometimes true gmin or
-source stepping (listed in the datasheet). Before this issue's work, the same study took
-2 h 42 min of wall time and 573 CPU-minutes (measured at commit cb2067b, JOBS = 4).
+Time of those runs on this 8-core machine (`/usr/bin/time -v`): run 20261218T022103Z
+(variant (b) alone) 39 min 17 s of wall time while a study of variant (c) ran beside it;
+in run 20261218T005524Z variant (a) took 47 minutes, most of it the full extraction's
+bench (three processes of some 26 CPU-minutes each), against 62 s of CPU per condition for
+the reduced netlist.
 
 ## Drawing a cell's schematic
 
