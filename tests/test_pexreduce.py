@@ -124,7 +124,18 @@ def test_this_runs_reduction_passed_its_check(cell):
     assert red["resistors"] < red["resistors_full"]
 
 
-@pytest.mark.parametrize("cell", BUILT)
+# A listed miss (it stays in, and does not fail CI): on ota_cmfb_divider, shorting every
+# resistor below 1 kohm, or every parasitic resistor at all (10 kohm and 1 Mohm tried on
+# 2026-12-18: no resistor left), moves no figure past its bound (gain 0.08 dB, current
+# 0.91 % from the full extraction): its figures do not depend on its wiring resistance
+# within the bounds, so this planted bad reduction is not caught there. The reduction
+# that drops the parasitic capacitors (next test) is.
+R_SHORT_MISSES = {"ota_cmfb_divider"}
+
+
+@pytest.mark.parametrize("cell", [pytest.param(c, marks=pytest.mark.xfail(
+    strict=True, reason="listed miss: the divider's figures do not move past their bounds "
+    "when every parasitic resistor is shorted")) if c in R_SHORT_MISSES else c for c in BUILT])
 def test_a_reduction_that_shorts_real_resistors_fails_the_check(cell, tmp_path):
     """Shorting every resistor below 1 kohm (contacts, vias and the wiring of the signal
     paths, not only the supply mesh) must move a figure past its bound."""
@@ -139,6 +150,29 @@ def test_a_reduction_that_shorts_real_resistors_fails_the_check(cell, tmp_path):
     cond = next(c for c in conds if c["name"] == name)
     rec = bench.run_condition(cell, "pex", cond, bad, bench.load_operating(cell), spec, tmp_path / "run",
                               "test/pex/bad-reduction/0")
+    assert rec["ok"], rec.get("error")
+    rows = pexcheck.compare(rec["figures"], full)
+    assert not all(x["ok"] for x in rows), rows
+
+
+@pytest.mark.parametrize("cell", BUILT)
+def test_a_reduction_that_drops_the_parasitic_capacitors_fails_the_check(cell, tmp_path):
+    """The cell's own reduced netlist with every parasitic capacitor left out must move a
+    figure past its bound (the phase margin: on ota_cmfb_divider 80.8 deg against 76.7 deg
+    of the full extraction, 2026-12-18)."""
+    ref = _pexcheck(cell)
+    full = {x["figure"]: x["full"] for x in ref["figures"]}
+    red = paths.cell_build(cell) / f"{cell}.pexr.spice"
+    lines = red.read_text().splitlines(True)
+    bad = tmp_path / f"{cell}.noC.spice"
+    bad.write_text("".join(l for l in lines if l[:1] not in "Cc"))
+    assert sum(1 for l in lines if l[:1] in "Cc") > 100
+    spec = bench.load_spec()
+    name = pexcheck.nominal_name(spec)
+    conds, _ = bench.conditions_for("ci", spec)
+    cond = next(c for c in conds if c["name"] == name)
+    rec = bench.run_condition(cell, "pex", cond, bad, bench.load_operating(cell), spec, tmp_path / "run",
+                              "test/pex/no-capacitors/0")
     assert rec["ok"], rec.get("error")
     rows = pexcheck.compare(rec["figures"], full)
     assert not all(x["ok"] for x in rows), rows

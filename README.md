@@ -210,7 +210,10 @@ extraction's bench took 4,732 s of CPU against 62 s for the reduced one).
 Every binding row is met after extraction, the output common mode with some 18 mV of its
 40 mV left at its worst Monte Carlo sample; the CMRR row (stretch) is unmet on Monte Carlo
 samples. The area exceeds the
-stretch limit by 0.23 % since the divider's bypass capacitors joined the capacitor row.
+stretch limit by 0.23 % since the divider's bypass capacitors joined the capacitor row. A listed miss of the extraction check's tests: for this cell a reduction that shorts
+every parasitic resistor moves no figure past its bound (its figures do not depend on its
+wiring resistance within the bounds), so that planted bad reduction is not caught here; one
+that drops the parasitic capacitors is (`tests/test_pexreduce.py`).
 
 Variant (b), `reports/ota_cmfb_gatepair.md`: run 20261218T022103Z (`make study
 CELLS=ota_cmfb_gatepair JOBS=8` at commit 3cb4b71), the design after commit da927ba. The
