@@ -124,6 +124,21 @@ def test_this_runs_reduction_passed_its_check(cell):
     assert red["resistors"] < red["resistors_full"]
 
 
+def _compare_with_full(cell, netlist, tmp_path, run_id):
+    """The nominal condition's bench on `netlist`, compared with this run's full extraction
+    (pexcheck.compare's rows)."""
+    ref = _pexcheck(cell)
+    full = {x["figure"]: x["full"] for x in ref["figures"]}
+    spec = bench.load_spec()
+    name = pexcheck.nominal_name(spec)
+    conds, _ = bench.conditions_for("ci", spec)
+    cond = next(c for c in conds if c["name"] == name)
+    rec = bench.run_condition(cell, "pex", cond, netlist, bench.load_operating(cell), spec, tmp_path / "run",
+                              run_id)
+    assert rec["ok"], rec.get("error")
+    return pexcheck.compare(rec["figures"], full)
+
+
 # A listed miss (it stays in, and does not fail CI): on ota_cmfb_divider, shorting every
 # resistor below 1 kohm, or every parasitic resistor at all (10 kohm and 1 Mohm tried on
 # 2026-12-18: no resistor left), moves no figure past its bound (gain 0.08 dB, current
@@ -139,19 +154,10 @@ R_SHORT_MISSES = {"ota_cmfb_divider"}
 def test_a_reduction_that_shorts_real_resistors_fails_the_check(cell, tmp_path):
     """Shorting every resistor below 1 kohm (contacts, vias and the wiring of the signal
     paths, not only the supply mesh) must move a figure past its bound."""
-    ref = _pexcheck(cell)
-    full = {x["figure"]: x["full"] for x in ref["figures"]}
     bad = tmp_path / f"{cell}.bad.spice"
     counts = pexreduce.write_reduced(paths.cell_build(cell) / f"{cell}.pex.spice", bad, r_short=1000.0)
     assert counts["resistors"] < counts["resistors_full"] / 10
-    spec = bench.load_spec()
-    name = pexcheck.nominal_name(spec)
-    conds, _ = bench.conditions_for("ci", spec)
-    cond = next(c for c in conds if c["name"] == name)
-    rec = bench.run_condition(cell, "pex", cond, bad, bench.load_operating(cell), spec, tmp_path / "run",
-                              "test/pex/bad-reduction/0")
-    assert rec["ok"], rec.get("error")
-    rows = pexcheck.compare(rec["figures"], full)
+    rows = _compare_with_full(cell, bad, tmp_path, "test/pex/bad-reduction/0")
     assert not all(x["ok"] for x in rows), rows
 
 
@@ -160,21 +166,12 @@ def test_a_reduction_that_drops_the_parasitic_capacitors_fails_the_check(cell, t
     """The cell's own reduced netlist with every parasitic capacitor left out must move a
     figure past its bound (the phase margin: on ota_cmfb_divider 80.8 deg against 76.7 deg
     of the full extraction, 2026-12-18)."""
-    ref = _pexcheck(cell)
-    full = {x["figure"]: x["full"] for x in ref["figures"]}
     red = paths.cell_build(cell) / f"{cell}.pexr.spice"
     lines = red.read_text().splitlines(True)
     bad = tmp_path / f"{cell}.noC.spice"
     bad.write_text("".join(l for l in lines if l[:1] not in "Cc"))
     assert sum(1 for l in lines if l[:1] in "Cc") > 100
-    spec = bench.load_spec()
-    name = pexcheck.nominal_name(spec)
-    conds, _ = bench.conditions_for("ci", spec)
-    cond = next(c for c in conds if c["name"] == name)
-    rec = bench.run_condition(cell, "pex", cond, bad, bench.load_operating(cell), spec, tmp_path / "run",
-                              "test/pex/no-capacitors/0")
-    assert rec["ok"], rec.get("error")
-    rows = pexcheck.compare(rec["figures"], full)
+    rows = _compare_with_full(cell, bad, tmp_path, "test/pex/no-capacitors/0")
     assert not all(x["ok"] for x in rows), rows
 
 
