@@ -139,25 +139,30 @@ def _compare_with_full(cell, netlist, tmp_path, run_id):
     return pexcheck.compare(rec["figures"], full)
 
 
-# A listed miss (it stays in, and does not fail CI): on ota_cmfb_divider, shorting every
-# resistor below 1 kohm, or every parasitic resistor at all (10 kohm and 1 Mohm tried on
-# 2026-12-18: no resistor left), moves no figure past its bound (gain 0.08 dB, current
-# 0.91 % from the full extraction): its figures do not depend on its wiring resistance
-# within the bounds, so this planted bad reduction is not caught there. The reduction
-# that drops the parasitic capacitors (next test) is.
-R_SHORT_MISSES = {"ota_cmfb_divider"}
+# A listed miss (it stays in, runs, and does not fail CI; reports/findings.yaml lists it, so
+# the list of unmet figures prints it): on ota_cmfb_divider, shorting every resistor below
+# 1 kohm, or every parasitic resistor at all (10 kohm and 1 Mohm tried on 2026-12-18: no
+# resistor left), moves no figure past its bound (gain 0.08 dB, current 0.91 % from the full
+# extraction). The reduction that drops the parasitic capacitors (next test) is caught.
+R_SHORT_MISSES = {"ota_cmfb_divider": "pexcheck-r-short-ota_cmfb_divider"}
 
 
-@pytest.mark.parametrize("cell", [pytest.param(c, marks=pytest.mark.xfail(
-    strict=True, reason="listed miss: the divider's figures do not move past their bounds "
-    "when every parasitic resistor is shorted")) if c in R_SHORT_MISSES else c for c in BUILT])
+@pytest.mark.parametrize("cell", BUILT)
 def test_a_reduction_that_shorts_real_resistors_fails_the_check(cell, tmp_path):
     """Shorting every resistor below 1 kohm (contacts, vias and the wiring of the signal
-    paths, not only the supply mesh) must move a figure past its bound."""
+    paths, not only the supply mesh) must move a figure past its bound; on a cell of
+    R_SHORT_MISSES the miss must still hold and stand on the list (reports/findings.yaml),
+    so that a change that makes it caught takes it off the list."""
     bad = tmp_path / f"{cell}.bad.spice"
     counts = pexreduce.write_reduced(paths.cell_build(cell) / f"{cell}.pex.spice", bad, r_short=1000.0)
     assert counts["resistors"] < counts["resistors_full"] / 10
     rows = _compare_with_full(cell, bad, tmp_path, "test/pex/bad-reduction/0")
+    if cell in R_SHORT_MISSES:
+        import yaml
+        listed = {it["id"] for it in yaml.safe_load((paths.ROOT / "reports" / "findings.yaml").read_text())}
+        assert R_SHORT_MISSES[cell] in listed, "the miss is not on the list (reports/findings.yaml)"
+        assert all(x["ok"] for x in rows), "now caught: take the miss off reports/findings.yaml"
+        return
     assert not all(x["ok"] for x in rows), rows
 
 

@@ -213,7 +213,7 @@ samples. The area exceeds the
 stretch limit by 0.23 % since the divider's bypass capacitors joined the capacitor row. A listed miss of the extraction check's tests: for this cell a reduction that shorts
 every parasitic resistor moves no figure past its bound (its figures do not depend on its
 wiring resistance within the bounds), so that planted bad reduction is not caught here; one
-that drops the parasitic capacitors is (`tests/test_pexreduce.py`).
+that drops the parasitic capacitors is (`tests/test_pexreduce.py`; the miss is on the list of unmet figures, from `reports/findings.yaml`).
 
 Variant (b), `reports/ota_cmfb_gatepair.md`: run 20261218T022103Z (`make study
 CELLS=ota_cmfb_gatepair JOBS=8` at commit 3cb4b71), the design after commit da927ba. The
